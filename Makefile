@@ -1,0 +1,74 @@
+BUILD := build
+RTL := rtl/sokel_search.sv
+COSIM_RTL := rtl/sokel_search_cosim.sv
+COSIM_DIR := $(BUILD)/cosim
+COSIM_LIB := $(COSIM_DIR)/sokel_search_cosim.so
+BENCH_DIR := $(BUILD)/logic-bench
+RESET_DIR := $(BUILD)/logic-reset
+
+# smoke expectation
+# first clock edge after release at 55 us, done on the 172nd edge, and the
+# noise-free code of the stand-in filter (011_001110)
+SMOKE_DONE_MIN := 1.764e-3
+SMOKE_DONE_MAX := 1.766e-3
+SMOKE_CODE := 206
+
+.PHONY: test calibrate pytest pending cosim cosim-smoke logic-bench logic-reset clean
+
+test: pytest cosim-smoke pending
+	signoff run signoff/sokel_tune.toml
+
+calibrate: cosim
+	signoff sim signoff/sokel_tune.toml search --corner tt --samples 0
+
+pytest:
+	python3 -m pytest -q tests
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+cosim: $(COSIM_LIB)
+
+# vlnggen names its output after the first argument ending in .v and always
+# exits 0, so it gets a .v link to the wrapper and the library is checked after
+$(COSIM_LIB): $(RTL) $(COSIM_RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	ln -s ../../$(COSIM_RTL) $(COSIM_DIR)/sokel_search_cosim.v
+	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module sokel_search_cosim \
+		../../$(RTL) sokel_search_cosim.v > vlnggen.log 2>&1 || true
+	@test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "d_cosim library not built"; exit 1; }
+
+cosim-smoke: $(COSIM_LIB)
+	ngspice -b benches/cosim_smoke.spice > $(COSIM_DIR)/cosim_smoke.log 2>&1
+	@grep "^[a-z_]* = " $(COSIM_DIR)/cosim_smoke.log
+	@awk -v low=$(SMOKE_DONE_MIN) -v high=$(SMOKE_DONE_MAX) -v expected=$(SMOKE_CODE) \
+		'/^done_time = /{ time = $$3; seen++ } /^code = /{ code = $$3; seen++ } \
+		END { ok = seen == 2 && time + 0 >= low && time + 0 <= high && code + 0 == expected; \
+		print (ok ? "cosim smoke passed" : "cosim smoke FAILED"); exit !ok }' \
+		$(COSIM_DIR)/cosim_smoke.log
+
+logic-bench:
+	verilator --lint-only -Wall $(RTL)
+	mkdir -p $(BENCH_DIR)
+	verilator --binary --timing --timescale 1ns/1ps -Wno-fatal -j 2 \
+		--top-module sokel_search_tb --Mdir $(BENCH_DIR)/obj -o sokel_search_tb \
+		$(RTL) tb/sokel_search_tb.sv > $(BENCH_DIR)/build.log 2>&1 \
+		|| { cat $(BENCH_DIR)/build.log; exit 1; }
+	$(BENCH_DIR)/obj/sokel_search_tb +verilator+quiet > $(BENCH_DIR)/logic_bench.log 2>&1 \
+		|| { cat $(BENCH_DIR)/logic_bench.log; exit 1; }
+	@cat $(BENCH_DIR)/logic_bench.log
+	@grep -q "^failures = [0-9]" $(BENCH_DIR)/logic_bench.log
+
+logic-reset:
+	mkdir -p $(RESET_DIR)
+	iverilog -g2012 -s sokel_search_reset_tb -o $(RESET_DIR)/sokel_search_reset_tb \
+		$(RTL) tb/sokel_search_reset_tb.sv
+	vvp -n $(RESET_DIR)/sokel_search_reset_tb > $(RESET_DIR)/logic_reset.log 2>&1 \
+		|| { cat $(RESET_DIR)/logic_reset.log; exit 1; }
+	@cat $(RESET_DIR)/logic_reset.log
+	@grep -q "^unknown_outputs = [0-9]" $(RESET_DIR)/logic_reset.log
+
+clean:
+	rm -rf $(COSIM_DIR) $(BENCH_DIR) $(RESET_DIR)

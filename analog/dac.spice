@@ -1,0 +1,101 @@
+* tuning dac and bias sinks
+
+.subckt dac_unit vdd vbp vcasc out
+xmirror mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 62.5 nA unit, long L and 32 um2 for matching
+xcascode out vcasc mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wide and short so its Vsg sits about 0.22 V below the mirror's
+.ends
+
+.subckt dac_unit2 vdd vbp vcasc out
+xa vdd vbp vcasc out dac_unit
+xb vdd vbp vcasc out dac_unit
+.ends
+
+.subckt dac_unit4 vdd vbp vcasc out
+xa vdd vbp vcasc out dac_unit2
+xb vdd vbp vcasc out dac_unit2
+.ends
+
+.subckt dac_unit8 vdd vbp vcasc out
+xa vdd vbp vcasc out dac_unit4
+xb vdd vbp vcasc out dac_unit4
+.ends
+
+.subckt dac_unit16 vdd vbp vcasc out
+xa vdd vbp vcasc out dac_unit8
+xb vdd vbp vcasc out dac_unit8
+.ends
+
+.subckt dac_unit32 vdd vbp vcasc out
+xa vdd vbp vcasc out dac_unit16
+xb vdd vbp vcasc out dac_unit16
+.ends
+
+.subckt dac_sink d g vss
+xn d g vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 250 nA unit, long L for output resistance and matching
+.ends
+
+.subckt dac_steer vdd vss code cell out dump
+xinvn codeb code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvp codeb code vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbufn codebuf codeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbufp codebuf codeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* minimum inverters, the switches draw no gate current
+xon out codeb cell vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt so that a low itune node still lets 2 uA through
+xoff dump codebuf cell vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the idle cell keeps flowing into vss, so its cascode stays on
+.ends
+
+.subckt dac vdd vss iref f0 f1 f2 f3 f4 f5 itune ibuf icmp
+
+* reference mirror
+xref0 iref iref vss dac_sink
+xref1 iref iref vss dac_sink
+xref2 iref iref vss dac_sink
+xref3 iref iref vss dac_sink
+
+* bias sinks
+xbuf0 ibuf iref vss dac_sink
+xbuf1 ibuf iref vss dac_sink
+xbuf2 ibuf iref vss dac_sink
+xbuf3 ibuf iref vss dac_sink
+xcmp0 icmp iref vss dac_sink
+xcmp1 icmp iref vss dac_sink
+xcmp2 icmp iref vss dac_sink
+xcmp3 icmp iref vss dac_sink
+
+* pmos reference, 8 units at 0.5 uA
+xleg0 vbp iref vss dac_sink
+xleg1 vbp iref vss dac_sink
+xpref vdd vbp vcasc vbp dac_unit8
+
+* cascode gate
+xcas0 vcasc iref vss dac_sink
+xcb0 vcasc vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcb1 vcasc vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcb2 vcasc vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcb3 vcasc vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror geometry at mirror density, so vcasc sits one mirror Vsg below vdd
+
+* base current
+xbase vdd vbp vcasc itune dac_unit8
+
+* fine cells
+xcell0 vdd vbp vcasc cell0 dac_unit
+xcell1 vdd vbp vcasc cell1 dac_unit2
+xcell2 vdd vbp vcasc cell2 dac_unit4
+xcell3 vdd vbp vcasc cell3 dac_unit8
+xcell4 vdd vbp vcasc cell4 dac_unit16
+xcell5 vdd vbp vcasc cell5 dac_unit32
+
+* code drivers and steering
+xsteer0 vdd vss f0 cell0 itune vss dac_steer
+xsteer1 vdd vss f1 cell1 itune vss dac_steer
+xsteer2 vdd vss f2 cell2 itune vss dac_steer
+xsteer3 vdd vss f3 cell3 itune vss dac_steer
+xsteer4 vdd vss f4 cell4 itune vss dac_steer
+xsteer5 vdd vss f5 cell5 itune vss dac_steer
+.ends

@@ -1,0 +1,28 @@
+* vdta_core: grounded active inductor, gR input and C0 bank
+.subckt vdta_core vdd vss vcm in p z itune t0 t1 t2
+
+* tail bias
+xmd itune itune vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* half a tail device, so each tail carries twice the tuning current
+
+* transconductors
+xgm1 vdd vss p z z itune ota
+xgm2p vdd vss z vcm z itune ota
+xgm2n vdd vss vcm z p itune ota
+xgr vdd vss in p p itune ota scale=0.5
+
+* c0 bank
+xc0 vss z t0 t1 t2 cbank
+
+* anti-latch clamps
+xkz1 vcm vcm z z sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* small, so its leakage at the signal peak stays far below gm'; own well tied to its source
+xkz2 z z vcm vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkp1 vcm vcm p p sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkp2 p p vcm vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated wire loads
+cwz z vss 40f
+cwp p vss 40f
+cwb itune vss 20f
+.ends vdta_core

@@ -1,0 +1,72 @@
+bandpass at the fixed mid code
+.include analog/sokel_tune.spice
+.param ramp = 20u
+
+* supply, mid-rail and reference
+vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vmid vmid 0 dc {vdd/2} pwl(0 0 {ramp} {vdd/2})
+rvcm vmid vcm 2k
+iref vdd iref 1u
+riref vdd iref 100meg
+
+* tone about mid-rail, rising zero crossing at the clock's rising edge
+vtone tone vmid dc 0 ac 1 sin(0 0.1 100k 0 0 0)
+rtone tone in 1k
+
+* clock, running while the comparator is off
+vclock clks 0 pulse(0 {vdd} 0 5n 5n {5u-5n} 10u)
+rclock clks clk 100
+ven ens 0 0
+ren ens en 1k
+
+* fixed code: ctrim 4, ftrim 20
+vhigh high 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+rf0 f0 0 1k
+rf1 f1 0 1k
+rf2 high f2 1k
+rf3 f3 0 1k
+rf4 high f4 1k
+rf5 f5 0 1k
+rt0 t0 0 1k
+rt1 t1 0 1k
+rt2 high t2 1k
+
+xdut vdd 0 vcm iref in out clk en dec f0 f1 f2 f3 f4 f5 t0 t1 t2 sokel_tune
+cload out 0 5p
+
+* replicas at the same code for the formulas
+irefr vdd irefr 1u
+rirefr vdd irefr 100meg
+xdacr vdd 0 irefr f0 f1 f2 f3 f4 f5 itr ibr icr dac
+vibr ibr 0 {vdd-1.2}
+vicr icr 0 {vdd-1.2}
+xdiode itr itr 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vgin gin vcm dc 0 ac 1
+xgm vdd 0 gin vcm gout itr ota
+vgout gout vcm 0
+xgr vdd 0 gin vcm rout itr ota scale=0.5
+vrout rout vcm 0
+xcap 0 ctop t0 t1 t2 cbank
+vcap ctop vcm dc 0 ac 1
+
+.control
+option sparse
+op
+ac dec 200 10k 1meg
+wrdata bandpass_ac.txt mag(v(out))
+let gm = mag(i(vgout))
+let gr = mag(i(vrout))
+let cbank = mag(i(vcap))/(2*pi*frequency)
+meas ac gm_us find gm at=100k
+meas ac gr_us find gr at=100k
+meas ac c_pf find cbank at=100k
+let gm_us = gm_us*1e6
+let gr_us = gr_us*1e6
+let c_pf = c_pf*1e12
+echo "gm_us = $&gm_us"
+echo "gr_us = $&gr_us"
+echo "c_pf = $&c_pf"
+tran 20n 500u 0 100n
+wrdata bandpass_tran.txt v(out)
+.endc
+.end

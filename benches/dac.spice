@@ -1,0 +1,88 @@
+dac code sweep
+vsupply vdd 0 {vdd}
+vsense vdd vdac 0
+iref vdd iref 1u
+riref iref vdd 100meg
+
+* code inputs
+vf0 f0s 0 0
+vf1 f1s 0 0
+vf2 f2s 0 0
+vf3 f3s 0 0
+vf4 f4s 0 0
+vf5 f5s 0 0
+rf0 f0s f0 1k
+rf1 f1s f1 1k
+rf2 f2s f2 1k
+rf3 f3s f3 1k
+rf4 f4s f4 1k
+rf5 f5s f5 1k
+
+* loads
+vbuf ibuf 0 {vdd-0.6}
+vcmp icmp 0 {vdd-0.6}
+vtune itune tuneload 0
+xload tuneload tuneload 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+xdac vdac 0 iref f0 f1 f2 f3 f4 f5 itune ibuf icmp dac
+
+.control
+
+* supply level for the code inputs
+op
+let supply = v(vdd)
+set high = "$&supply"
+setplot const
+let itune = vector(64) * 0
+let idd = vector(64) * 0
+let done = 0
+let code = 0
+destroy op1
+
+* code sweep
+while code < 64
+  let level0 = $high * (floor(code / 1) % 2)
+  let level1 = $high * (floor(code / 2) % 2)
+  let level2 = $high * (floor(code / 4) % 2)
+  let level3 = $high * (floor(code / 8) % 2)
+  let level4 = $high * (floor(code / 16) % 2)
+  let level5 = $high * (floor(code / 32) % 2)
+  alter vf0 dc = $&level0
+  alter vf1 dc = $&level1
+  alter vf2 dc = $&level2
+  alter vf3 dc = $&level3
+  alter vf4 dc = $&level4
+  alter vf5 dc = $&level5
+  op
+  set point = $curplot
+  let tune = i(vtune)
+  let supplied = i(vsense)
+  set tunevalue = "$&tune"
+  set supplyvalue = "$&supplied"
+  setplot const
+  destroy $point
+  let itune[code] = $tunevalue
+  let idd[code] = $supplyvalue
+  let done = done + 1
+  let code = code + 1
+end
+
+* figures, only from a complete sweep
+if done = 64
+  let lsb = (itune[63] - itune[0]) / 63
+  let steps = itune[1,63] - itune[0,62]
+  let min_step_lsb = vecmin(steps) / lsb
+  let ratio_63_0 = itune[63] / itune[0]
+  let itune0_ua = itune[0] * 1e6
+  let itune63_ua = itune[63] * 1e6
+  let idd_ua = (idd[32] - itune[32]) * 1e6
+  echo "min_step_lsb = $&min_step_lsb"
+  echo "ratio_63_0 = $&ratio_63_0"
+  echo "itune0_ua = $&itune0_ua"
+  echo "itune63_ua = $&itune63_ua"
+  echo "idd_ua = $&idd_ua"
+else
+  echo "dac sweep incomplete, no figures"
+end
+.endc
+.end

@@ -1,0 +1,45 @@
+startup from the supply ramp and after an input overload
+.include analog/sokel_tune.spice
+.param ramp = 20u
+.param burst = 300u
+.param burst_end = {burst + 5.25/100k}
+
+* supply, mid-rail and reference
+vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+vmid vmid 0 dc {vdd/2} pwl(0 0 {ramp} {vdd/2})
+rvcm vmid vcm 2k
+iref vdd iref 1u
+riref vdd iref 100meg
+
+* rail-to-rail burst at 100 kHz that stops at its peak
+bburst tone 0 v = v(vmid) + u(time - {burst}) * u({burst_end} - time) * v(vmid) * sin(2*pi*100k*(time - {burst}))
+rtone tone in 1k
+ctone in 0 1p
+
+* clock, comparator off
+vclock clks 0 pulse(0 {vdd} 0 5n 5n {5u-5n} 10u)
+rclock clks clk 100
+ven ens 0 0
+ren ens en 1k
+
+* fixed code: ctrim 4, ftrim 20
+vhigh high 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+rf0 f0 0 1k
+rf1 f1 0 1k
+rf2 high f2 1k
+rf3 f3 0 1k
+rf4 high f4 1k
+rf5 f5 0 1k
+rt0 t0 0 1k
+rt1 t1 0 1k
+rt2 high t2 1k
+
+xdut vdd 0 vcm iref in out clk en dec f0 f1 f2 f3 f4 f5 t0 t1 t2 sokel_tune
+cload out 0 5p
+
+.save v(xdut.z) v(xdut.p) v(vcm) v(in)
+.control
+tran 50n 500u 0 50n
+wrdata startup_tran.txt v(xdut.z) v(xdut.p) v(vcm) v(in)
+.endc
+.end

@@ -1,0 +1,158 @@
+vdta transconductors over the fine code
+vsupply vdd 0 {vdd}
+vmid vcm 0 {vdd/2}
+iref vdd iref 1u
+riref iref vdd 100meg
+
+* code inputs
+vf0 f0s 0 0
+vf1 f1s 0 0
+vf2 f2s 0 0
+vf3 f3s 0 0
+vf4 f4s 0 0
+vf5 f5s 0 0
+rf0 f0s f0 1k
+rf1 f1s f1 1k
+rf2 f2s f2 1k
+rf3 f3s f3 1k
+rf4 f4s f4 1k
+rf5 f5s f5 1k
+xdac vdd 0 iref f0 f1 f2 f3 f4 f5 itune ibuf icmp dac
+vibuf ibuf 0 {vdd-1.2}
+vicmp icmp 0 {vdd-1.2}
+
+* core bias as in vdta_core
+xmd itune itune 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* transconductor and gR, outputs held at mid-rail
+vin gin vcm dc 0 ac 1
+xgm vdd 0 gin vcm gout itune ota
+vgout gout gsense dc 0 ac 0
+rgm gsense vcm 1 noisy=0
+xgr vdd 0 gin vcm rout itune ota scale=0.5
+vrout rout rsense dc 0 ac 0
+rgr rsense vcm 1 noisy=0
+
+* simulation temperature for kT
+btemp tempc 0 v=temper
+
+* degeneration resistors alone, as drawn in each ota
+xra ra 0 0 sky130_fd_pr__res_high_po w=0.35 l=150
+vra ra 0 0.05
+xrr rr 0 0 sky130_fd_pr__res_high_po w=0.35 l=300
+vrr rr 0 0.05
+
+.control
+option sparse
+op
+let supply = v(vdd)
+set high = "$&supply"
+let rdeg = 0.05/abs(i(vra))
+let kt = 1.380649e-23 * (273.15 + v(tempc))
+set ktvalue = "$&kt"
+let rdegr = 0.05/abs(i(vrr))
+set rdegvalue = "$&rdeg"
+set rdegrvalue = "$&rdegr"
+setplot const
+let kgm = vector(64) * 0
+let kgr = vector(64) * 0
+let gmp = vector(64) * 0
+let gmid = vector(64) * 0
+let done = 0
+let code = 0
+
+* device gm over every code
+while code < 64
+  let level0 = $high * (floor(code / 1) % 2)
+  let level1 = $high * (floor(code / 2) % 2)
+  let level2 = $high * (floor(code / 4) % 2)
+  let level3 = $high * (floor(code / 8) % 2)
+  let level4 = $high * (floor(code / 16) % 2)
+  let level5 = $high * (floor(code / 32) % 2)
+  alter vf0 dc = $&level0
+  alter vf1 dc = $&level1
+  alter vf2 dc = $&level2
+  alter vf3 dc = $&level3
+  alter vf4 dc = $&level4
+  alter vf5 dc = $&level5
+  op
+  set point = $curplot
+  let gm1 = @m.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+  let id1 = @m.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+  let gmr = @m.xgr.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+  set gmvalue = "$&gm1"
+  set idvalue = "$&id1"
+  set gmrvalue = "$&gmr"
+  ac lin 1 100k 100k
+  set acpoint = $curplot
+  let g = mag(i(vgout))
+  set gpvalue = "$&g"
+  setplot const
+  destroy $point
+  destroy $acpoint
+  let kgm[code] = $gmvalue * $rdegvalue / 2
+  let kgr[code] = $gmrvalue * $rdegrvalue / 2
+  let gmp[code] = $gpvalue
+  let gmid[code] = $gmvalue / $idvalue
+  let done = done + 1
+  let code = code + 1
+end
+
+if done = 64
+  let gm_ra_min = vecmin(kgm)
+  let gr_ra_min = vecmin(kgr)
+  let k_code0 = kgm[0]
+  let k_code14 = kgm[14]
+  let k_code63 = kgm[63]
+  let gm_us_code0 = gmp[0] * 1e6
+  let gm_us_code14 = gmp[14] * 1e6
+  let gm_us_code32 = gmp[32] * 1e6
+  let gm_us_code63 = gmp[63] * 1e6
+  let gm_ratio_63_0 = gmp[63] / gmp[0]
+  let gmid_code63 = gmid[63]
+  echo "gm_ra_min = $&gm_ra_min"
+  echo "gr_ra_min = $&gr_ra_min"
+  echo "k_code0 = $&k_code0"
+  echo "k_code14 = $&k_code14"
+  echo "k_code63 = $&k_code63"
+  echo "gm_us_code0 = $&gm_us_code0"
+  echo "gm_us_code14 = $&gm_us_code14"
+  echo "gm_us_code32 = $&gm_us_code32"
+  echo "gm_us_code63 = $&gm_us_code63"
+  echo "gm_ratio_63_0 = $&gm_ratio_63_0"
+  echo "gmid_code63 = $&gmid_code63"
+  wrdata vdta_gm.txt gmp kgm
+else
+  echo "vdta sweep incomplete, no figures"
+end
+
+* noise factor and output resistance at the reference code
+alter vf0 dc = 0
+alter vf1 dc = $high
+alter vf2 dc = $high
+alter vf3 dc = $high
+alter vf4 dc = 0
+alter vf5 dc = 0
+op
+ac lin 1 100k 100k
+let gref = mag(i(vgout))
+let grref = mag(i(vrout))
+set grefvalue = "$&gref"
+set grrefvalue = "$&grref"
+noise v(gsense) vin lin 1 100k 100k
+let nf_gm = onoise_spectrum^2 / (4 * $ktvalue * $grefvalue)
+set nfgm = "$&nf_gm"
+noise v(rsense) vin lin 1 100k 100k
+let nf_gr = onoise_spectrum^2 / (4 * $ktvalue * $grrefvalue)
+echo "nf_gm = $nfgm"
+echo "nf_gr = $&nf_gr"
+alter vin ac = 0
+alter vgout ac = 1
+alter vrout ac = 1
+ac lin 1 100k 100k
+let rout_gm_mohm = 1 / abs(real(i(vgout))) / 1e6
+let rout_gr_mohm = 1 / abs(real(i(vrout))) / 1e6
+echo "rout_gm_mohm = $&rout_gm_mohm"
+echo "rout_gr_mohm = $&rout_gr_mohm"
+.endc
+.end

@@ -1,0 +1,74 @@
+# sokel-tune
+
+sokel-tune is a 100 kHz bandpass filter IP for the bio-impedance channel of a SKY130 wearable chip. It
+selects the injected carrier from the electrode signal and, at power-up, tunes its own centre frequency to
+the excitation clock. Its inductor is a single-VDTA grounded active inductor, L = C0/(gm1*gm2), which
+resonates with C1. The series resistor of the classic voltage-mode bandpass is a half-scaled transconductor
+gR, so Q = (gm'/gR)*sqrt(C1/C0) = 2 holds at every code and corner. A 3-bit capacitance trim and a 6-bit
+current DAC set f0, and a two-stage successive-approximation search decides them by comparing the filter
+output with mid-rail at each rising clock edge.
+
+```
+            +------------------------ vdta_core ---------------------------------+
+  in ------>| gR: (in - P) -> P                                                   |
+            | gm1: (P - Z) -> Z    gm2p: (Z - vcm) -> Z    gm2n: (vcm - Z) -> P    |--- P --+--> buffer --> out (5 pF)
+            | C0 bank on Z, clamps on Z and P, tail bias                           |        |
+            +-------------^----------------------------^-------------------------+        +--> comparator --> dec
+                          | itune                      | ctrim[2:0]   C1 bank on P            (P, vcm)   ^ clk, en
+  iref --> dac: base + 6-bit fine                      |                                                  |
+               ^ ftrim[5:0]                            |                                                  |
+               +----------- search logic (SystemVerilog) <------------ dec, clk, rst_n -------------------+
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vcm | input | mid-rail, vdd/2 |
+| iref | input | 1 uA reference current, sourced into the IP |
+| in | input | filter input, carries the excitation tone (200 mV peak-to-peak about vcm) during calibration |
+| out | output | bandpass output, 5 pF load |
+| clk | input | excitation clock, 100 kHz, rising edge at the rising zero crossing of the tone |
+| rst_n | input | low holds the search in reset, release starts it |
+| trim_load, trim_in[8:0] | input | apply an external code in place of the searched one |
+| code[8:0] | output | applied code: ctrim (code[8:6]) and ftrim (code[5:0]) |
+| done | output | search complete, the comparator is off from then on |
+
+The analog top level `analog/sokel_tune.spice` takes the code lines and the comparator enable from the
+search logic `rtl/sokel_search.sv`. In the benches the logic is co-simulated in ngspice through d_cosim
+with a Verilator model built by `make cosim`.
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| ota | analog/ota.spice | lvt NMOS pair with split degeneration, split long-L tails, degenerated lvt PMOS mirror |
+| vdta_core | analog/vdta_core.spice | gm1, gm2p, gm2n, gR, tail bias, C0 bank, clamps on Z and P |
+| cbank | analog/cbank.spice | 14 unit base plus 1, 2 and 4 unit trim, NMOS bottom-plate switches |
+| dac | analog/dac.spice | 8 unit base plus 6-bit cascoded binary cells, 62.5 nA unit, bias for buffer and comparator |
+| buffer | analog/buffer.spice | lvt PMOS source follower, body tied to its source |
+| comparator | analog/comparator.spice | two-stage preamplifier, coupling capacitors reset at the falling edge, StrongARM latch, SR latch |
+| search | rtl/sokel_search.sv | 3 capacitance and 6 fine decisions, 16-vote majority, 172 clock cycles |
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+    make calibrate    # runs the search from power-up at the typical corner and prints its figures
+    make test         # the project's tests: pytest, the d_cosim smoke run, then signoff run
+
+`make test` is what CI runs (`.ci/run`, which installs the packages first). The sign-off command
+`signoff` is a tool that this project needs; it is installed on the design machines and is not part of
+the project. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met the run ends
+SIGNOFF OPEN, and the open items are listed in `signoff/pending`, which `make test` prints.
+
+The Python measurements need numpy, scipy and pytest. The logic needs Verilator and Icarus Verilog,
+and the analog benches ngspice 45 with the SKY130 kit under `$PDK_ROOT`.
+
+## Documents
+
+- doc/design_review.rst: faults found in the plan before design, and what covers each
+- doc/design_notes.rst: design failures met on the way, with cause and fix
