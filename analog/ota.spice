@@ -2,20 +2,20 @@
 .subckt ota vdd vss inp inn out nbias scale=1
 
 * input pair
-xm1 d1 inp s1 vss sky130_fd_pr__nfet_01v8_lvt w={20*scale} l=0.5 ad={5.8*scale} as={5.8*scale} pd={40.58*scale} ps={40.58*scale}
-* wide for weak inversion, ic near 0.1 at code 63
-xm2 out inn s2 vss sky130_fd_pr__nfet_01v8_lvt w={20*scale} l=0.5 ad={5.8*scale} as={5.8*scale} pd={40.58*scale} ps={40.58*scale}
-* wide for weak inversion, ic near 0.1 at code 63
+xm1 d1 inp s1 vss sky130_fd_pr__nfet_01v8_lvt w={40*scale} l=0.5 ad={11.6*scale} as={11.6*scale} pd={80.58*scale} ps={80.58*scale}
+* wide, so the gate-source drop leaves the tail its headroom at ss, 1.62 V, 0 C
+xm2 out inn s2 vss sky130_fd_pr__nfet_01v8_lvt w={40*scale} l=0.5 ad={11.6*scale} as={11.6*scale} pd={80.58*scale} ps={80.58*scale}
+* wide, so the gate-source drop leaves the tail its headroom at ss, 1.62 V, 0 C
 
 * split degeneration
 xrdeg s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l={150/scale}
 * 2*RA, sets k = gm*RA near 6 at the reference code
 
 * split tails
-xmt1 s1 nbias vss vss sky130_fd_pr__nfet_01v8 w={10*scale} l=20 ad={2.9*scale} as={2.9*scale} pd={20.58*scale} ps={20.58*scale}
-* twice the core diode; long l against noise, w for headroom at ss
-xmt2 s2 nbias vss vss sky130_fd_pr__nfet_01v8 w={10*scale} l=20 ad={2.9*scale} as={2.9*scale} pd={20.58*scale} ps={20.58*scale}
-* twice the core diode; long l against noise, w for headroom at ss
+xmt1 s1 nbias vss vss sky130_fd_pr__nfet_01v8 w={14*scale} l=20 ad={4.06*scale} as={4.06*scale} pd={28.58*scale} ps={28.58*scale}
+* twice the core diode; long l against noise, w keeps it saturated under the signal at ss
+xmt2 s2 nbias vss vss sky130_fd_pr__nfet_01v8 w={14*scale} l=20 ad={4.06*scale} as={4.06*scale} pd={28.58*scale} ps={28.58*scale}
+* twice the core diode; long l against noise, w keeps it saturated under the signal at ss
 
 * degenerated pmos mirror
 xrs1 vdd ps1 vss sky130_fd_pr__res_high_po w=0.35 l={20/scale}

@@ -2,7 +2,7 @@
 .subckt vdta_core vdd vss vcm in p z itune t0 t1 t2
 
 * tail bias
-xmd itune itune vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmd itune itune vss vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * half a tail device, so each tail carries twice the tuning current
 
 * transconductors

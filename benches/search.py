@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -165,8 +166,12 @@ def main():
     result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=run, capture_output=True, text=True)
     log = result.stdout + result.stderr
     open(os.path.join(run, "search.log"), "w").write(log)
-    if result.returncode != 0 or "rror" in log:
-        raise SystemExit(f"search: ngspice failed, see {run}/search.log")
+    if result.returncode != 0 or re.search(r"\berror\b", log, re.IGNORECASE):
+        raise SystemExit(f"search: ngspice exited with {result.returncode}, see {run}/search.log")
+    evaluate(run, vdd)
+
+
+def evaluate(run, vdd):
     figures = measure.read_figures(os.path.join(run, "search.log"))
 
     # transient: calibration time, code, distortion, supply current

@@ -22,7 +22,7 @@ vibuf ibuf 0 {vdd-1.2}
 vicmp icmp 0 {vdd-1.2}
 
 * core bias as in vdta_core
-xmd itune itune 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmd itune itune 0 0 sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * transconductor and gR, outputs held at mid-rail
 vin gin vcm dc 0 ac 1

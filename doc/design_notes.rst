@@ -45,7 +45,19 @@ Tail noise over budget (noise row, attempts 1 to 3)
 
    The plan's budget is 5. The tails that reach it leave the slow corner in triode, so the first cut keeps
    w=10, l=20, and the noise row stays open. The ways left are a pair whose body is tied to its source
-   in a deep n-well (about 0.1 V more for the tail, and no gmb), or a lower calibrated k.
+   in a deep n-well (about 0.1 V more for the tail, and no gmb), or a lower calibrated k. With the tails
+   widened for distortion (next entry) the noise factor is 15.4 and the search bench gives 162 uVrms at
+   tt against the specification's 100 uVrms.
+
+Tail in triode under the signal at ss (thd row)
+   At the slow corner the search ends at ctrim 1, ftrim 16, where each tail carries 3 uA. The tails
+   (w=10, l=20) had 0.27 V across them against a saturation voltage of 0.19 V, and the 93 mV swing at
+   the pair's sources took them into triode on the negative peaks. The search bench gave -39.5 dB
+   against -40 dB, nearly all second harmonic on P and Z. Fix: pair w=40 (about 20 mV less gate-source
+   drop) and tails w=14 with the core diode at w=7 (saturation voltage 0.16 V). At the code found at ss,
+   a fixed-code transient on a copy of the slow search deck gave -54.4 dB at out, against -47.2 dB with
+   the wider tails alone and -45.5 dB with the wider pair alone. The cost is noise: the noise factor at
+   tt rose from 14.0 to 15.4 and the search bench's noise from 157 to 162 uVrms.
 
 Clamps
 ------
@@ -105,6 +117,16 @@ Shared reference current
    The bandpass bench first fed the main dac and the replica dac that measures gm' from one iref node,
    so each took half of it, and gm' read 8.7 uS instead of 9.9 uS. Fix: the replica has its own 1 uA
    source.
+
+Error scan matched a net name
+   The search bench failed every run although ngspice finished, because it scanned the log for "rror",
+   which also matches the comparator's mirror nets in the operating-point listing. Fix: the scan looks
+   for the whole word error.
+
+Shared time stamps
+   wrdata prints time to eight digits, so two transient points a few picoseconds apart can share one
+   stamp. The harmonic measurement refused such a record in 2 of 10 mismatch samples. Fix: equal stamps
+   are merged, and a backward step still fails (test in tests/test_measure.py).
 
 Control-language traps
    In an ngspice control block, ``>`` inside ``let`` redirects output to a file (use ``gt``), and a

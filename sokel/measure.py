@@ -105,8 +105,12 @@ def harmonics(time, value, frequency, periods, count=9, end=None):
     """Amplitudes of harmonics 1 to count over the last whole periods."""
     time = np.asarray(time, float)
     value = np.asarray(value, float)
-    if time.size != value.size or time.size < 16 or np.any(np.diff(time) <= 0):
+    if time.size != value.size or time.size < 16 or np.any(np.diff(time) < 0):
         raise MeasureError("the record is not a rising time series")
+
+    # wrdata prints time to eight digits, so two points a few ps apart share a stamp
+    later = np.append(np.diff(time) > 0, True)
+    time, value = time[later], value[later]
     start, end = whole_periods(time, frequency, periods, end)
     points = 64 * count * periods
     grid = start + (end - start) * np.arange(points) / points

@@ -64,6 +64,15 @@ def test_thd_counts_up_to_ninth_harmonic_only():
     assert measure.thd_db(time, value, 100e3, 10) < -80
 
 
+def test_thd_shared_time_stamp_and_backward_step():
+    time, value = sine_record([0.1, 0.001])
+    time[1000] = time[999]
+    assert measure.thd_db(time, value, 100e3, 10) == pytest.approx(-40, abs=0.05)
+    time[1000] = time[998]
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(time, value, 100e3, 10)
+
+
 def test_thd_short_record_fails():
     time, value = sine_record([0.1], periods=5)
     with pytest.raises(measure.MeasureError):
