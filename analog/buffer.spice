@@ -24,4 +24,7 @@ xsource7 vdd ibias out buffer_source
 * follower
 xfollow vss in out out sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * body on its own source for unity gain, wide and short so Vsg stays under 0.4 V at the slow corner
+
+* estimated wire loads
+cwibias ibias vss 5f $ bias gate line along the source units
 .ends

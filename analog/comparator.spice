@@ -113,4 +113,21 @@ xreset_gate_n2 reset en reset_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2
 xreset_gate_p1 reset delay5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
 xreset_gate_p2 reset en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum logic
 
+
+* estimated wire loads
+cwnbias nbias vss 10f $ tail gate line across both preamplifier stages
+cws1n stage1_n vss 5f $ first-stage outputs to the second pair
+cws1p stage1_p vss 5f
+cws2n stage2_n vss 5f $ second-stage outputs to the coupling capacitors
+cws2p stage2_p vss 5f
+cwfarp far_p vss 3f $ coupling capacitor to the latch input
+cwfarn far_n vss 3f
+cwln latch_n vss 2f $ latch nodes, kept short
+cwlp latch_p vss 2f
+cwlx latch_x vss 1f
+cwly latch_y vss 1f
+cwlclk latch_clk vss 5f $ clock line to the tail and four reset devices
+cwreset reset vss 5f $ reset line to both coupling-capacitor switches
+cwq q vss 2f
+cwqb q_bar vss 2f
 .ends comparator

@@ -98,4 +98,15 @@ xsteer2 vdd vss f2 cell2 itune vss dac_steer
 xsteer3 vdd vss f3 cell3 itune vss dac_steer
 xsteer4 vdd vss f4 cell4 itune vss dac_steer
 xsteer5 vdd vss f5 cell5 itune vss dac_steer
+
+* estimated wire loads
+cwiref iref vss 10f $ reference diodes to the bias sinks
+cwvbp vbp vss 20f $ mirror gate line along every unit
+cwvcasc vcasc vss 20f $ cascode gate line along every unit
+cwcell0 cell0 vss 2f $ cell to its steering pair
+cwcell1 cell1 vss 2f
+cwcell2 cell2 vss 2f
+cwcell3 cell3 vss 2f
+cwcell4 cell4 vss 2f
+cwcell5 cell5 vss 2f
 .ends

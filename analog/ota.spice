@@ -26,4 +26,9 @@ xmp1 d1 d1 ps1 vdd sky130_fd_pr__pfet_01v8_lvt w={16*scale} l=8 ad={4.64*scale} 
 * long l for low noise, pole above 5 MHz
 xmp2 out d1 ps2 vdd sky130_fd_pr__pfet_01v8_lvt w={16*scale} l=8 ad={4.64*scale} as={4.64*scale} pd={32.58*scale} ps={32.58*scale}
 * matches xmp1
+
+* estimated wire loads
+cwd1 d1 vss 10f $ mirror gate line across both PMOS
+cws1 s1 vss 5f $ pair source to its tail and resistor
+cws2 s2 vss 5f $ as s1
 .ends ota

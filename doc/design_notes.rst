@@ -59,6 +59,19 @@ Tail in triode under the signal at ss (thd row)
    the wider tails alone and -45.5 dB with the wider pair alone. The cost is noise: the noise factor at
    tt rose from 14.0 to 15.4 and the search bench's noise from 157 to 162 uVrms.
 
+Calibrated k under the plan's budget (open)
+   The plan asks for a calibrated k = gm*RA of 5 to 8 at typical. The search bench of the sign-off run
+   of 2026-12-24 (commit c183279, schematic) ends at ctrim 3, ftrim 11 at tt, where k is 4.59; at slow
+   it is 5.09 (ctrim 0, ftrim 10) and at fast 4.07 (ctrim 7, ftrim 13). Cause: the capacitance search
+   keeps the largest capacitance whose f0 is above the clock at the reference fine code 20. At tt the
+   mid code (ctrim 4, ftrim 20) lies at 100.46 kHz in .ac, which the transient votes judge below the
+   clock (see calibrated f0 above the clock, under Benches), so the search takes ctrim 3 and the fine
+   search goes down 9 codes. Raising the reference code lifts k at every corner, which raises the
+   noise (open row) and the supply current. The budget's lower bound keeps the fine step small, since a
+   step of relative size r in the current moves f0 by about r/(1 + k): at k = 4.59 that is 1/5.59 of r
+   against 1/6 at k = 5, and the f0 rows are met, so the first cut keeps the reference at 20 and the
+   budget is missed by 0.4 at tt.
+
 Clamps
 ------
 
@@ -127,6 +140,15 @@ Shared time stamps
    wrdata prints time to eight digits, so two transient points a few picoseconds apart can share one
    stamp. The harmonic measurement refused such a record in 2 of 10 mismatch samples. Fix: equal stamps
    are merged, and a backward step still fails (test in tests/test_measure.py).
+
+Calibrated f0 above the clock (stretch row f0_calibrated_tight, open at fast)
+   The search bench's .ac at the found code gives 100.96 kHz at tt, 100.93 at slow and 101.70 at fast,
+   each above the clock, although one fine step near the found codes moves f0 by about 0.5 %. In the
+   transient at tt the phase of P against the tone at the clock's rising edge lags the .ac phase at the
+   same frequency by about 3.7 degrees, so the votes say "f0 above" for codes whose .ac centre is
+   still above the clock. The comparator's own delay (3 ns, 0.1 degree) and its preamplifier's
+   bandwidth (28 MHz, 0.2 degree) account for little of it; the cause is not found yet. The 3 % row is
+   met at every corner and over the mismatch samples; the 1.5 % stretch row is missed at fast by 0.2 %.
 
 Control-language traps
    In an ngspice control block, ``>`` inside ``let`` redirects output to a file (use ``gt``), and a

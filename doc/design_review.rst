@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, by reading and hand calculation against the
 specification. Each finding below names a concrete failing case, its fix in the design, and the bench,
 row or test that now covers it. A second reading of the plan added three cases (13 to 15). The results
-are those of the sign-off run named in the README.
+are those of the sign-off run named in the README (2026-12-24, commit c183279, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -22,27 +22,27 @@ are those of the sign-off run named in the README.
      - breaks q
      - R1 is the transconductor gR, half of the ota, so Q = (gm'/gR)*sqrt(C1/C0) at every code and corner.
      - q row at every corner, tuning.q_max
-     - see README
+     - met: q 1.90 to 1.94, q_max 2.07
    * - 2
      - With k of at least 1.6 the current alone moves f0 by a ratio of 1.63, while the RC product
        moves by 1.67, so no code reaches 100 kHz at both passive corners.
      - breaks f0_calibrated
      - 3-bit capacitance trim on C0 and C1 alike, decided first.
      - search at slow and fast
-     - see README
+     - met: f0 100.93 at slow (ctrim 0), 101.70 at fast (ctrim 7)
    * - 3
      - With Z at a rail both gm1 and gm2p saturate and Z stays there when mismatch makes gm2p the
        stronger; power-up starts there.
      - breaks the function
      - Clamps on Z and P to mid-rail, off within the signal swing.
      - startup and startup_mismatch rows
-     - see README
+     - met: 32.1 us worst corner, 22.9 us worst sample
    * - 4
      - A linear DAC into gm' = gm/(1 + k) moves f0 by about 4 % a step at low codes.
      - breaks f0_calibrated
      - Capacitance decided at a reference fine code (20), then the fine code.
      - search prints the code and k
-     - see README
+     - met: codes (3, 11), (0, 10), (7, 13)
    * - 5
      - Noise factor 8 to 11 per output at k near 10 gives 130 to 175 uVrms at 10 pF.
      - breaks noise
@@ -55,25 +55,26 @@ are those of the sign-off run named in the README.
      - Continuously biased preamplifier, coupling capacitors reset at the falling clock edge,
        decision at the rising edge; clock duty 50 +- 0.5 %.
      - f0_calibrated_mismatch, search.vp_offset_mv
-     - see README
+     - met: 100.95 to 101.61 kHz over 10 samples
    * - 7
      - A StrongARM with a small lvt pair has 5.5 mV sigma offset, 4.1 % of f0 at 3 sigma.
      - breaks f0_calibrated_mismatch
      - The preamplifier's gain divides the latch offset.
      - comparator bench, trip point over mismatch samples
-     - see README
+     - trip point -0.65 to +0.25 mV over 10 samples at tt (comparator bench, signoff sim, printed
+       and not gated by a row); f0_calibrated_mismatch met
    * - 8
      - Latch kickback of 25 to 65 fC at each edge puts 3 to 5 mV on P and lifts THD.
      - breaks thd, biases f0
      - The preamplifier keeps the latch off P, and the comparator is off once done.
      - thd row; comparator bench kick_mv
-     - see README
+     - thd met (-54.7 dB at worst); kick_mv 0.0008 mV at tt with the preamplifier
    * - 9
      - A current ratio of 7 with k0 = 1.75 gives a span under 1.353.
      - breaks tuning_span
      - Current ratio of about 9 (71/8) with k0 near 2 at typical.
      - tuning_span row, vdta.gmid_code63
-     - see README
+     - met: span 1.433, I(63)/I(0) 8.87
    * - 10
      - d_cosim restarts its outputs at zero at an operating point, so .ac and .noise see code 0.
      - breaks q, noise, f0
@@ -86,13 +87,13 @@ are those of the sign-off run named in the README.
      - breaks supply_current
      - Calibrated k of at most 8 at typical, every branch counted.
      - supply_current row with the found code printed
-     - see README
+     - met: 28.1 uA at tt
    * - 12
      - Ramp, release, synchroniser and 174 cycles can reach 1.98 ms.
      - risk to calibration_time
      - 172 cycles, done near 1.77 ms.
      - calibration_time at every corner
-     - see README
+     - met: 1.760 ms at every corner
    * - 13
      - With gR in place of R1 and the saturation-current alternative to clamps, a rail-to-rail burst at
        the input can start a lasting oscillation at the fast corner, because gR saturates and Z
@@ -101,7 +102,7 @@ are those of the sign-off run named in the README.
      - Clamps on Z and P are required (the alternative is dropped), and the startup bench's overload
        is a rail-to-rail 100 kHz burst that ends with the input at its peak.
      - startup and startup_mismatch rows
-     - see README
+     - met: overload settles in 23.7 us at worst
    * - 14
      - A search that runs while trim_load is high judges the external code, stores the largest
        capacitance and fine code 0, and reports done; at typical f0 then falls to about 67 kHz.
@@ -109,7 +110,7 @@ are those of the sign-off run named in the README.
      - While trim_load is high before done the search is held in its initial state with done low, and
        starts when trim_load falls.
      - logic bench (held-at-release case) and logic_bench row
-     - see README
+     - met: logic_bench 0 failures
    * - 15
      - No run puts noise on the comparator votes, so logic that acted on the last vote instead of the
        majority would pass every row.
