@@ -117,5 +117,5 @@ are those of the sign-off run named in the README (2026-12-24, commit c183279, s
      - hides a logic fault
      - A search bench on the model with injected noise and mismatch over many seeds, f0 within 3 %.
      - not built yet (model stage); listed in signoff/pending. The logic bench flips one vote in
-       eight and already fails a last-vote decision.
-     - open
+       eight, and the planted fault search_last_vote (a decision on the last vote alone) fails it.
+     - open; the planted last-vote fault is caught by the logic bench

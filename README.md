@@ -53,39 +53,39 @@ with a Verilator model built by `make cosim`.
 
 ## Results
 
-From the `signoff run signoff/sokel_tune.toml` of 2026-12-24 at 23:05 UTC on the sources of commit
-c183279, every block simulated from its schematic (no layout drawn yet). The search figures are those of
-the search bench (power-up, search, then .ac and .noise at the found code in the same ngspice run);
-mismatch rows are over 10 fixed-seed samples at tt.
+From the `signoff run signoff/sokel_tune.toml` made by `.ci/run` on a clean clone of commit RUN_COMMIT
+on 2026-12-25, every block simulated from its schematic (no layout drawn yet). The search figures are
+those of the search bench (power-up, search, then .ac and .noise at the found code in the same ngspice
+run); mismatch rows are over 10 fixed-seed samples at tt.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| f0_calibrated (kHz) | 97 to 103 | 100.96 | 100.93 | 101.70 | met |
-| f0_calibrated_mismatch (kHz) | 97 to 103 | 100.95 to 101.61 | | | met |
-| f0_calibrated_tight (kHz, stretch) | 98.5 to 101.5 | 100.96 | 100.93 | 101.70 | missed at fast (pending) |
-| f0_uncalibrated (kHz, no limit) | | 100.48 | 83.85 | 123.54 | measured |
+| f0_calibrated (kHz) | 97 to 103 | 100.92 | 100.82 | 101.70 | met |
+| f0_calibrated_mismatch (kHz) | 97 to 103 | 100.92 to 101.58 | | | met |
+| f0_calibrated_tight (kHz, stretch) | 98.5 to 101.5 | 100.92 | 100.82 | 101.70 | missed at fast (pending) |
+| f0_uncalibrated (kHz, no limit) | | 100.42 | 83.80 | 123.46 | measured |
 | found code: ctrim, ftrim (k = gm*RA there) | | 3, 11 (4.59) | 0, 10 (5.09) | 7, 13 (4.07) | |
-| q | 1.6 to 2.4 | 1.935 | 1.911 | 1.903 | met |
+| q | 1.6 to 2.4 | 1.936 | 1.911 | 1.904 | met |
 | thd (dB) | at most -40 | -57.7 | -62.7 | -54.7 | met |
 | noise (uVrms, 10 kHz to 1 MHz) | at most 100 | 162.2 | | | missed (pending) |
 | supply_current (uA) | at most 40 | 28.1 | | | met |
 | calibration_time (ms) | at most 2 | 1.760 | 1.760 | 1.760 | met |
-| main_f0_typical (kHz, fixed mid code) | 90 to 110 | 100.46 | | | met |
-| main_gain (dB, fixed mid code) | -1 to 1 | -0.62 | -0.83 | -0.61 | met |
+| main_f0_typical (kHz, fixed mid code) | 90 to 110 | 100.40 | | | met |
+| main_gain (dB, fixed mid code) | -1 to 1 | -0.62 | -0.83 | -0.60 | met |
 | gm_ra (smallest over every code) | at least 1.6 | 2.10 | 2.37 | 1.75 | met |
 | dac_monotonic (smallest step, LSB) | at least 0.1 | 0.999 | 0.999 | 1.000 | met |
 | tuning_span | at least 1.353 | 1.433 | | | met |
-| stability (largest Q over the extreme codes) | at most 3 | 2.04 | 2.02 | 2.07 | met |
+| stability (largest Q over the extreme codes) | at most 3 | 2.04 | 2.02 | 2.08 | met |
 | startup (us) | at most 100 | 20.0 | 32.1 | 19.1 | met |
 | startup_mismatch (us) | at most 100 | 19.96 to 22.91 | | | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | met |
 | model_f0, dynamic_range | | | | | not built yet (pending) |
 | flow_setup_slack, flow_hold_slack, flow_violations | | | | | not built yet (pending) |
 
-The same run ends SIGNOFF OPEN: every failing row is on the pending list, and both planted faults
-(gm2p's output on P, aimed at main_f0_typical; swapped vote counters, aimed at logic_bench) were caught.
-Noise factor per transconductor output at tt is 15.4 (vdta bench), against the plan's budget of 5; the
-design notes give the cause and the three attempts.
+The same run ends SIGNOFF OPEN: every failing row is on the pending list, and the three planted faults
+(gm2p's output on P, aimed at main_f0_typical; swapped vote sense and a decision on the last vote alone,
+both aimed at logic_bench) were caught. Noise factor per transconductor output at tt is 15.4 (vdta
+bench), against the plan's budget of 5; the design notes give the cause and the three attempts.
 
 ## Commands
 
