@@ -19,14 +19,15 @@ xmirror_ref vref ibias mirror_ref_source vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2
 xref vref vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow and long: about vt + 0.2 V, tracks the latch pair
 xref_cap vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ holds vref against the reset switches' charge
 
-* preamplifier first stage, 1.5 uA a side
+* preamplifier first stage, 2 uA a side
 xpre1_a stage1_n inp tail1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, area keeps its offset inside the linear range
 xpre1_b stage1_p inn tail1 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, area keeps its offset inside the linear range
 xtail1_a tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
 xtail1_b tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
 xtail1_c tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
-xload1_a vdd stage1_n vss sky130_fd_pr__res_high_po w=0.35 l=160 $ 150 kohm, gain about 6
-xload1_b vdd stage1_p vss sky130_fd_pr__res_high_po w=0.35 l=160 $ 150 kohm, gain about 6
+xtail1_d tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xload1_a vdd stage1_n vss sky130_fd_pr__res_high_po w=0.35 l=120 $ 112 kohm, gain about 6 with the pole above 20 MHz under the wire load at ss
+xload1_b vdd stage1_p vss sky130_fd_pr__res_high_po w=0.35 l=120 $ 112 kohm, gain about 6 with the pole above 20 MHz under the wire load at ss
 
 * preamplifier second stage, 2.5 uA a side
 xpre2_a stage2_n stage1_p tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short L for bandwidth

@@ -60,11 +60,11 @@ Tail in triode under the signal at ss (thd row)
    tt rose from 14.0 to 15.4 and the search bench's noise from 157 to 162 uVrms.
 
 Calibrated k under the plan's budget (open)
-   The plan asks for a calibrated k = gm*RA of 5 to 8 at typical. The search bench of the sign-off run
-   of 2026-12-24 (commit c183279, schematic) ends at ctrim 3, ftrim 11 at tt, where k is 4.59; at slow
+   The plan asks for a calibrated k = gm*RA of 5 to 8 at typical. The search bench of the sign-off runs
+   of 2026-12-24 (commit c183279) and of the README (commit edcb0a4), both on the schematic, ends at ctrim 3, ftrim 11 at tt, where k is 4.59; at slow
    it is 5.09 (ctrim 0, ftrim 10) and at fast 4.07 (ctrim 7, ftrim 13). Cause: the capacitance search
    keeps the largest capacitance whose f0 is above the clock at the reference fine code 20. At tt the
-   mid code (ctrim 4, ftrim 20) lies at 100.46 kHz in .ac, which the transient votes judge below the
+   mid code (ctrim 4, ftrim 20) lies at 100.40 kHz in .ac (bandpass bench), which the transient votes judge below the
    clock (see calibrated f0 above the clock, under Benches), so the search takes ctrim 3 and the fine
    search goes down 9 codes. Raising the reference code lifts k at every corner, which raises the
    noise (open row) and the supply current. The budget's lower bound keeps the fine step small, since a
@@ -107,6 +107,17 @@ Buffer noise
    buffer gave 31 uVrms against 20 planned. Fix: current-source units of w=1, l=6 in strong inversion
    and a wider follower; 18 to 22 uVrms over the corners.
 
+Comparator
+----------
+
+Preamplifier bandwidth under the wire loads
+   With the estimated wire loads added (5 fF on each preamplifier output), the comparator bench's
+   preamplifier bandwidth fell from 21.0 to 19.0 MHz at slow, under the plan's 20 MHz; the first stage's
+   150 kohm load set the pole. Fix: a fourth tail unit (2 uA a side) and 112 kohm loads, the same
+   gain (25.3 dB at slow) with the pole 1.33 times higher: 21.2 MHz at slow, 27.9 at tt and 35.0 at
+   fast (signoff sim of the comparator bench at each corner). The comparator draws 1 uA more while
+   it is on; it is off after done, so the supply_current row does not see it.
+
 Search logic and co-simulation
 ------------------------------
 
@@ -142,8 +153,8 @@ Shared time stamps
    are merged, and a backward step still fails (test in tests/test_measure.py).
 
 Calibrated f0 above the clock (stretch row f0_calibrated_tight, open at fast)
-   The search bench's .ac at the found code gives 100.96 kHz at tt, 100.93 at slow and 101.70 at fast,
-   each above the clock, although one fine step near the found codes moves f0 by about 0.5 %. In the
+   In the sign-off run named in the README, the search bench's .ac at the found code gives 100.92 kHz
+   at tt, 100.82 at slow and 101.70 at fast, each above the clock, although one fine step near the found codes moves f0 by about 0.5 %. In the
    transient at tt the phase of P against the tone at the clock's rising edge lags the .ac phase at the
    same frequency by about 3.7 degrees, so the votes say "f0 above" for codes whose .ac centre is
    still above the clock. The comparator's own delay (3 ns, 0.1 degree) and its preamplifier's

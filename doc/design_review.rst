@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, by reading and hand calculation against the
 specification. Each finding below names a concrete failing case, its fix in the design, and the bench,
 row or test that now covers it. A second reading of the plan added three cases (13 to 15). The results
-are those of the sign-off run named in the README (2026-12-24, commit c183279, schematic).
+are those of the sign-off run named in the README (commit edcb0a4, schematic), except where a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,7 @@ are those of the sign-off run named in the README (2026-12-24, commit c183279, s
      - breaks f0_calibrated
      - 3-bit capacitance trim on C0 and C1 alike, decided first.
      - search at slow and fast
-     - met: f0 100.93 at slow (ctrim 0), 101.70 at fast (ctrim 7)
+     - met: f0 100.82 at slow (ctrim 0), 101.70 at fast (ctrim 7)
    * - 3
      - With Z at a rail both gm1 and gm2p saturate and Z stays there when mismatch makes gm2p the
        stronger; power-up starts there.
@@ -55,20 +55,20 @@ are those of the sign-off run named in the README (2026-12-24, commit c183279, s
      - Continuously biased preamplifier, coupling capacitors reset at the falling clock edge,
        decision at the rising edge; clock duty 50 +- 0.5 %.
      - f0_calibrated_mismatch, search.vp_offset_mv
-     - met: 100.95 to 101.61 kHz over 10 samples
+     - met: 100.92 to 101.58 kHz over 10 samples
    * - 7
      - A StrongARM with a small lvt pair has 5.5 mV sigma offset, 4.1 % of f0 at 3 sigma.
      - breaks f0_calibrated_mismatch
      - The preamplifier's gain divides the latch offset.
      - comparator bench, trip point over mismatch samples
-     - trip point -0.65 to +0.25 mV over 10 samples at tt (comparator bench, signoff sim, printed
-       and not gated by a row); f0_calibrated_mismatch met
+     - trip point -0.15 to +0.15 mV over 10 samples at tt (comparator bench by signoff sim on the
+       sources of the README's run, not gated by a row); f0_calibrated_mismatch met
    * - 8
      - Latch kickback of 25 to 65 fC at each edge puts 3 to 5 mV on P and lifts THD.
      - breaks thd, biases f0
      - The preamplifier keeps the latch off P, and the comparator is off once done.
      - thd row; comparator bench kick_mv
-     - thd met (-54.7 dB at worst); kick_mv 0.0008 mV at tt with the preamplifier
+     - thd met (-54.7 dB at worst); kick_mv 0.0004 mV at tt (same signoff sim run)
    * - 9
      - A current ratio of 7 with k0 = 1.75 gives a span under 1.353.
      - breaks tuning_span
