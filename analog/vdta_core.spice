@@ -1,9 +1,9 @@
 * vdta_core: grounded active inductor, gR input and C0 bank
+.include tail_bias.spice
 .subckt vdta_core vdd vss vcm in p z itune t0 t1 t2
 
 * tail bias
-xmd itune itune vss vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* half a tail device, so each tail carries twice the tuning current
+xbias itune vss tail_bias
 
 * transconductors
 xgm1 vdd vss p z z itune ota

@@ -40,7 +40,7 @@ rirefr vdd irefr 100meg
 xdacr vdd 0 irefr f0 f1 f2 f3 f4 f5 itr ibr icr dac
 vibr ibr 0 {vdd-1.2}
 vicr icr 0 {vdd-1.2}
-xdiode itr itr 0 0 sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xdiode itr 0 tail_bias
 vgin gin vcm dc 0 ac 1
 xgm vdd 0 gin vcm gout itr ota
 vgout gout vcm 0

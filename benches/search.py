@@ -19,7 +19,7 @@ SAVE_FROM = 1.6e-3
 PERIODS = 10
 FIRST_CODE = (4, 20)
 CODE_LINES = ["f0", "f1", "f2", "f3", "f4", "f5", "t0", "t1", "t2"]
-DIODE_CURRENT = "@m.xdut.xcore.xmd.msky130_fd_pr__nfet_01v8[id]"
+DIODE_CURRENT = "@m.xdut.xcore.xbias.xmd.msky130_fd_pr__nfet_01v8[id]"
 PAIR_GM = "@m.xdut.xcore.xgm1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]"
 
 

@@ -1,4 +1,5 @@
 vdta transconductors over the fine code
+.include analog/tail_bias.spice
 vsupply vdd 0 {vdd}
 vmid vcm 0 {vdd/2}
 iref vdd iref 1u
@@ -22,7 +23,7 @@ vibuf ibuf 0 {vdd-1.2}
 vicmp icmp 0 {vdd-1.2}
 
 * core bias as in vdta_core
-xmd itune itune 0 0 sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xbias itune 0 tail_bias
 
 * transconductor and gR, outputs held at mid-rail
 vin gin vcm dc 0 ac 1

@@ -45,6 +45,7 @@ with a Verilator model built by `make cosim`.
 |---|---|---|
 | ota | analog/ota.spice | lvt NMOS pair with split degeneration, split long-L tails, degenerated lvt PMOS mirror |
 | vdta_core | analog/vdta_core.spice | gm1, gm2p, gm2n, gR, tail bias, C0 bank, clamps on Z and P |
+| tail_bias | analog/tail_bias.spice | diode for the tails' gate voltage, in the core and in the benches' gm' replicas |
 | cbank | analog/cbank.spice | 14 unit base plus 1, 2 and 4 unit trim, NMOS bottom-plate switches |
 | dac | analog/dac.spice | 8 unit base plus 6-bit cascoded binary cells, 62.5 nA unit, bias for buffer and comparator |
 | buffer | analog/buffer.spice | lvt PMOS source follower, body tied to its source |
