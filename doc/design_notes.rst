@@ -61,7 +61,7 @@ Tail in triode under the signal at ss (thd row)
 
 Calibrated k under the plan's budget (open)
    The plan asks for a calibrated k = gm*RA of 5 to 8 at typical. The search bench of the sign-off runs
-   of 2026-12-24 (commit c183279) and of the README (commit 9e728c3), both on the schematic, ends at ctrim 3, ftrim 11 at tt, where k is 4.59; at slow
+   of 2026-12-24 (commit c183279) and of the README (commit a88f962), both on the schematic, ends at ctrim 3, ftrim 11 at tt, where k is 4.59; at slow
    it is 5.09 (ctrim 0, ftrim 10) and at fast 4.07 (ctrim 7, ftrim 13). Cause: the capacitance search
    keeps the largest capacitance whose f0 is above the clock at the reference fine code 20. At tt the
    mid code (ctrim 4, ftrim 20) lies at 100.40 kHz in .ac (bandpass bench), which the transient votes judge below the

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, by reading and hand calculation against the
 specification. Each finding below names a concrete failing case, its fix in the design, and the bench,
 row or test that now covers it. A second reading of the plan added three cases (13 to 15). The results
-are those of the sign-off run named in the README (commit 9e728c3, schematic), except where a row names another run.
+are those of the sign-off run named in the README (commit a88f962, schematic), except where a row names another run.
 
 .. list-table::
    :header-rows: 1

@@ -54,7 +54,7 @@ with a Verilator model built by `make cosim`.
 
 ## Results
 
-From the `signoff run signoff/sokel_tune.toml` made by `.ci/run` on a clean clone of commit 9e728c3
+From the `signoff run signoff/sokel_tune.toml` made by `.ci/run` on a clean clone of commit a88f962
 on 2026-12-25, every block simulated from its schematic (no layout drawn yet). The search figures are
 those of the search bench (power-up, search, then .ac and .noise at the found code in the same ngspice
 run); mismatch rows are over 10 fixed-seed samples at tt.
