@@ -2,33 +2,38 @@
 .subckt ota vdd vss inp inn out nbias scale=1
 
 * input pair
-xm1 d1 inp s1 vss sky130_fd_pr__nfet_01v8_lvt w={40*scale} l=0.5 ad={11.6*scale} as={11.6*scale} pd={80.58*scale} ps={80.58*scale}
-* wide, so the gate-source drop leaves the tail its headroom at ss, 1.62 V, 0 C
-xm2 out inn s2 vss sky130_fd_pr__nfet_01v8_lvt w={40*scale} l=0.5 ad={11.6*scale} as={11.6*scale} pd={80.58*scale} ps={80.58*scale}
-* wide, so the gate-source drop leaves the tail its headroom at ss, 1.62 V, 0 C
+xm1 d1 inp s1 s1 sky130_fd_pr__nfet_01v8_lvt w={80*scale} l=0.5 ad={11.6*scale} as={11.6*scale} pd={84.64*scale} ps={84.64*scale}
+* inversion coefficient under 0.1 and vgs 0.44 V at slow at the top current; body on its own source
+xm2 out inn s2 s2 sky130_fd_pr__nfet_01v8_lvt w={80*scale} l=0.5 ad={11.6*scale} as={11.6*scale} pd={84.64*scale} ps={84.64*scale}
+* matches xm1; short l keeps its gate-drain and drain-well load off the mirror pole
 
 * split degeneration
-xrdeg s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l={150/scale}
-* 2*RA, sets k = gm*RA near 6 at the reference code
+xra1 s1 tail vss sky130_fd_pr__res_high_po w=0.35 l={70/scale}
+* one 70 kohm unit, the one that gm_bias copies
+xra2 s2 tail vss sky130_fd_pr__res_high_po w=0.35 l={70/scale}
+* matches xra1
 
-* split tails
-xmt1 s1 nbias vss vss sky130_fd_pr__nfet_01v8 w={14*scale} l=20 ad={4.06*scale} as={4.06*scale} pd={28.58*scale} ps={28.58*scale}
-* twice the core diode; long l against noise, w keeps it saturated under the signal at ss
-xmt2 s2 nbias vss vss sky130_fd_pr__nfet_01v8 w={14*scale} l=20 ad={4.06*scale} as={4.06*scale} pd={28.58*scale} ps={28.58*scale}
-* twice the core diode; long l against noise, w keeps it saturated under the signal at ss
+* common tail
+xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w={40*scale} l=2 ad={5.8*scale} as={5.8*scale} pd={44.64*scale} ps={44.64*scale}
+* twice the bias diode; wide for 0.1 V beyond saturation at slow, its noise cancels at out
 
 * degenerated pmos mirror
-xrs1 vdd ps1 vss sky130_fd_pr__res_high_po w=0.35 l={20/scale}
-* about 20 kohm, cuts mirror noise while keeping headroom at code 63
-xrs2 vdd ps2 vss sky130_fd_pr__res_high_po w=0.35 l={20/scale}
+xrs1 vdd ps1 vss sky130_fd_pr__res_high_po w=0.35 l={140/scale}
+* two units long, 0.28 V at 2 uA against mirror noise
+xrs2 vdd ps2 vss sky130_fd_pr__res_high_po w=0.35 l={140/scale}
 * matches xrs1
-xmp1 d1 d1 ps1 vdd sky130_fd_pr__pfet_01v8_lvt w={16*scale} l=8 ad={4.64*scale} as={4.64*scale} pd={32.58*scale} ps={32.58*scale}
-* long l for low noise, pole above 5 MHz
-xmp2 out d1 ps2 vdd sky130_fd_pr__pfet_01v8_lvt w={16*scale} l=8 ad={4.64*scale} as={4.64*scale} pd={32.58*scale} ps={32.58*scale}
+xmp1 d1 d1 ps1 ps1 sky130_fd_pr__pfet_01v8_lvt w={16*scale} l=1 ad={4.64*scale} as={4.64*scale} pd={32.58*scale} ps={32.58*scale}
+* near weak inversion for low source-gate drop at slow; small gate for the mirror pole
+xmp2 out d1 ps2 ps2 sky130_fd_pr__pfet_01v8_lvt w={16*scale} l=1 ad={4.64*scale} as={4.64*scale} pd={32.58*scale} ps={32.58*scale}
 * matches xmp1
+
+* mirror lead
+xcc ps2 vdd sky130_fd_pr__cap_mim_m3_1 w=8 l={8*scale}
+* zero at xrs2 that cancels the mirror pole's lag at 100 kHz; it tracks the RC product
 
 * estimated wire loads
 cwd1 d1 vss 10f $ mirror gate line across both PMOS
-cws1 s1 vss 5f $ pair source to its tail and resistor
+cws1 s1 vss 5f $ pair source to its resistor
 cws2 s2 vss 5f $ as s1
+cwt tail vss 5f $ common node between the resistors and the tail
 .ends ota

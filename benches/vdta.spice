@@ -37,10 +37,10 @@ rgr rsense vcm 1 noisy=0
 * simulation temperature for kT
 btemp tempc 0 v=temper
 
-* degeneration resistors alone, as drawn in each ota
-xra ra 0 0 sky130_fd_pr__res_high_po w=0.35 l=150
+* degeneration unit, and the gR instance's twice as long
+xra ra 0 0 sky130_fd_pr__res_high_po w=0.35 l=70
 vra ra 0 0.05
-xrr rr 0 0 sky130_fd_pr__res_high_po w=0.35 l=300
+xrr rr 0 0 sky130_fd_pr__res_high_po w=0.35 l=140
 vrr rr 0 0.05
 
 .control
@@ -91,8 +91,8 @@ while code < 64
   setplot const
   destroy $point
   destroy $acpoint
-  let kgm[code] = $gmvalue * $rdegvalue / 2
-  let kgr[code] = $gmrvalue * $rdegrvalue / 2
+  let kgm[code] = $gmvalue * $rdegvalue
+  let kgr[code] = $gmrvalue * $rdegrvalue
   let gmp[code] = $gpvalue
   let gmid[code] = $gmvalue / $idvalue
   let done = done + 1
@@ -140,9 +140,32 @@ let gref = mag(i(vgout))
 let grref = mag(i(vrout))
 set grefvalue = "$&gref"
 set grrefvalue = "$&grref"
-noise v(gsense) vin lin 1 100k 100k
-let nf_gm = onoise_spectrum^2 / (4 * $ktvalue * $grefvalue)
+let phase_lag_deg = -180 / pi * ph(i(vgout))
+echo "phase_lag_deg = $&phase_lag_deg"
+
+* noise factor of each output and the gm output's shares by group
+noise v(gsense) vin lin 1 100k 100k 1
+let total = onoise_spectrum^2
+let nf_gm = total / (4 * $ktvalue * $grefvalue)
 set nfgm = "$&nf_gm"
+let tail = onoise.m.xgm.xmt.msky130_fd_pr__nfet_01v8^2
+let degeneration = onoise_r.xgm.xra1.rbody^2 + onoise_r.xgm.xra1.rhead^2 + onoise_r.xgm.xra2.rbody^2 + onoise_r.xgm.xra2.rhead^2
+let mirror_devices = onoise.m.xgm.xmp1.msky130_fd_pr__pfet_01v8_lvt^2 + onoise.m.xgm.xmp2.msky130_fd_pr__pfet_01v8_lvt^2
+let mirror_resistors = onoise_r.xgm.xrs1.rbody^2 + onoise_r.xgm.xrs1.rhead^2 + onoise_r.xgm.xrs2.rbody^2 + onoise_r.xgm.xrs2.rhead^2
+let pair = onoise.m.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xgm.xm2.msky130_fd_pr__nfet_01v8_lvt^2
+let share_tail_pct = 100 * tail / total
+let share_degeneration_pct = 100 * degeneration / total
+let share_mirror_devices_pct = 100 * mirror_devices / total
+let share_mirror_resistors_pct = 100 * mirror_resistors / total
+let share_pair_pct = 100 * pair / total
+* the dac's devices are counted as the rest of the total, so that its redesign needs no list here
+let share_bias_dac_pct = 100 * (total - tail - degeneration - mirror_devices - mirror_resistors - pair) / total
+echo "share_tail_pct = $&share_tail_pct"
+echo "share_degeneration_pct = $&share_degeneration_pct"
+echo "share_mirror_devices_pct = $&share_mirror_devices_pct"
+echo "share_mirror_resistors_pct = $&share_mirror_resistors_pct"
+echo "share_pair_pct = $&share_pair_pct"
+echo "share_bias_dac_pct = $&share_bias_dac_pct"
 noise v(rsense) vin lin 1 100k 100k
 let nf_gr = onoise_spectrum^2 / (4 * $ktvalue * $grrefvalue)
 echo "nf_gm = $nfgm"
