@@ -2,7 +2,7 @@
 
 .subckt dac_unit vdd vbp vcasc out
 xmirror mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 62.5 nA unit, long L and 32 um2 for matching
+* a thirtieth of the gm_bias current, long L and 32 um2 for matching
 xcascode out vcasc mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * wide and short so its Vsg sits about 0.22 V below the mirror's
 .ends
@@ -44,12 +44,12 @@ xbufn codebuf codeb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 xbufp codebuf codeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * minimum inverters, the switches draw no gate current
 xon out codeb cell vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* lvt so that a low itune node still lets 2 uA through
+* lvt so that a low itune node still lets 1.5 uA through
 xoff dump codebuf cell vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the idle cell keeps flowing into vss, so its cascode stays on
 .ends
 
-.subckt dac vdd vss iref f0 f1 f2 f3 f4 f5 itune ibuf icmp
+.subckt dac vdd vss iref igm f0 f1 f2 f3 f4 f5 itune ibuf icmp
 
 * reference mirror
 xref0 iref iref vss dac_sink
@@ -67,10 +67,11 @@ xcmp1 icmp iref vss dac_sink
 xcmp2 icmp iref vss dac_sink
 xcmp3 icmp iref vss dac_sink
 
-* pmos reference, 8 units at 0.5 uA
-xleg0 vbp iref vss dac_sink
-xleg1 vbp iref vss dac_sink
-xpref vdd vbp vcasc vbp dac_unit8
+* pmos reference, 15 units carrying the gm_bias output
+xpref0 vdd igm vcasc igm dac_unit8
+xpref1 vdd igm vcasc igm dac_unit4
+xpref2 vdd igm vcasc igm dac_unit2
+xpref3 vdd igm vcasc igm dac_unit
 
 * cascode gate
 xcas0 vcasc iref vss dac_sink
@@ -78,18 +79,22 @@ xcb0 vcasc vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.5
 xcb1 vcasc vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcb2 vcasc vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcb3 vcasc vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* mirror geometry at mirror density, so vcasc sits one mirror Vsg below vdd
+xcb4 vcasc vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcb5 vcasc vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcb6 vcasc vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror geometry near unit density at tt, so vcasc sits one mirror Vsg below vdd
 
-* base current
-xbase vdd vbp vcasc itune dac_unit8
+* base current, 24 units
+xbase0 vdd igm vcasc itune dac_unit16
+xbase1 vdd igm vcasc itune dac_unit8
 
 * fine cells
-xcell0 vdd vbp vcasc cell0 dac_unit
-xcell1 vdd vbp vcasc cell1 dac_unit2
-xcell2 vdd vbp vcasc cell2 dac_unit4
-xcell3 vdd vbp vcasc cell3 dac_unit8
-xcell4 vdd vbp vcasc cell4 dac_unit16
-xcell5 vdd vbp vcasc cell5 dac_unit32
+xcell0 vdd igm vcasc cell0 dac_unit
+xcell1 vdd igm vcasc cell1 dac_unit2
+xcell2 vdd igm vcasc cell2 dac_unit4
+xcell3 vdd igm vcasc cell3 dac_unit8
+xcell4 vdd igm vcasc cell4 dac_unit16
+xcell5 vdd igm vcasc cell5 dac_unit32
 
 * code drivers and steering
 xsteer0 vdd vss f0 cell0 itune vss dac_steer
@@ -101,7 +106,7 @@ xsteer5 vdd vss f5 cell5 itune vss dac_steer
 
 * estimated wire loads
 cwiref iref vss 10f $ reference diodes to the bias sinks
-cwvbp vbp vss 20f $ mirror gate line along every unit
+cwigm igm vss 20f $ mirror gate line along every unit
 cwvcasc vcasc vss 20f $ cascode gate line along every unit
 cwcell0 cell0 vss 2f $ cell to its steering pair
 cwcell1 cell1 vss 2f

@@ -4,7 +4,8 @@
 .subckt sokel_tune vdd vss vcm iref in out clk en dec f0 f1 f2 f3 f4 f5 t0 t1 t2
 
 * tuning current and bias
-xdac vdd vss iref f0 f1 f2 f3 f4 f5 itune ibuf icmp dac
+xgmb vdd vss iref igm gm_bias
+xdac vdd vss iref igm f0 f1 f2 f3 f4 f5 itune ibuf icmp dac
 
 * resonator
 xcore vdd vss vcm in p z itune t0 t1 t2 vdta_core
@@ -18,6 +19,7 @@ xcmp vdd vss p vcm clk en icmp dec comparator
 
 * estimated wire loads
 cwitune itune vss 30f
+cwigm igm vss 10f
 cwp p vss 60f
 cwout out vss 30f
 cwbuf ibuf vss 20f

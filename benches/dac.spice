@@ -1,4 +1,5 @@
 dac code sweep
+.include analog/tail_bias.spice
 vsupply vdd 0 {vdd}
 vsense vdd vdac 0
 iref vdd iref 1u
@@ -22,9 +23,11 @@ rf5 f5s f5 1k
 vbuf ibuf 0 {vdd-0.6}
 vcmp icmp 0 {vdd-0.6}
 vtune itune tuneload 0
-xload tuneload tuneload 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload tuneload 0 tail_bias
 
-xdac vdac 0 iref f0 f1 f2 f3 f4 f5 itune ibuf icmp dac
+* tuning current from the constant-gm reference
+xgmb vdac 0 iref igm gm_bias
+xdac vdac 0 iref igm f0 f1 f2 f3 f4 f5 itune ibuf icmp dac
 
 .control
 
