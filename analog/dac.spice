@@ -84,9 +84,11 @@ xcb5 vcasc vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.5
 xcb6 vcasc vcasc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * mirror geometry near unit density at tt, so vcasc sits one mirror Vsg below vdd
 
-* base current, 24 units
+* base current, 22 units
+* the pair's gm/Id falls at the top codes, so the current ratio is 85/22 for an f0 span of 1.36
 xbase0 vdd igm vcasc itune dac_unit16
-xbase1 vdd igm vcasc itune dac_unit8
+xbase1 vdd igm vcasc itune dac_unit4
+xbase2 vdd igm vcasc itune dac_unit2
 
 * fine cells
 xcell0 vdd igm vcasc cell0 dac_unit

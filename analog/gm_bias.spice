@@ -22,8 +22,8 @@ xn2n d2 a s s sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.
 xn2o d2 a s s sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xn2p d2 a s s sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * bodies on s, in an isolated p-well, so no body effect enters n*UT*ln(M)
-xr s vss vss sky130_fd_pr__res_high_po w=0.35 l=75
-* one RA unit, about 75 kohm at tt
+xr s vss vss sky130_fd_pr__res_high_po w=0.35 l=70
+* one RA unit, 70 kohm at tt
 
 * nmos cascode
 xd e e a vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -28,7 +28,7 @@ xmp2 out d1 ps2 ps2 sky130_fd_pr__pfet_01v8_lvt w={16*scale} l=1 ad={4.64*scale}
 * matches xmp1
 
 * mirror lead
-xcc ps2 vdd sky130_fd_pr__cap_mim_m3_1 w=8 l={8*scale}
+xcc ps2 vdd sky130_fd_pr__cap_mim_m3_1 w={8*sqrt(scale)} l={8*sqrt(scale)}
 * zero at xrs2 that cancels the mirror pole's lag at 100 kHz; it tracks the RC product
 
 * estimated wire loads

@@ -11,6 +11,11 @@ xgm2p vdd vss z vcm z itune ota
 xgm2n vdd vss vcm z p itune ota
 xgr vdd vss in p p itune ota scale=0.5
 
+* loss restore
+xgq vdd vss p vcm p itune ota scale=0.0909
+* an eleventh of gm' in positive feedback, so a negative conductance that tracks the outputs' loss
+* (about 0.09 gm' at every corner) and keeps Q and the peak gain near the formula
+
 * c0 bank
 xc0 vss z t0 t1 t2 cbank
 

@@ -19,17 +19,17 @@ rclock clks clk 100
 ven ens 0 0
 ren ens en 1k
 
-* fixed code: ctrim 4, ftrim 20
+* fixed code: ctrim 3, ftrim 32
 vhigh high 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rf0 f0 0 1k
 rf1 f1 0 1k
-rf2 high f2 1k
+rf2 f2 0 1k
 rf3 f3 0 1k
-rf4 high f4 1k
-rf5 f5 0 1k
-rt0 t0 0 1k
-rt1 t1 0 1k
-rt2 high t2 1k
+rf4 f4 0 1k
+rf5 high f5 1k
+rt0 high t0 1k
+rt1 high t1 1k
+rt2 t2 0 1k
 
 xdut vdd 0 vcm iref in out clk en dec f0 f1 f2 f3 f4 f5 t0 t1 t2 sokel_tune
 cload out 0 5p
@@ -37,7 +37,8 @@ cload out 0 5p
 * replicas at the same code for the formulas
 irefr vdd irefr 1u
 rirefr vdd irefr 100meg
-xdacr vdd 0 irefr f0 f1 f2 f3 f4 f5 itr ibr icr dac
+xgmbr vdd 0 irefr igmr gm_bias
+xdacr vdd 0 irefr igmr f0 f1 f2 f3 f4 f5 itr ibr icr dac
 vibr ibr 0 {vdd-1.2}
 vicr icr 0 {vdd-1.2}
 xdiode itr 0 tail_bias

@@ -18,7 +18,8 @@ rf2 f2s f2 1k
 rf3 f3s f3 1k
 rf4 f4s f4 1k
 rf5 f5s f5 1k
-xdac vdd 0 iref f0 f1 f2 f3 f4 f5 itune ibuf icmp dac
+xgmb vdd 0 iref igm gm_bias
+xdac vdd 0 iref igm f0 f1 f2 f3 f4 f5 itune ibuf icmp dac
 vibuf ibuf 0 {vdd-1.2}
 vicmp icmp 0 {vdd-1.2}
 
