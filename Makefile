@@ -6,6 +6,19 @@ COSIM_LIB := $(COSIM_DIR)/sokel_search_cosim.so
 BENCH_DIR := $(BUILD)/logic-bench
 RESET_DIR := $(BUILD)/logic-reset
 
+# python for the measurements
+# the benches that signoff starts call plain python3, so the venv leads PATH for every recipe
+PYTHON ?= python3
+VENV := $(BUILD)/venv
+VENV_READY := $(VENV)/installed
+PYTHON_PACKAGES := numpy scipy pytest
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+# runs outside CI
+AMPLITUDE_DIR := $(BUILD)/amplitude-gap
+AMPLITUDE_CORNERS := tt fast
+AMPLITUDE_LEVELS_MVPP := 100 200
+
 # smoke expectation
 # first clock edge after release at 55 us, done on the 172nd edge, and the
 # noise-free code of the stand-in filter (011_001110)
@@ -13,15 +26,42 @@ SMOKE_DONE_MIN := 1.764e-3
 SMOKE_DONE_MAX := 1.766e-3
 SMOKE_CODE := 206
 
-.PHONY: test calibrate pytest pending cosim cosim-smoke logic-bench logic-reset clean
+.PHONY: test calibrate amplitude-gap crossings venv pytest pending cosim cosim-smoke logic-bench logic-reset clean
 
 test: pytest cosim-smoke pending
 	signoff run signoff/sokel_tune.toml
 
-calibrate: cosim
+calibrate: venv cosim
 	signoff sim signoff/sokel_tune.toml search --corner tt --samples 0
 
-pytest:
+# search at two tone levels: found code and f0 of each
+amplitude-gap: venv cosim
+	mkdir -p $(AMPLITUDE_DIR)
+	@for corner in $(AMPLITUDE_CORNERS); do for level in $(AMPLITUDE_LEVELS_MVPP); do \
+		run=$(AMPLITUDE_DIR)/$$corner-$$level-mvpp; \
+		echo "search at $$corner, $$level mVpp: $$run.log"; \
+		SEARCH_TONE_MVPP=$$level signoff sim signoff/sokel_tune.toml search --corner $$corner \
+			--samples 0 -j 1 --out $$run > $$run.log 2>&1 || { tail -20 $$run.log; exit 1; }; \
+		awk -v corner=$$corner -v level=$$level \
+			'$$2 == "=" { value[$$1] = $$3 } \
+			END { ok = ("ctrim" in value) && ("ftrim" in value) && ("f0_khz" in value) && value["tone_mvpp"] == level; \
+			if (ok) printf "%s %s mVpp: ctrim %s, ftrim %s, f0 %s kHz\n", corner, level, value["ctrim"], value["ftrim"], value["f0_khz"]; \
+			else print corner " " level " mVpp: figures missing"; exit !ok }' $$run/spec/search/$$corner/command.log || exit 1; \
+	done; done
+
+# each block's bench once at the crossings of crossings/sokel_tune.toml, as listed in crossings/plan
+crossings: venv cosim
+	crossings/run $(CROSSINGS_ONLY)
+
+venv: $(VENV_READY)
+
+$(VENV_READY):
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --no-cache-dir --disable-pip-version-check $(PYTHON_PACKAGES)
+	touch $@
+
+pytest: venv
 	python3 -m pytest -q tests
 
 pending:

@@ -1,6 +1,5 @@
 """Search bench: power-up, calibration through the logic, then .ac and .noise at the found code."""
 
-import math
 import os
 import re
 import subprocess
@@ -14,128 +13,37 @@ from sokel import measure  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CLOCK_HZ = 100e3
 RELEASE = 50e-6
-STOP = 1.95e-3
-SAVE_FROM = 1.6e-3
 PERIODS = 10
-FIRST_CODE = (4, 20)
 CODE_LINES = ["f0", "f1", "f2", "f3", "f4", "f5", "t0", "t1", "t2"]
-DIODE_CURRENT = "@m.xdut.xcore.xbias.xmd.msky130_fd_pr__nfet_01v8[id]"
-PAIR_GM = "@m.xdut.xcore.xgm1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]"
+TONE_DEFAULT_MVPP = 200
 
 
-def code_bits(ctrim, ftrim):
-    bits = {f"f{i}": (ftrim >> i) & 1 for i in range(6)}
-    bits.update({f"t{i}": (ctrim >> i) & 1 for i in range(3)})
-    return bits
+def tone_vpp():
+    """Tone level in volts peak-to-peak, from SEARCH_TONE_MVPP."""
+    text = os.environ.get("SEARCH_TONE_MVPP", str(TONE_DEFAULT_MVPP))
+    try:
+        level = float(text)
+    except ValueError:
+        raise SystemExit(f"search: SEARCH_TONE_MVPP is {text!r}, not a number of millivolts")
+    if not 0 < level <= 1000:
+        raise SystemExit(f"search: SEARCH_TONE_MVPP is {text}, outside 0 to 1000 mV")
+    return level / 1e3
 
 
-def alter_code(ctrim, ftrim):
-    return "\n".join(f"alterparam bit_{line} = {value}" for line, value in code_bits(ctrim, ftrim).items())
-
-
-def deck(header, netlist):
-    code_params = " ".join(f"bit_{line}=0" for line in CODE_LINES)
+def deck(header, netlist, library, tone):
     lines = [
         "search from power-up",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/analog/sokel_tune.spice",
-        f".param from_sources=0 {code_params}",
-        "",
-        "* supply, mid-rail and reference",
-        "vsupply vdd 0 dc {vdd} pwl(0 0 20u {vdd})",
-        "vmid vmid 0 dc {vdd/2} pwl(0 0 20u {vdd/2})",
-        "rvcm vmid vcm 2k",
-        "iref vdd iref 1u",
-        "riref vdd iref 100meg",
-        "",
-        "* excitation tone and clock",
-        "vtone tone vmid dc 0 ac 1 sin(0 0.1 100k 0 0 0)",
-        "rtone tone in 1k",
-        "vclock clks 0 pulse(0 {vdd} 0 5n 5n {5u-5n} 10u)",
-        "rclock clks clk 100",
-        "vreset resets 0 pwl(0 0 50u 0 50.005u {vdd})",
-        "rreset resets rst_n 1k",
-        "creset rst_n 0 0.1p",
-        "vload loads 0 0",
-        "rload loads trim_load 1k",
-        "cload_in trim_load 0 0.1p",
-        "",
-        "* search logic",
-        "ainputs [clk rst_n dec trim_load trim_load trim_load trim_load trim_load trim_load trim_load trim_load trim_load trim_load]",
-        "+ [d_clk d_rst_n d_dec d_load d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0] adc",
-        ".model adc adc_bridge in_low = {0.35*vdd} in_high = {0.65*vdd} rise_delay = 1n fall_delay = 1n",
-        "alogic [d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_load d_dec d_rst_n d_clk]",
-        "+ [d_en d_done d_t2 d_t1 d_t0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0] search",
-        f".model search d_cosim simulation = \"{ROOT}/build/cosim/sokel_search_cosim.so\" delay = 2n",
-        "aoutputs [d_en d_done d_t2 d_t1 d_t0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0]",
-        "+ [l_en done l_t2 l_t1 l_t0 l_f5 l_f4 l_f3 l_f2 l_f1 l_f0] dac",
-        ".model dac dac_bridge out_low = 0 out_high = {vdd} t_rise = 5n t_fall = 5n",
-        "",
-        "* code lines: the logic's bridges, or sources at a fixed code",
-    ]
-    for line in ["en"] + CODE_LINES:
-        lines.append(f"rl_{line} l_{line} {line} {{1k + 1e12*from_sources}}")
-    for line in CODE_LINES:
-        lines.append(f"vs_{line} s_{line} 0 {{vdd*bit_{line}}}")
-        lines.append(f"rs_{line} s_{line} {line} {{1e12 - (1e12 - 1k)*from_sources}}")
-    lines += [
-        "rs_en en 0 {1e12 - (1e12 - 1k)*from_sources}",
-        "",
-        "xdut vdd 0 vcm iref in out clk en dec f0 f1 f2 f3 f4 f5 t0 t1 t2 sokel_tune",
-        "cout out 0 5p",
-        "",
-        "* degeneration resistor alone, for k",
-        "xra ra 0 0 sky130_fd_pr__res_high_po w=0.35 l=150",
-        "vra ra 0 0.05",
-        "",
-        f".save i(vra) v(vdd) v(out) v(done) v(xdut.p) v(vcm) i(vsupply) {DIODE_CURRENT} "
-        + " ".join(f"v({line})" for line in CODE_LINES),
-        "",
-        ".control",
-        f"tran 50n {STOP} {SAVE_FROM} 50n",
-        "let vdd_level = v(vdd)[length(time) - 1]",
-    ]
-    for line in CODE_LINES:
-        lines += [
-            f"let bit_{line} = v({line})[length(time) - 1] gt vdd_level/2",
-            f'set level_{line} = "$&bit_{line}"',
-        ]
-    lines += [
-        "wrdata search_tran.txt v(out) v(done) v(xdut.p) v(vcm) i(vsupply) "
-        + DIODE_CURRENT + " " + " ".join(f"v({line})" for line in CODE_LINES),
-        "",
-        "* first trial code, from sources",
-        "alterparam from_sources = 1",
-        alter_code(*FIRST_CODE),
-        "reset",
-        "op",
-        "ac dec 100 10k 1meg",
-        "wrdata search_ac_first.txt mag(v(out))",
-        "",
-        "* found code, from sources",
-    ]
-    lines += [f"alterparam bit_{line} = $level_{line}" for line in CODE_LINES]
-    lines += [
-        "reset",
-        "option sparse",
-        "op",
-        f"let itune_op = {DIODE_CURRENT}",
-        f"let gm_op = {PAIR_GM}",
-        "let rdeg = 0.05/abs(i(vra))",
-        'echo "itune_op = $&itune_op"',
-        'echo "gm_op = $&gm_op"',
-        'echo "rdeg_ohm = $&rdeg"',
-        "ac dec 100 10k 1meg",
-        "wrdata search_ac.txt mag(v(out))",
-        "save all",
-        "noise v(out) vtone dec 50 10k 1meg",
-        "setplot previous",
-        "wrdata search_noise.txt onoise_spectrum",
-        ".endc",
+        f".param tone_vpp = {tone!r}",
+        f'.model search d_cosim simulation = "{library}" delay = 2n',
+        f".include {ROOT}/benches/search.spice",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
 
 
 def found_code(time, columns, vdd):
@@ -159,8 +67,10 @@ def main():
     if not os.path.isfile(library):
         raise SystemExit(f"search: {library} is missing; run 'make cosim' first")
 
+    tone = tone_vpp()
+
     with open(os.path.join(run, "search.sp"), "w") as handle:
-        handle.write(deck(header, netlist))
+        handle.write(deck(header, netlist, library, tone))
     with open(os.path.join(run, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=run, capture_output=True, text=True)
@@ -168,10 +78,10 @@ def main():
     open(os.path.join(run, "search.log"), "w").write(log)
     if result.returncode != 0 or re.search(r"\berror\b", log, re.IGNORECASE):
         raise SystemExit(f"search: ngspice exited with {result.returncode}, see {run}/search.log")
-    evaluate(run, vdd)
+    evaluate(run, vdd, tone)
 
 
-def evaluate(run, vdd):
+def evaluate(run, vdd, tone):
     figures = measure.read_figures(os.path.join(run, "search.log"))
 
     # transient: calibration time, code, distortion, supply current
@@ -186,17 +96,28 @@ def evaluate(run, vdd):
     itune_after = measure.mean_over_periods(time, diode, CLOCK_HZ, PERIODS)
     offset = measure.mean_over_periods(time, p - vcm, CLOCK_HZ, PERIODS)
 
+    tail_time, tails = measure.read_columns(os.path.join(run, "search_tail.txt"), 2)
+    tail_min = measure.lowest_over_periods(tail_time, tails, CLOCK_HZ, PERIODS)
+
     # the .ac must have seen the found code
     itune_op, gm_op, rdeg = measure.need(figures, "itune_op", "gm_op", "rdeg_ohm")
-    deviation = abs(itune_op / itune_after - 1)
-    if deviation > 0.01:
-        raise SystemExit(f"search: tuning current at the .ac operating point is {itune_op:.4g} A, "
-                         f"after done {itune_after:.4g} A ({100 * deviation:.2f} % apart)")
+    deviation = measure.tuning_current_gap(itune_op, itune_after)
+
+    # and the fine step's .ac the next code
+    ftrim_next, itune_next = measure.need(figures, "ftrim_next", "itune_next_op")
+    if ftrim_next != (ftrim + 1 if ftrim < 63 else 62):
+        raise measure.MeasureError(f"the fine step was taken at ftrim {ftrim_next:g}, next to {ftrim}")
+    if (itune_next - itune_op) * (ftrim_next - ftrim) <= 0:
+        raise measure.MeasureError(f"tuning current {itune_next:.4g} A at ftrim {ftrim_next:g} "
+                                   f"does not step away from {itune_op:.4g} A at ftrim {ftrim}")
 
     frequency, (magnitude,) = measure.read_columns(os.path.join(run, "search_ac_first.txt"), 1)
     f0_first, _, _ = measure.resonance(frequency, magnitude)
     frequency, (magnitude,) = measure.read_columns(os.path.join(run, "search_ac.txt"), 1)
     f0, _, q = measure.resonance(frequency, magnitude)
+    frequency, (magnitude,) = measure.read_columns(os.path.join(run, "search_ac_next.txt"), 1)
+    f0_next, _, _ = measure.resonance(frequency, magnitude)
+    step = measure.fine_step_pct(f0, f0_next, ftrim, ftrim_next)
     frequency, (density,) = measure.read_columns(os.path.join(run, "search_noise.txt"), 1)
     noise = measure.integrated_noise(frequency, density, 10e3, 1e6)
 
@@ -213,6 +134,9 @@ def evaluate(run, vdd):
     print(f"vp_offset_mv = {offset * 1e3:.4f}")
     print(f"itune_ua = {itune_after * 1e6:.5f}")
     print(f"itune_match_pct = {100 * deviation:.4f}")
+    print(f"fine_step_pct = {step:.4f}")
+    print(f"tail_min_v = {tail_min:.4f}")
+    print(f"tone_mvpp = {tone * 1e3:g}")
 
 
 if __name__ == "__main__":

@@ -184,3 +184,43 @@ def integrated_noise(frequency, density, low, high):
         raise MeasureError("negative noise density")
     keep = (frequency >= low * 0.9999) & (frequency <= high * 1.0001)
     return math.sqrt(trapezoid(density[keep] ** 2, frequency[keep]))
+
+
+def lowest_over_periods(time, values, frequency, periods, end=None):
+    """Lowest value of one or more records over the last whole periods."""
+    time = np.asarray(time, float)
+    records = np.atleast_2d(np.asarray(values, float))
+    if records.shape[1] != time.size or time.size < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("the record is not a rising time series")
+    if not np.all(np.isfinite(records)) or not np.all(np.isfinite(time)):
+        raise MeasureError("the record holds a value that is not finite")
+    start, end = whole_periods(time, frequency, periods, end)
+    inside = (time >= start) & (time <= end)
+    edges = [np.interp([start, end], time, record) for record in records]
+    return float(min(np.min(records[:, inside]), np.min(edges)))
+
+
+def tuning_current_gap(at_op, after_done, tolerance=0.01):
+    """Relative gap between the tuning current at an operating point and after done.
+
+    Raises when either current is missing, not finite or not positive, or when the gap exceeds tolerance.
+    """
+    for name, current in (("at the operating point", at_op), ("after done", after_done)):
+        if current is None or not math.isfinite(current) or current <= 0:
+            raise MeasureError(f"tuning current {name} is {current}, not a positive current")
+    gap = abs(at_op / after_done - 1)
+    if gap > tolerance:
+        raise MeasureError(f"tuning current at the operating point is {at_op:.4g} A, after done "
+                           f"{after_done:.4g} A ({100 * gap:.2f} % apart, at most {100 * tolerance:g} %)")
+    return gap
+
+
+def fine_step_pct(f0_found, f0_neighbour, found, neighbour):
+    """Step of f0 between a fine code and its neighbour, upper code over lower, in percent."""
+    if abs(neighbour - found) != 1:
+        raise MeasureError(f"fine codes {found} and {neighbour} are not neighbours")
+    for frequency in (f0_found, f0_neighbour):
+        if not math.isfinite(frequency) or frequency <= 0:
+            raise MeasureError(f"centre frequency {frequency} is not a positive frequency")
+    upper, lower = (f0_neighbour, f0_found) if neighbour > found else (f0_found, f0_neighbour)
+    return 100 * (upper / lower - 1)

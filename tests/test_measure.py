@@ -149,3 +149,72 @@ def test_peak_reports_edge():
     assert gain == pytest.approx(20 * math.log10(lowpass[0]))
     f, _, inside = measure.peak(frequency, bandpass(frequency, 100e3, 2.0))
     assert inside and f == pytest.approx(100e3, rel=0.03)
+
+
+@pytest.mark.parametrize("ratio", [1.02, 0.98])
+def test_tuning_current_two_percent_apart_fails(ratio):
+    with pytest.raises(measure.MeasureError):
+        measure.tuning_current_gap(1.2e-6 * ratio, 1.2e-6)
+
+
+@pytest.mark.parametrize("ratio", [1.005, 0.995])
+def test_tuning_current_half_percent_apart_passes(ratio):
+    assert measure.tuning_current_gap(1.2e-6 * ratio, 1.2e-6) == pytest.approx(0.005, rel=1e-6)
+
+
+@pytest.mark.parametrize("at_op, after_done", [
+    (None, 1.2e-6), (1.2e-6, None),
+    (0.0, 1.2e-6), (1.2e-6, 0.0),
+    (-1.2e-6, 1.2e-6), (-1.2e-6, -1.2e-6),
+    (float("nan"), 1.2e-6), (1.2e-6, float("nan")),
+])
+def test_tuning_current_unusable_value_fails(at_op, after_done):
+    with pytest.raises(measure.MeasureError):
+        measure.tuning_current_gap(at_op, after_done)
+
+
+def test_fine_step_known_answer():
+    assert measure.fine_step_pct(100e3, 101.5e3, 20, 21) == pytest.approx(1.5, rel=1e-9)
+    # at ftrim 63 the neighbour lies below, and the step is still upper over lower
+    assert measure.fine_step_pct(101.5e3, 100e3, 63, 62) == pytest.approx(1.5, rel=1e-9)
+
+
+@pytest.mark.parametrize("f0_found, f0_neighbour, found, neighbour", [
+    (100e3, 101.5e3, 20, 22),
+    (100e3, 101.5e3, 20, 20),
+    (100e3, float("nan"), 20, 21),
+    (0.0, 101.5e3, 20, 21),
+    (100e3, -101.5e3, 20, 21),
+])
+def test_fine_step_garbled_fails(f0_found, f0_neighbour, found, neighbour):
+    with pytest.raises(measure.MeasureError):
+        measure.fine_step_pct(f0_found, f0_neighbour, found, neighbour)
+
+
+def tail_records(periods=20):
+    time = np.linspace(0, periods / 100e3, 400 * periods + 1)
+    # the second record dips lowest, and only in the last ten periods
+    first = 0.40 + 0.05 * np.sin(2 * np.pi * 100e3 * time)
+    second = 0.42 + 0.02 * np.sin(2 * np.pi * 200e3 * time)
+    second[time < 10 / 100e3] = 0.1
+    return time, [first, second]
+
+
+def test_lowest_over_periods_known_answer():
+    time, records = tail_records()
+    assert measure.lowest_over_periods(time, records, 100e3, 10) == pytest.approx(0.35, abs=1e-4)
+    assert measure.lowest_over_periods(time, records[1], 100e3, 10) == pytest.approx(0.40, abs=1e-4)
+    assert measure.lowest_over_periods(time, records[1], 100e3, 15) == pytest.approx(0.1)
+
+
+def test_lowest_over_periods_garbled_fails():
+    time, records = tail_records()
+    records[0][-5] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.lowest_over_periods(time, records, 100e3, 10)
+    time, records = tail_records(periods=8)
+    with pytest.raises(measure.MeasureError):
+        measure.lowest_over_periods(time, records, 100e3, 10)
+    time, records = tail_records()
+    with pytest.raises(measure.MeasureError):
+        measure.lowest_over_periods(time[:-1], records, 100e3, 10)
