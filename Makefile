@@ -35,18 +35,20 @@ calibrate: venv cosim
 	signoff sim signoff/sokel_tune.toml search --corner tt --samples 0
 
 # search at two tone levels: found code and f0 of each
+# signoff sim exits non-zero on any missed row (noise is open), so the bench's own figures decide
 amplitude-gap: venv cosim
 	mkdir -p $(AMPLITUDE_DIR)
 	@for corner in $(AMPLITUDE_CORNERS); do for level in $(AMPLITUDE_LEVELS_MVPP); do \
 		run=$(AMPLITUDE_DIR)/$$corner-$$level-mvpp; \
 		echo "search at $$corner, $$level mVpp: $$run.log"; \
 		SEARCH_TONE_MVPP=$$level signoff sim signoff/sokel_tune.toml search --corner $$corner \
-			--samples 0 -j 1 --out $$run > $$run.log 2>&1 || { tail -20 $$run.log; exit 1; }; \
-		awk -v corner=$$corner -v level=$$level \
+			--samples 0 -j 1 --out $$run > $$run.log 2>&1; \
+		awk -v corner=$$corner -v level=$$level -v record=$$run.log \
 			'$$2 == "=" { value[$$1] = $$3 } \
 			END { ok = ("ctrim" in value) && ("ftrim" in value) && ("f0_khz" in value) && value["tone_mvpp"] == level; \
 			if (ok) printf "%s %s mVpp: ctrim %s, ftrim %s, f0 %s kHz\n", corner, level, value["ctrim"], value["ftrim"], value["f0_khz"]; \
-			else print corner " " level " mVpp: figures missing"; exit !ok }' $$run/spec/search/$$corner/command.log || exit 1; \
+			else print corner " " level " mVpp: figures missing, see " record; exit !ok }' \
+			$$run/spec/search/$$corner/command.log || exit 1; \
 	done; done
 
 # each block's bench once at the crossings of crossings/sokel_tune.toml, as listed in crossings/plan
