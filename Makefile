@@ -21,10 +21,10 @@ AMPLITUDE_LEVELS_MVPP := 100 200
 
 # smoke expectation
 # first clock edge after release at 55 us, done on the 172nd edge, and the
-# noise-free code of the stand-in filter (011_001110)
+# noise-free code of the stand-in filter (011_100011)
 SMOKE_DONE_MIN := 1.764e-3
 SMOKE_DONE_MAX := 1.766e-3
-SMOKE_CODE := 206
+SMOKE_CODE := 227
 
 .PHONY: test calibrate amplitude-gap crossings venv pytest pending cosim cosim-smoke logic-bench logic-reset clean
 

@@ -8,7 +8,7 @@ xgmb vdd vss iref igm gm_bias
 xdac vdd vss iref igm f0 f1 f2 f3 f4 f5 itune ibuf icmp dac
 
 * resonator
-xcore vdd vss vcm in p z itune t0 t1 t2 vdta_core
+xcore vdd vss vcm in p z itune t0 t1 t2 en vdta_core
 xc1 vss p t0 t1 t2 cbank
 
 * output buffer

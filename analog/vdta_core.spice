@@ -1,6 +1,6 @@
 * vdta_core: grounded active inductor, gR input and C0 bank
 .include tail_bias.spice
-.subckt vdta_core vdd vss vcm in p z itune t0 t1 t2
+.subckt vdta_core vdd vss vcm in p z itune t0 t1 t2 en
 
 * tail bias
 xbias itune vss tail_bias
@@ -9,12 +9,30 @@ xbias itune vss tail_bias
 xgm1 vdd vss p z z itune ota
 xgm2p vdd vss z vcm z itune ota
 xgm2n vdd vss vcm z p itune ota
-xgr vdd vss in p p itune ota scale=0.5
+
+* gr in two halves
+* while en is high one half sees vcm, which halves the tone at p and z during the search and so
+* quarters its third-order pull on f0; both halves load p at every time, so Q does not change
+xgra vdd vss in p p itune ota scale=0.25
+xgrb vdd vss in_half p p itune ota scale=0.25
+
+* half-swing select
+xenb_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xenb_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpass_in_n in enb in_half vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* minimum: it drives a gate only
+xpass_in_p in en in_half vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpass_vcm_n vcm en in_half vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpass_vcm_p vcm enb in_half vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * loss restore
-xgq vdd vss p vcm p itune ota scale=0.0909
-* an eleventh of gm' in positive feedback, so a negative conductance that tracks the outputs' loss
-* (about 0.09 gm' at every corner) and keeps Q and the peak gain near the formula
+* each output leaks about 0.027 gm' at every corner. Loss on z reaches p as a conductance that falls
+* as 1/f^2, which lifts the magnitude peak 1.4 % above the zero-phase point, so each node gets its
+* own small ota in positive feedback, sized for the outputs that load it
+xgqz vdd vss z vcm z itune ota scale=0.0556
+* an eighteenth of gm': gm1, gm2p and the clamps on z
+xgqp vdd vss p vcm p itune ota scale=0.0385
+* a twenty-sixth of gm': gm2n, both gr halves and the clamps on p
 
 * c0 bank
 xc0 vss z t0 t1 t2 cbank
@@ -30,4 +48,5 @@ xkp2 p p vcm vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 cwz z vss 40f
 cwp p vss 40f
 cwb itune vss 20f
+cwh in_half vss 5f
 .ends vdta_core

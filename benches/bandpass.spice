@@ -45,7 +45,8 @@ xdiode itr 0 tail_bias
 vgin gin vcm dc 0 ac 1
 xgm vdd 0 gin vcm gout itr ota
 vgout gout vcm 0
-xgr vdd 0 gin vcm rout itr ota scale=0.5
+xgra vdd 0 gin vcm rout itr ota scale=0.25
+xgrb vdd 0 gin vcm rout itr ota scale=0.25
 vrout rout vcm 0
 xcap 0 ctop t0 t1 t2 cbank
 vcap ctop vcm dc 0 ac 1

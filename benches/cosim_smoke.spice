@@ -4,10 +4,11 @@ sokel_search through d_cosim with a stand-in filter
 
 * filter stand-in
 * same f0 law as the logic testbench at typical process (rc and k factors 1),
-* where the noise-free search ends at code 011_001110
-.param k0 = 2.16
-.param kref = {k0 * (1 + 8 * 20 / 63)}
-.param fnom = 124.5e3
+* where the noise-free search ends at code 011_100011
+.param k0 = 1.68
+.param span = {63 / 22}
+.param kref = {k0 * (1 + span * 48 / 63)}
+.param fnom = 129.2e3
 
 * stimulus
 vclock clock_source 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
@@ -24,7 +25,7 @@ clow low_in 0 1p
 * the rc pair gives dec a real edge of about 10 ns
 bfine fine 0 v = (v(code5) * 32 + v(code4) * 16 + v(code3) * 8 + v(code2) * 4 + v(code1) * 2 + v(code0)) / {vdd}
 bcoarse coarse 0 v = (v(code8) * 4 + v(code7) * 2 + v(code6)) / {vdd}
-bfrequency frequency 0 v = {fnom} * (({k0} * (1 + 8 * v(fine) / 63)) / (1 + {k0} * (1 + 8 * v(fine) / 63))) / ({kref} / (1 + {kref})) / (1 + 0.07 * v(coarse))
+bfrequency frequency 0 v = {fnom} * (({k0} * (1 + {span} * v(fine) / 63)) / (1 + {k0} * (1 + {span} * v(fine) / 63))) / ({kref} / (1 + {kref})) / (1 + v(coarse) / 12)
 bdecision decision_source 0 v = v(frequency) > 100e3 ? {vdd} : 0
 rdecision decision_source decision_in 10k
 cdecision decision_in 0 1p

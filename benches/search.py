@@ -130,7 +130,7 @@ def evaluate(run, vdd, tone):
     print(f"cal_ms = {cal * 1e3:.5f}")
     print(f"ctrim = {ctrim}")
     print(f"ftrim = {ftrim}")
-    print(f"k_found = {gm_op * rdeg / 2:.4f}")
+    print(f"k_found = {gm_op * rdeg:.4f}")
     print(f"vp_offset_mv = {offset * 1e3:.4f}")
     print(f"itune_ua = {itune_after * 1e6:.5f}")
     print(f"itune_match_pct = {100 * deviation:.4f}")

@@ -65,7 +65,7 @@ xdut vdd 0 vcm iref in out clk en dec f0 f1 f2 f3 f4 f5 t0 t1 t2 sokel_tune
 cout out 0 5p
 
 * degeneration resistor alone, for k
-xra ra 0 0 sky130_fd_pr__res_high_po w=0.35 l=150
+xra ra 0 0 sky130_fd_pr__res_high_po w=0.35 l=70
 vra ra 0 0.05
 
 .control
@@ -100,14 +100,14 @@ set level_t2 = "$&bit_t2"
 wrdata search_tran.txt v(out) v(done) v(xdut.p) v(vcm) i(vsupply) @m.xdut.xcore.xbias.xmd.msky130_fd_pr__nfet_01v8[id] v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(t0) v(t1) v(t2)
 wrdata search_tail.txt v($gm2p_tail) v($gm2n_tail)
 
-* first trial code, ctrim 4 and ftrim 20, from sources
+* first trial code, ctrim 4 and ftrim 48, from sources
 alterparam from_sources = 1
 alterparam bit_f0 = 0
 alterparam bit_f1 = 0
-alterparam bit_f2 = 1
+alterparam bit_f2 = 0
 alterparam bit_f3 = 0
 alterparam bit_f4 = 1
-alterparam bit_f5 = 0
+alterparam bit_f5 = 1
 alterparam bit_t0 = 0
 alterparam bit_t1 = 0
 alterparam bit_t2 = 1

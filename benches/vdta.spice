@@ -31,17 +31,17 @@ vin gin vcm dc 0 ac 1
 xgm vdd 0 gin vcm gout itune ota
 vgout gout gsense dc 0 ac 0
 rgm gsense vcm 1 noisy=0
-xgr vdd 0 gin vcm rout itune ota scale=0.5
+xgr vdd 0 gin vcm rout itune ota scale=0.25
 vrout rout rsense dc 0 ac 0
 rgr rsense vcm 1 noisy=0
 
 * simulation temperature for kT
 btemp tempc 0 v=temper
 
-* degeneration unit, and the gR instance's twice as long
+* degeneration unit, and a gR half's four times as long
 xra ra 0 0 sky130_fd_pr__res_high_po w=0.35 l=70
 vra ra 0 0.05
-xrr rr 0 0 sky130_fd_pr__res_high_po w=0.35 l=140
+xrr rr 0 0 sky130_fd_pr__res_high_po w=0.35 l=280
 vrr rr 0 0.05
 
 .control

@@ -1,5 +1,5 @@
 module sokel_search #(
-  parameter logic [5:0] REF_FINE = 6'd20
+  parameter logic [5:0] REF_FINE = 6'd48
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -4,19 +4,19 @@ module sokel_search_tb;
 
   localparam real CLOCK_HZ = 100.0e3;
   localparam real HALF_PERIOD_NS = 5000.0;
-  localparam logic [5:0] REF_FINE = 6'd20;
+  localparam logic [5:0] REF_FINE = 6'd48;
   localparam logic [8:0] FIRST_CODE = {3'b100, REF_FINE};
   localparam int SEARCH_CYCLES = 172;
   localparam int SYNC_STAGES = 2;
   localparam int TIMEOUT_CYCLES = 400;
 
   // filter stand-in
-  // k of 2.16 at fine code 0 gives k near 7.6 at REF_FINE, and F_NOM puts
-  // 100 kHz between ctrim 3 and 4 there
-  localparam real K0 = 2.16;
-  localparam real DAC_SPAN = 8.0;
-  localparam real CAP_STEP = 0.07;
-  localparam real F_NOM = 124.5e3;
+  // k of 1.68 at fine code 0 and a current ratio of 85/22 give k near 5 at
+  // REF_FINE, and F_NOM puts 100 kHz between ctrim 3 and 4 there
+  localparam real K0 = 1.68;
+  localparam real DAC_SPAN = 63.0 / 22.0;
+  localparam real CAP_STEP = 1.0 / 12.0;
+  localparam real F_NOM = 129.2e3;
 
   // one vote in eight is flipped: a single sample would often be wrong,
   // a majority of 9 in 16 almost never
