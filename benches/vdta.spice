@@ -27,7 +27,7 @@ vicmp icmp 0 {vdd-1.2}
 xbias itune 0 tail_bias
 
 * transconductor and gR, outputs held at mid-rail
-vin gin vcm dc 0 ac 1
+vin gin vcm dc 0 ac 1 sin(0 0.1 100k 0 0 0)
 xgm vdd 0 gin vcm gout itune ota
 vgout gout gsense dc 0 ac 0
 rgm gsense vcm 1 noisy=0
@@ -179,5 +179,17 @@ let rout_gm_mohm = 1 / abs(real(i(vgout))) / 1e6
 let rout_gr_mohm = 1 / abs(real(i(vrout))) / 1e6
 echo "rout_gm_mohm = $&rout_gm_mohm"
 echo "rout_gr_mohm = $&rout_gr_mohm"
+
+* common node at code 63 on the negative peak of a 100 mV tone, as at gm2p
+alter vf0 dc = $high
+alter vf1 dc = $high
+alter vf2 dc = $high
+alter vf3 dc = $high
+alter vf4 dc = $high
+alter vf5 dc = $high
+tran 50n 50u
+meas tran tail_min_code63_v min v(xgm.tail) from=30u to=50u
+let tail_vdsat = @m.xgm.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+echo "tail_vdsat_code63_v = $&tail_vdsat"
 .endc
 .end
