@@ -1,11 +1,151 @@
 Design notes
 ============
 
-Each entry is a design failure met while the first cut was built, with its cause and the fix. Figures
-come from single-bench runs of ``signoff sim`` at the corner named, on the schematic.
+Each entry is a design failure met on the way, with its cause and the fix. Figures come from
+single-bench runs of ``signoff sim`` at the corner named, on the schematic, unless an entry names a
+scratch deck. Scratch decks are not kept in the repository. They are the bench's own deck, or the
+transconductor alone with a current source for the tuning current, run with the corner header that
+``signoff sim`` wrote.
+
+Second circuit: common tail, constant-gm bias
+---------------------------------------------
+
+The second circuit replaced the split tails by one common tail, put each pair device's body on its own
+source, fed the tails from a constant-gm reference (gm_bias), and narrowed the capacitance step. Runs
+named by commit are on that commit. Runs named "before d609b3f" were made on the working tree between
+commits 553f4c9 and d609b3f, which was not committed as such.
+
+Pair in triode at slow
+   With a 40/1 pair and 4/2 mirror devices the diode-side pair device was 34 mV into triode at slow at
+   the top current, because the mirror needed 0.78 V of source-gate voltage plus 0.37 V on its
+   resistor (scratch deck, slow, 2.9 uA). Fix: 16/1 mirror devices, 0.62 V.
+
+Lag grows with pair width
+   A 120/1 pair lagged 0.95 degree at 100 kHz at slow, from its drain capacitance on the mirror node.
+   Shorter pairs raised VGS (56/0.35 gave 0.454 V and a common node of 0.138 V). Fix: 80/0.5.
+
+Mirror lag at low current
+   At 0.8 uA the ota lagged 0.52 degree at tt and 0.59 at slow. Fix: an 8 x 8 um MIM capacitor across
+   the output-side mirror resistor, a zero that cancels the mirror pole at 100 kHz. The vdta bench
+   gives 0.13 degree at tt, 0.11 at slow and 0.15 at fast (commit 4bfa593), against 1.25 degrees in
+   the first cut.
+
+gR's degeneration from units
+   ``.if`` on the scale parameter inside the ota left the kit's model parameters undefined, so gR's
+   RA could not be two units in series. Fix: one strip of l = 70/scale, which reads about 0.7 % low
+   against two units (one head less).
+
+Pair slope factor above the plan
+   The lvt pair's n is about 1.38 (gm/Id 26.7 at 0.8 uA at tt), not 1.3, so the plan's 0.8 uA gave k
+   of 1.56 at code 0. Fix: gm_bias's level is set for k, not for current, with its resistor the same
+   70 kohm unit as RA. k at code 0 is 1.68 at tt, 1.65 at slow and 1.70 at fast (vdta bench, commit
+   4bfa593).
+
+Tuning span short at the top codes
+   The pair's gm/Id falls as the current rises (25.3 at code 63 at tt), so a current ratio of 87/24
+   gave k from 1.82 to 5.89 only, and gm' a span of 1.314 against the row's 1.353 (vdta bench, tt,
+   24 base units). Fix: 22 base units, a current ratio of 85/22. The span is 1.367 at tt (tuning
+   bench, commit d609b3f), and the lowest k at code 0 is 1.65 at slow.
+
+Output resistance under the budget
+   Each output is 3.1 to 4.1 Mohm (vdta bench: 3.66 at tt, 4.13 at slow, 3.08 at fast) against the
+   plan's 20 Mohm. The pair device's own output resistance is about 1.2 Mohm at l = 0.5, the
+   degeneration multiplies it by about 8.6, and the mirror returns the change through the other side,
+   which halves it. The PMOS side gives about 10 Mohm. A cascode has no headroom at 1.62 V with the
+   outputs at vcm minus 100 mV. A 160/1 pair with 16/2 mirror devices gave 5.2 Mohm and 0.62 degree of
+   lag (scratch deck, tt, 1.9 uA). With one gR, the loss took Q to 1.71 and the peak gain to -1.55 dB
+   (bandpass bench, tt, commit ab4595e with the dac change), as 1/Q = (gR + G_P + G_Z)/gm' predicts.
+   Fix: the loss is restored by small otas in positive feedback, each a negative conductance that
+   tracks gm'. The loss over gm' is 0.026 to 0.029 per output at every corner, so the restoring otas
+   hold at every corner without a trim. The first version, one eleventh-scale ota on P, gave Q 1.99
+   and -0.25 dB, but see the next entry.
+
+Magnitude peak above the zero-phase point (the first cut's calibrated f0 above the clock)
+   With the loss restored on P alone, the search still landed 1.7 % above the clock at every corner
+   (101.75 kHz at tt, 101.82 at slow, 101.63 at fast, before d609b3f), with the ota's lag already down
+   to 0.13 degree. At a tenth of the tone it landed 101.13 kHz, so most of it is not the tone level.
+   After done, P lay 0.5 degree behind the tone at 100 kHz in the transient, and an .ac of the same
+   code gave the same phase (zero phase at 99.78 kHz), but its magnitude peak at 101.15 kHz (scratch
+   .ac of the search deck at ctrim 3, ftrim 35, tt). The search finds the zero-phase point, and the
+   f0 rows read the magnitude peak. Without the restoring ota, the clamps or the lead capacitors the
+   gap stayed (peaks 101.2 to 101.4 kHz). Cause: the net conductance on Z (gm1 against gm2p and two
+   outputs' loss) reaches P through the gyrator as G_Z*(gm'/(omega*C0))^2, which falls as 1/f^2 and
+   tilts the response. A tilt of 0.16 % across the peak moves the peak of a Q = 2 response by 1.4 %.
+   Fix: one restoring ota on each node, sized for the outputs that load it, an eighteenth of gm' on Z
+   and a twenty-sixth on P. The peak then sits at 100.0 kHz and zero phase at 99.96 kHz (same scratch
+   .ac), and the search lands at 100.31 kHz at tt, 100.72 at slow and 100.46 at fast (before
+   d609b3f). The first cut's split tails had the same loss on Z, which explains its bias above the
+   clock there too.
+
+Amplitude gap (design review, case 17)
+   At tt, before the half-swing select, the search landed at ftrim 37, 36 and 35 for tones of 200,
+   100 and 20 mV peak-to-peak (101.75, 101.44 and 101.13 kHz, before d609b3f). The gap of the 200 mV
+   tone against the small-signal result is two fine steps, 0.61 %, above the 0.5 % that the plan
+   allows. Fix: gR in two halves, one half's input held at vcm while en is high. The search then
+   lands at 100.01 kHz at tt, 100.06 at slow and 100.18 at fast (commit d609b3f, one run each). The
+   runs of ``make amplitude-gap`` on the final design are recorded in the README.
+
+Centring within half a fine step
+   The fine search keeps the largest code whose f0 is judged below the clock, which leaves the result
+   half a step low on average, and the quartered amplitude pull lifts it by about the same. The
+   results above lie 0.01 to 0.18 % above the clock, where one step is 0.29 to 0.36 %, so no
+   half-step current is built. A half-step cell switched by en would move every result up by half a
+   step.
+
+Common node at code 63 at slow
+   The plan asks for the common node at 0.15 V or more on the negative peak of a 100 mV tone at every
+   code that the search can reach at slow. At code 63 it falls to 0.120 V, with the tail's saturation
+   voltage at 0.057 V, so the tail keeps 63 mV of margin (vdta bench, slow, commit 4bfa593). At the
+   code found at slow the node stays at 0.211 V (search bench, slow, commit d609b3f). The plan's
+   0.15 V is missed at code 63; no row reads it, and thd at slow is met with 12 dB to spare.
+
+Latch at the hot slow crossing (open)
+   At ss, 70 C, 1.62 V with low passives (``make crossings``) the tuning bench found no resonance at
+   fine code 63. The operating point there is latched, Z 0.38 V below vcm and P 0.37 V above, and a
+   power-up transient at that code ends in the same state (startup deck at that crossing with code 63).
+   Codes 32 to 56 hold at the same crossing, and the slow corner holds at code 63 after power-up and
+   after the overload. Cause: the tuning current follows T/R, so it is 4.44 uA at code 63 there. With
+   all of the 8.9 uA tail on one side, the degenerated mirror would drop 1.1 V on its 125 kohm source
+   resistor, so an ota sources at most about 3.7 uA through its mirror while it can sink the whole tail
+   through its output device. Once Z is low, gm2p sinks more than gm1 can return, and the clamps on Z
+   and P carry under 0.5 uA at 0.38 V at ss and 70 C. Without the restoring otas the operating point
+   is not latched, but they are needed for the f0 rows, and four times wider clamps did not help
+   (scratch operating points at that crossing). The mend needs clamps whose threshold tracks the
+   devices' threshold over corners, or a mirror that keeps its headroom at the full tail current; it is
+   listed in signoff/pending.
+
+gm_bias supply sensitivity
+   With a plain lvt PMOS mirror the cell current moved 2.9 % from 1.62 to 1.98 V (scratch deck, tt),
+   and an NMOS cascode alone did not mend it. Fix: self-cascoded mirror devices, 0.10 % (gm_bias
+   bench, tt).
+
+gm_bias drain-voltage error
+   With its drain on the PMOS diode the 16-unit side had 16 %/V of drain sensitivity even at l = 4.
+   Fix: a stacked lvt diode and an NMOS cascode hold its drain near the diode side's at any supply.
+
+gm_bias ratio
+   With M = 7.5, k at code 0 was 1.68, 1.71 and 1.64 at tt, slow and fast (scratch deck with a replica
+   pair), too little margin at fast for the gm_ra row under mismatch. Fix: M = 8.
+
+gm_bias bench held its loads at fixed voltages
+   The first gm_bias bench held the tuning output and the bias sinks at fixed voltages during the
+   supply ramp, and while vdd was below them milliamperes flowed into the dac's output junctions.
+   Fix: the tail_bias diode as the load and the sinks returned to vdd.
+
+Start-up of the tuning current
+   The tuning current reaches 95 % of its value 34 us after the ramp starts at tt and 39 us at slow
+   (startup and gm_bias benches). The cell alone starts in about 16 us. The rest is 0.55 uA slewing the
+   dac's gate line across about 110 units of w=2, l=16. Power-up of the resonator still settles in
+   61 us at slow and 68 us at worst over 10 mismatch samples there, under the 100 us row.
+
+First cut
+---------
+
+The entries below were met while the first cut was built. Where the second circuit changed the
+block, the entry says so.
 
 Transconductor
---------------
+~~~~~~~~~~~~~~
 
 PMOS mirror out of headroom
    With pfet_01v8 mirror devices (w=4, l=4) the diode needed 1.2 V of source-gate voltage at 1 uA,
@@ -20,6 +160,7 @@ Body effect lowers gm'
    (cap_mim_m3_1, 21 x 21 um, about 0.92 pF) and the reference fine code (20) are chosen for the measured
    gm', so the fixed mid code (ctrim 4, ftrim 20) sits near 100 kHz at tt. The vdta bench prints k as the
    device gm times RA, which is the quantity of the gm_ra row.
+   The second circuit ties each pair device's body to its own source, so gm' = gm/(1 + gm*RA).
 
 Output resistance sets Q
    With a w=8, l=4 PMOS mirror each ota output was about 3 MOhm, and the loss on Z and P took Q to 1.84
@@ -32,6 +173,10 @@ Tail noise over budget (noise row, attempts 1 to 3)
    adds about 2*gamma*(gm_tail/gm)*k^2/(1 + k) to the noise factor. At the pair's source only 0.2 to
    0.3 V is left for the tail at 1.62 V, 0 C, ss, which bounds how low gm_tail can go. Noise factor at
    100 kHz per ota output at tt, and the tail's margin beyond saturation at ss, 1.62 V, 0 C, fine code 14:
+   Attempt 4, the second circuit: one common tail at the midpoint of the degeneration, whose noise
+   cancels at the output but for mirror mismatch (0.16 % of the output noise at tt, vdta bench). The
+   noise factor is 3.16 per output, the degeneration taking 46 % and the mirror resistors 26 %, and
+   the search bench gives 91.5 uVrms at tt (commit d609b3f), so the row is met.
 
    ============  ==============  ===============
    tail w/l      noise factor    margin at ss
@@ -59,7 +204,7 @@ Tail in triode under the signal at ss (thd row)
    the wider tails alone and -45.5 dB with the wider pair alone. The cost is noise: the noise factor at
    tt rose from 14.0 to 15.4 and the search bench's noise from 157 to 162 uVrms.
 
-Calibrated k under the plan's budget (open)
+Calibrated k under the plan's budget (first cut)
    The plan asks for a calibrated k = gm*RA of 5 to 8 at typical. The search bench of the sign-off runs
    of 2026-12-24 (commit c183279) and of the README (commit a88f962), both on the schematic, ends at ctrim 3, ftrim 11 at tt, where k is 4.59; at slow
    it is 5.09 (ctrim 0, ftrim 10) and at fast 4.07 (ctrim 7, ftrim 13). Cause: the capacitance search
@@ -71,9 +216,11 @@ Calibrated k under the plan's budget (open)
    step of relative size r in the current moves f0 by about r/(1 + k): at k = 4.59 that is 1/5.59 of r
    against 1/6 at k = 5, and the f0 rows are met, so the first cut keeps the reference at 20 and the
    budget is missed by 0.4 at tt.
+   The revised plan asks for k of 3.1 to 5 at every corner. With the reference fine code at 48 the
+   search ends at k = 3.89 at tt, 3.69 at slow and 3.93 at fast (commit d609b3f).
 
 Clamps
-------
+~~~~~~
 
 Diode clamps spread over corners
    A diode-connected pfet_01v8_lvt (w=4, l=1) to mid-rail carries 0.7 nA at 0.3 V at the slow corner and
@@ -83,7 +230,7 @@ Diode clamps spread over corners
    mismatch is shown by the startup rows; a clamp with a bias that tracks the threshold is the fallback.
 
 Dac and bias
-------------
+~~~~~~~~~~~~
 
 Dac unit mismatch
    With a unit mirror of w=1, l=8, ten mismatch samples gave a smallest step down to 0.58 LSB. Fix:
@@ -95,7 +242,7 @@ Dac cascode bias
    wide, short cascode sits 0.22 V lower; itune then holds up to vdd - 0.22 V at ss.
 
 Buffer
-------
+~~~~~~
 
 Buffer headroom
    An lvt follower of w=10, l=1 at 4.5 uA needs 0.69 V of source-gate voltage at ss and 0 C, which left
@@ -108,7 +255,7 @@ Buffer noise
    and a wider follower; 18 to 22 uVrms over the corners.
 
 Comparator
-----------
+~~~~~~~~~~
 
 Preamplifier bandwidth under the wire loads
    With the estimated wire loads added (5 fF on each preamplifier output), the comparator bench's
@@ -119,7 +266,7 @@ Preamplifier bandwidth under the wire loads
    it is on; it is off after done, so the supply_current row does not see it.
 
 Search logic and co-simulation
-------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Library name
    vlnggen names its output after the first argument that ends in .v and exits 0 even when it built
@@ -133,9 +280,10 @@ Fine code below the reference
    The capacitance search keeps the largest capacitance whose f0 is above the clock at the reference
    fine code, so the fine search always ends at or below it. With a reference of 14 the calibrated k at
    typical was 3.5 to 6 in the logic's stand-in. Fix: reference fine code 20 (k about 6.6 at tt).
+   The second circuit's reference is fine code 48, k near 5 (rtl/sokel_search.sv).
 
 Benches
--------
+~~~~~~~
 
 Shared reference current
    The bandpass bench first fed the main dac and the replica dac that measures gm' from one iref node,
@@ -152,7 +300,7 @@ Shared time stamps
    stamp. The harmonic measurement refused such a record in 2 of 10 mismatch samples. Fix: equal stamps
    are merged, and a backward step still fails (test in tests/test_measure.py).
 
-Calibrated f0 above the clock (stretch row f0_calibrated_tight, open at fast)
+Calibrated f0 above the clock (first cut)
    In the sign-off run named in the README, the search bench's .ac at the found code gives 100.92 kHz
    at tt, 100.82 at slow and 101.70 at fast, each above the clock, although one fine step near the found codes moves f0 by about 0.5 %. In the
    transient at tt the phase of P against the tone at the clock's rising edge lags the .ac phase at the
@@ -160,6 +308,8 @@ Calibrated f0 above the clock (stretch row f0_calibrated_tight, open at fast)
    still above the clock. The comparator's own delay (3 ns, 0.1 degree) and its preamplifier's
    bandwidth (28 MHz, 0.2 degree) account for little of it; the cause is not found yet. The 3 % row is
    met at every corner and over the mismatch samples; the 1.5 % stretch row is missed at fast by 0.2 %.
+   The cause was found in the second circuit: loss on Z tilts the response, and the magnitude peak
+   sits above the zero-phase point that the search finds (see the entry on the magnitude peak above).
 
 Control-language traps
    In an ngspice control block, ``>`` inside ``let`` redirects output to a file (use ``gt``), and a

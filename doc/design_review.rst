@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reading and hand calculation against the
 specification. Each finding below names a concrete failing case, its fix in the design, and the bench,
-row or test that now covers it. A second reading of the plan added three cases (13 to 15). The results
+row or test that now covers it. A second reading of the plan added three cases (13 to 15), and the review of its second revision, the common-tail transconductor, added four (16 to 19). The results
 are those of the sign-off run named in the README (commit a88f962, schematic), except where a row names another run.
 
 .. list-table::
@@ -119,3 +119,40 @@ are those of the sign-off run named in the README (commit a88f962, schematic), e
      - not built yet (model stage); listed in signoff/pending. The logic bench flips one vote in
        eight, and the planted fault search_last_vote (a decision on the last vote alone) fails it.
      - open; the planted last-vote fault is caught by the logic bench
+   * - 16
+     - With a current ratio of 9 and k scaled by x0.76 at fast, the fine window of k = 3.5 to 5 becomes
+       2.85 to 3.8, where one fine step is 1.15 to 1.9 % of f0, and a search a step off sums to 3.7 %
+       with the other terms.
+     - breaks f0_calibrated
+     - gm_bias, a weak-inversion beta multiplier whose resistor is the RA unit, feeds the dac, so k at
+       each code is the same at every corner. k at code 0 near 1.7, a current ratio of 85/22, the
+       capacitance step 8.3 % (12 base units, 1 to 4 trim units), the reference fine code at k near 5.
+     - search prints the code, k and the fine step at every corner; vdta prints k at codes 0 and 63
+     - met: k at code 0 is 1.68, 1.65 and 1.70 at tt, slow and fast; the search ends at k 3.89, 3.69
+       and 3.93 with fine steps of 0.31, 0.36 and 0.29 %
+   * - 17
+     - The third-order term lowers gm' at the tone's level, and at lower k it pulls the search's
+       result past its share of the budget.
+     - breaks f0_calibrated
+     - Measure the search at 100 and 200 mV peak-to-peak; where the gap is above 0.5 %, gR in two
+       halves with one half's input at vcm during the search.
+     - ``make amplitude-gap`` at tt and fast (outside CI); f0_calibrated_tight
+     - the gap was 0.61 % at tt (200 against 20 mV peak-to-peak, design notes), so the half-swing select
+       is built; f0_calibrated_tight met at every corner
+   * - 18
+     - With the pair's body on the substrate or the common node, gm' = gm/(1 + n*k) and x = gm'*RA stays
+       below 1/n, so the span at a current ratio near 3.6 is 1.30 to 1.32, under 1.353.
+     - breaks tuning_span or gm_ra
+     - Each pair device's body on its own source (its own p-well in a deep n-well). The pair's gm/Id
+       falls at the top codes, so the current ratio is 85/22 rather than 3.6 (design notes).
+     - tuning_span and gm_ra rows; vdta prints k from the device's own gm
+     - met: span 1.367 at tt; gm_ra 1.65 at worst (slow)
+   * - 19
+     - k*nUT across each RA whatever the sizing leaves the common node at 0.035 to 0.075 V on the
+       negative peak at slow, and a tail leaving saturation costs the whole THD budget.
+     - breaks thd at slow
+     - k held over corners (case 16), an 80/0.5 lvt pair for VGS of about 0.44 V at slow, and the stack
+       checked at code 63.
+     - thd row at slow; search.tail_min_v at the found code; vdta.tail_min_code63_v at code 63
+     - thd -52.8 dB at slow; the node is at 0.211 V at the found code, and at code 63 at 0.120 V with
+       the tail 63 mV beyond saturation, under the plan's 0.15 V (design notes)

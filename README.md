@@ -8,16 +8,23 @@ gR, so Q = (gm'/gR)*sqrt(C1/C0) = 2 holds at every code and corner. A 3-bit capa
 current DAC set f0, and a two-stage successive-approximation search decides them by comparing the filter
 output with mid-rail at each rising clock edge.
 
+Each transconductor is an lvt NMOS pair with split resistor degeneration RA and one common tail, each
+pair device's body on its own source, so gm' = gm/(1 + k) with k = gm*RA. The tail currents come from a
+constant-gm reference whose resistor is the RA unit, so k at a given code is the same at every corner and
+f0 follows the RC product alone, which the capacitance trim covers. Two small transconductors in positive
+feedback, one on Z and one on P, restore the loss of the outputs that load each node. During the search
+one half of gR sees mid-rail, so the tone at P and Z is halved and the third-order pull on f0 quartered.
+
 ```
-            +------------------------ vdta_core ---------------------------------+
-  in ------>| gR: (in - P) -> P                                                   |
-            | gm1: (P - Z) -> Z    gm2p: (Z - vcm) -> Z    gm2n: (vcm - Z) -> P    |--- P --+--> buffer --> out (5 pF)
-            | C0 bank on Z, clamps on Z and P, tail bias                           |        |
-            +-------------^----------------------------^-------------------------+        +--> comparator --> dec
-                          | itune                      | ctrim[2:0]   C1 bank on P            (P, vcm)   ^ clk, en
-  iref --> dac: base + 6-bit fine                      |                                                  |
-               ^ ftrim[5:0]                            |                                                  |
-               +----------- search logic (SystemVerilog) <------------ dec, clk, rst_n -------------------+
+            +------------------------------- vdta_core ----------------------------------+
+  in ------>| gR, two halves: (in - P) -> P, (in or vcm - P) -> P  (vcm while en is high)   |
+            | gm1: (P - Z) -> Z    gm2p: (Z - vcm) -> Z    gm2n: (vcm - Z) -> P            |--- P --+--> buffer --> out (5 pF)
+            | loss restore on Z and on P, C0 bank on Z, clamps on Z and P, tail bias       |        |
+            +-------------^-----------------------------------^--------------------------+        +--> comparator --> dec
+                          | itune                             | ctrim[2:0]   C1 bank on P           (P, vcm)   ^ clk, en
+  iref --> gm_bias --> dac: 22-unit base + 6-bit fine         |                                                 |
+                       ^ ftrim[5:0]                           |                                                 |
+                       +----------- search logic (SystemVerilog) <----------- dec, clk, rst_n ------------------+
 ```
 
 ## Ports
@@ -35,22 +42,24 @@ output with mid-rail at each rising clock edge.
 | code[8:0] | output | applied code: ctrim (code[8:6]) and ftrim (code[5:0]) |
 | done | output | search complete, the comparator is off from then on |
 
-The analog top level `analog/sokel_tune.spice` takes the code lines and the comparator enable from the
-search logic `rtl/sokel_search.sv`. In the benches the logic is co-simulated in ngspice through d_cosim
-with a Verilator model built by `make cosim`.
+The analog top level `analog/sokel_tune.spice` takes the code lines and the enable `en` from the search
+logic `rtl/sokel_search.sv`. `en` is high while the search runs; it turns the comparator on and selects
+the half-swing input of gR. In the benches the logic is co-simulated in ngspice through d_cosim with a
+Verilator model built by `make cosim`.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| ota | analog/ota.spice | lvt NMOS pair with split degeneration, split long-L tails, degenerated lvt PMOS mirror |
-| vdta_core | analog/vdta_core.spice | gm1, gm2p, gm2n, gR, tail bias, C0 bank, clamps on Z and P |
+| ota | analog/ota.spice | lvt NMOS pair (80/0.5), bodies on their own sources, two 70 kohm RA units and one common tail, lvt PMOS mirror with 140 kohm source resistors and a lead capacitor |
+| vdta_core | analog/vdta_core.spice | gm1, gm2p, gm2n, gR in two quarter-scale halves with the half-swing select, loss-restoring otas on Z (1/18) and P (1/26), tail bias, C0 bank, clamps on Z and P |
 | tail_bias | analog/tail_bias.spice | diode for the tails' gate voltage, in the core and in the benches' gm' replicas |
-| cbank | analog/cbank.spice | 14 unit base plus 1, 2 and 4 unit trim, NMOS bottom-plate switches |
-| dac | analog/dac.spice | 8 unit base plus 6-bit cascoded binary cells, 62.5 nA unit, bias for buffer and comparator |
+| cbank | analog/cbank.spice | 12 unit base plus 1, 2 and 4 unit trim of 1.14 pF, NMOS bottom-plate switches |
+| gm_bias | analog/gm_bias.spice | weak-inversion beta multiplier (M = 8) with one RA unit, cascoded, start-up from the iref diode |
+| dac | analog/dac.spice | 22 unit base plus 6-bit cascoded binary cells, unit a thirtieth of the gm_bias current; bias for buffer and comparator from iref |
 | buffer | analog/buffer.spice | lvt PMOS source follower, body tied to its source |
 | comparator | analog/comparator.spice | two-stage preamplifier, coupling capacitors reset at the falling edge, StrongARM latch, SR latch |
-| search | rtl/sokel_search.sv | 3 capacitance and 6 fine decisions, 16-vote majority, 172 clock cycles |
+| search | rtl/sokel_search.sv | 3 capacitance decisions at fine code 48, then 6 fine decisions, 16-vote majority, 172 clock cycles |
 
 ## Results
 
@@ -90,16 +99,19 @@ bench), against the plan's budget of 5; the design notes give the cause and the 
 
 ## Commands
 
-    make calibrate    # runs the search from power-up at the typical corner and prints its figures
-    make test         # the project's tests: pytest, the d_cosim smoke run, then signoff run
+    make calibrate       # runs the search from power-up at the typical corner and prints its figures
+    make test            # the project's tests: pytest, the d_cosim smoke run, then signoff run
+    make amplitude-gap   # the search at 100 and 200 mV peak-to-peak at tt and fast (outside CI)
+    make crossings       # each block's bench once at the crossings of crossings/sokel_tune.toml (outside CI)
 
-`make test` is what CI runs (`.ci/run`, which installs the packages first). The sign-off command
+`make test` is what CI runs (`.ci/run`, which installs the system packages first). The sign-off command
 `signoff` is a tool that this project needs; it is installed on the design machines and is not part of
 the project. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met the run ends
 SIGNOFF OPEN, and the open items are listed in `signoff/pending`, which `make test` prints.
 
-The Python measurements need numpy, scipy and pytest. The logic needs Verilator and Icarus Verilog,
-and the analog benches ngspice 45 with the SKY130 kit under `$PDK_ROOT`.
+The Makefile builds its own Python environment in build/venv with numpy, scipy and pytest, and puts it
+first on the PATH of every command it runs. The logic needs Verilator and Icarus Verilog, and the analog
+benches ngspice 45 with the SKY130 kit under `$PDK_ROOT`.
 
 ## Documents
 
