@@ -26,13 +26,14 @@ xpass_vcm_n vcm en in_half vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 xpass_vcm_p vcm enb in_half vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * loss restore
-* each output leaks about 0.027 gm' at every corner. Loss on z reaches p as a conductance that falls
+* each output leaks about 0.018 gm' at every corner. Loss on z reaches p as a conductance that falls
 * as 1/f^2, which lifts the magnitude peak 1.4 % above the zero-phase point, so each node gets its
 * own small ota in positive feedback, sized for the outputs that load it
-xgqz vdd vss z vcm z itune ota scale=0.0556
-* an eighteenth of gm': gm1, gm2p and the clamps on z
-xgqp vdd vss p vcm p itune ota scale=0.0385
-* a twenty-sixth of gm': gm2n, both gr halves and the clamps on p
+xgqz vdd vss z vcm z itune ota scale=0.037
+* a twenty-seventh of gm': gm1, gm2p and the clamps on z
+xgqp vdd vss p vcm p itune ota scale=0.0263
+* the smallest ota the kit allows (mirror devices 0.42 um wide), about a thirty-eighth of gm': gm2n,
+* both gr halves and the clamps on p
 
 * c0 bank
 xc0 vss z t0 t1 t2 cbank

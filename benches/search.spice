@@ -64,6 +64,11 @@ rs_en en 0 {1e12 - (1e12 - 1k)*from_sources}
 xdut vdd 0 vcm iref in out clk en dec f0 f1 f2 f3 f4 f5 t0 t1 t2 sokel_tune
 cout out 0 5p
 
+* newton's start for the operating points after the transient
+* the restoring otas' positive feedback can leave an operating point from scratch without a solution,
+* and ngspice's fallback transient op then leaves gm_bias in its zero-current state
+.nodeset v(xdut.p)={vdd/2} v(xdut.z)={vdd/2}
+
 * degeneration resistor alone, for k
 xra ra 0 0 sky130_fd_pr__res_high_po w=0.35 l=70
 vra ra 0 0.05

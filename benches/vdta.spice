@@ -151,7 +151,7 @@ let nf_gm = total / (4 * $ktvalue * $grefvalue)
 set nfgm = "$&nf_gm"
 let tail = onoise.m.xgm.xmt.msky130_fd_pr__nfet_01v8^2
 let degeneration = onoise_r.xgm.xra1.rbody^2 + onoise_r.xgm.xra1.rhead^2 + onoise_r.xgm.xra2.rbody^2 + onoise_r.xgm.xra2.rhead^2
-let mirror_devices = onoise.m.xgm.xmp1.msky130_fd_pr__pfet_01v8_lvt^2 + onoise.m.xgm.xmp2.msky130_fd_pr__pfet_01v8_lvt^2
+let mirror_devices = onoise.m.xgm.xmp1.msky130_fd_pr__pfet_01v8_lvt^2 + onoise.m.xgm.xmp2.msky130_fd_pr__pfet_01v8_lvt^2 + onoise.m.xgm.xmp1c.msky130_fd_pr__pfet_01v8_lvt^2 + onoise.m.xgm.xmp2c.msky130_fd_pr__pfet_01v8_lvt^2
 let mirror_resistors = onoise_r.xgm.xrs1.rbody^2 + onoise_r.xgm.xrs1.rhead^2 + onoise_r.xgm.xrs2.rbody^2 + onoise_r.xgm.xrs2.rhead^2
 let pair = onoise.m.xgm.xm1.msky130_fd_pr__nfet_01v8_lvt^2 + onoise.m.xgm.xm2.msky130_fd_pr__nfet_01v8_lvt^2
 let share_tail_pct = 100 * tail / total

@@ -99,20 +99,44 @@ Common node at code 63 at slow
    code found at slow the node stays at 0.211 V (search bench, slow, commit d609b3f). The plan's
    0.15 V is missed at code 63; no row reads it, and thd at slow is met with 12 dB to spare.
 
-Latch at the hot slow crossing (open)
-   At ss, 70 C, 1.62 V with low passives (``make crossings``) the tuning bench found no resonance at
-   fine code 63. The operating point there is latched, Z 0.38 V below vcm and P 0.37 V above, and a
-   power-up transient at that code ends in the same state (startup deck at that crossing with code 63).
-   Codes 32 to 56 hold at the same crossing, and the slow corner holds at code 63 after power-up and
-   after the overload. Cause: the tuning current follows T/R, so it is 4.44 uA at code 63 there. With
-   all of the 8.9 uA tail on one side, the degenerated mirror would drop 1.1 V on its 125 kohm source
-   resistor, so an ota sources at most about 3.7 uA through its mirror while it can sink the whole tail
-   through its output device. Once Z is low, gm2p sinks more than gm1 can return, and the clamps on Z
-   and P carry under 0.5 uA at 0.38 V at ss and 70 C. Without the restoring otas the operating point
-   is not latched, but they are needed for the f0 rows, and four times wider clamps did not help
-   (scratch operating points at that crossing). The mend needs clamps whose threshold tracks the
-   devices' threshold over corners, or a mirror that keeps its headroom at the full tail current; it is
-   listed in signoff/pending.
+Latch at the top codes at slow
+   With 140 kohm mirror resistors, ``make crossings`` found no resonance in the tuning bench at ss,
+   70 C, 1.62 V with low passives at fine code 63. The operating point was latched, Z 0.38 V below vcm
+   and P 0.37 V above, and a power-up at that code ended there too (startup deck at that crossing with
+   code 63). Later, with the restoring ota on Z, the sign-off run of commit 17d74b9 found the same state
+   at the slow corner (tuning bench, no value for the stability row), and a power-up at slow with code 63
+   also latched. A nodeset at mid-rail did not make the operating point dependable. Cause: with the
+   whole tail (twice the tuning current) on its diode side, the mirror's source resistor would drop
+   0.87 V at slow and 1.1 V at that crossing, so gm1 sources at most about 3.5 uA through its mirror
+   while gm2p sinks its whole 5.8 uA tail through its output device. Once both saturate, Z falls until
+   gm2p's own drain runs out of room, and the clamps on Z and P carry under 0.5 uA at 0.38 V there.
+   Wider clamps did not help (scratch operating points). Fix: 110 kohm mirror resistors, under the
+   95 kohm at slow beyond which the diode side can no longer carry the whole tail. With 90 or 110 kohm
+   the power-up and overload at code 63 settle at slow and at the hot slow crossing (scratch startup
+   decks), and the tuning bench at slow gives q_max 2.09 (working tree after commit 17d74b9). The cost
+   is mirror noise: the noise factor rises from 3.09 to 3.27 per output.
+
+Offset of P and Z at 1.98 V
+   The same sign-off run gave the startup row 280 us at fast against 100 us, with nothing latched: P
+   and Z settled 18 and 23 mV off mid-rail, outside the bench's 20 mV band, so the settle time ran to
+   the end of the record. Cause: the diode side of each ota sits at vdd - Vsg - I*Rs and the output at
+   vdd/2, so at 1.98 V both the pair and the mirror devices of the two sides see drain voltages 0.3 V
+   apart. Each ota then sources about 100 nA with no input at fast (40 nA at tt), and four outputs on
+   each node add up. Longer mirror devices halve it but raise the source-gate drop at slow. Fix:
+   self-cascoded mirror devices (a 64/0.5 device over each 16/1), which give both mirror devices the
+   same drain voltage at any supply, and a 120/0.75 pair. The offset falls to 63 nA at fast, the lag
+   rises from 0.13 to about 0.4 degree, and each output rises to 5.8 Mohm at tt (scratch decks of the
+   ota alone, then the vdta bench). The startup bench at fast then settles in 27 us. The loss of the
+   outputs is lower, so the restoring otas are a twenty-seventh of gm' on Z and the smallest the kit
+   allows on P (about a thirty-eighth); at the found code at tt the magnitude peak and zero phase then
+   agree within 0.05 % (scratch .ac of the search deck).
+
+Operating point at ff, 0 C, high passives
+   At that crossing the search ended at ftrim 51, where the .op after the transient failed every
+   homotopy and ngspice's fallback transient op left gm_bias in its zero-current state, so the bench's
+   tuning-current check refused the run (5e-13 A against 2.3 uA after done). Without the restoring otas
+   the same op converged. Fix: the search deck gives ngspice a nodeset of P and Z at mid-rail; the op at
+   ftrim 48 and 51 then converges and its tuning current matches the transient's within 0.1 %.
 
 gm_bias supply sensitivity
    With a plain lvt PMOS mirror the cell current moved 2.9 % from 1.62 to 1.98 V (scratch deck, tt),
