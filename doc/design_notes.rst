@@ -27,8 +27,8 @@ Lag grows with pair width
 Mirror lag at low current
    At 0.8 uA the ota lagged 0.52 degree at tt and 0.59 at slow. Fix: an 8 x 8 um MIM capacitor across
    the output-side mirror resistor, a zero that cancels the mirror pole at 100 kHz. The vdta bench
-   gives 0.13 degree at tt, 0.11 at slow and 0.15 at fast (commit 4bfa593), against 1.25 degrees in
-   the first cut.
+   gave 0.13 degree at tt, 0.11 at slow and 0.15 at fast (commit 4bfa593), against 1.25 degrees in
+   the first cut. The final ota lags 0.45 degree at tt (see the offset entry below).
 
 gR's degeneration from units
    ``.if`` on the scale parameter inside the ota left the kit's model parameters undefined, so gR's
@@ -41,11 +41,20 @@ Pair slope factor above the plan
    70 kohm unit as RA. k at code 0 is 1.68 at tt, 1.65 at slow and 1.70 at fast (vdta bench, commit
    4bfa593).
 
+Capacitor unit under the plan's 18 pF
+   With 1.2 pF units (18 pF at trim 3) the fixed code (ctrim 4, ftrim 20) sat at 84.7 kHz, and even
+   the top fine code at trim 4 stayed under 100 kHz (bandpass and tuning benches, tt, commit ab4595e
+   with the dac change). The ota's gm' at k near 4 is about 4 % under gm/(1 + k), and gm' runs from
+   8.6 to 11.5 uS over the fine codes (vdta bench). Fix: a 1.14 pF unit (23.75 um square), 17.1 pF at
+   trim 3, with the fixed mid code at ctrim 3, ftrim 32; it gives 100.41 kHz at tt (sign-off run of
+   commit a167f7d). The smaller capacitor costs about 3 % more kT/C noise.
+
 Tuning span short at the top codes
    The pair's gm/Id falls as the current rises (25.3 at code 63 at tt), so a current ratio of 87/24
    gave k from 1.82 to 5.89 only, and gm' a span of 1.314 against the row's 1.353 (vdta bench, tt,
-   24 base units). Fix: 22 base units, a current ratio of 85/22. The span is 1.367 at tt (tuning
-   bench, commit d609b3f), and the lowest k at code 0 is 1.65 at slow.
+   24 base units). Fix: 22 base units, a current ratio of 85/22. The span was 1.367 at tt (tuning
+   bench, commit d609b3f). In the final design it is 1.360, and the lowest k at code 0 is 1.70 at slow
+   (sign-off run of commit a167f7d).
 
 Output resistance under the budget
    Each output is 3.1 to 4.1 Mohm (vdta bench: 3.66 at tt, 4.13 at slow, 3.08 at fast) against the
@@ -82,8 +91,9 @@ Amplitude gap (design review, case 17)
    100 and 20 mV peak-to-peak (101.75, 101.44 and 101.13 kHz, before d609b3f). The gap of the 200 mV
    tone against the small-signal result is two fine steps, 0.61 %, above the 0.5 % that the plan
    allows. Fix: gR in two halves, one half's input held at vcm while en is high. The search then
-   lands at 100.01 kHz at tt, 100.06 at slow and 100.18 at fast (commit d609b3f, one run each). The
-   runs of ``make amplitude-gap`` on the final design are recorded in the README.
+   lands at 100.01 kHz at tt, 100.06 at slow and 100.18 at fast (commit d609b3f, one run each). On
+   the final design ``make amplitude-gap`` (commit a167f7d) gives ftrim 30 and 31 at tt for 100 and
+   200 mV, one step or 0.36 %, and ftrim 33 for both at fast; the README's Results hold the table.
 
 Centring within half a fine step
    The fine search keeps the largest code whose f0 is judged below the clock, which leaves the result
@@ -94,9 +104,9 @@ Centring within half a fine step
 
 Common node at code 63 at slow
    The plan asks for the common node at 0.15 V or more on the negative peak of a 100 mV tone at every
-   code that the search can reach at slow. At code 63 it falls to 0.120 V, with the tail's saturation
-   voltage at 0.057 V, so the tail keeps 63 mV of margin (vdta bench, slow, commit 4bfa593). At the
-   code found at slow the node stays at 0.211 V (search bench, slow, commit d609b3f). The plan's
+   code that the search can reach at slow. At code 63 it falls to 0.138 V, with the tail's saturation
+   voltage at 0.057 V, so the tail keeps 81 mV of margin (vdta bench, slow, sign-off run of commit
+   a167f7d). At the code found at slow the node stays at 0.243 V (search bench, same run). The plan's
    0.15 V is missed at code 63; no row reads it, and thd at slow is met with 12 dB to spare.
 
 Latch at the top codes at slow
@@ -199,8 +209,9 @@ Tail noise over budget (noise row, attempts 1 to 3)
    100 kHz per ota output at tt, and the tail's margin beyond saturation at ss, 1.62 V, 0 C, fine code 14:
    Attempt 4, the second circuit: one common tail at the midpoint of the degeneration, whose noise
    cancels at the output but for mirror mismatch (0.16 % of the output noise at tt, vdta bench). The
-   noise factor is 3.16 per output, the degeneration taking 46 % and the mirror resistors 26 %, and
-   the search bench gives 91.5 uVrms at tt (commit d609b3f), so the row is met.
+   noise factor is 3.27 per output in the final design, the degeneration taking 45 % and the mirror
+   resistors 28 %, and the search bench gives 91.95 uVrms at tt (sign-off run of commit a167f7d), so
+   the row is met.
 
    ============  ==============  ===============
    tail w/l      noise factor    margin at ss
@@ -241,7 +252,7 @@ Calibrated k under the plan's budget (first cut)
    against 1/6 at k = 5, and the f0 rows are met, so the first cut keeps the reference at 20 and the
    budget is missed by 0.4 at tt.
    The revised plan asks for k of 3.1 to 5 at every corner. With the reference fine code at 48 the
-   search ends at k = 3.89 at tt, 3.69 at slow and 3.93 at fast (commit d609b3f).
+   search ends at k = 3.73 at tt, 3.47 at slow and 3.76 at fast (sign-off run of commit a167f7d).
 
 Clamps
 ~~~~~~

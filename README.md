@@ -51,7 +51,7 @@ Verilator model built by `make cosim`.
 
 | Block | File | Contents |
 |---|---|---|
-| ota | analog/ota.spice | lvt NMOS pair (80/0.5), bodies on their own sources, two 70 kohm RA units and one common tail, lvt PMOS mirror with 140 kohm source resistors and a lead capacitor |
+| ota | analog/ota.spice | lvt NMOS pair (120/0.75), bodies on their own sources, two 70 kohm RA units and one common tail, self-cascoded lvt PMOS mirror with 110 kohm source resistors and a lead capacitor |
 | vdta_core | analog/vdta_core.spice | gm1, gm2p, gm2n, gR in two quarter-scale halves with the half-swing select, loss-restoring otas on Z (1/18) and P (1/26), tail bias, C0 bank, clamps on Z and P |
 | tail_bias | analog/tail_bias.spice | diode for the tails' gate voltage, in the core and in the benches' gm' replicas |
 | cbank | analog/cbank.spice | 12 unit base plus 1, 2 and 4 unit trim of 1.14 pF, NMOS bottom-plate switches |
@@ -63,39 +63,91 @@ Verilator model built by `make cosim`.
 
 ## Results
 
-From the `signoff run signoff/sokel_tune.toml` made by `.ci/run` on a clean clone of commit a88f962
+From the `signoff run signoff/sokel_tune.toml` made by `.ci/run` on a clean clone of commit a167f7d
 on 2026-12-25, every block simulated from its schematic (no layout drawn yet). The search figures are
 those of the search bench (power-up, search, then .ac and .noise at the found code in the same ngspice
 run); mismatch rows are over 10 fixed-seed samples at tt.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| f0_calibrated (kHz) | 97 to 103 | 100.92 | 100.82 | 101.70 | met |
-| f0_calibrated_mismatch (kHz) | 97 to 103 | 100.92 to 101.58 | | | met |
-| f0_calibrated_tight (kHz, stretch) | 98.5 to 101.5 | 100.92 | 100.82 | 101.70 | missed at fast (pending) |
-| f0_uncalibrated (kHz, no limit) | | 100.42 | 83.80 | 123.46 | measured |
-| found code: ctrim, ftrim (k = gm*RA there) | | 3, 11 (4.59) | 0, 10 (5.09) | 7, 13 (4.07) | |
-| q | 1.6 to 2.4 | 1.936 | 1.911 | 1.904 | met |
-| thd (dB) | at most -40 | -57.7 | -62.7 | -54.7 | met |
-| noise (uVrms, 10 kHz to 1 MHz) | at most 100 | 162.2 | | | missed (pending) |
-| supply_current (uA) | at most 40 | 28.1 | | | met |
+| f0_calibrated (kHz) | 97 to 103 | 100.08 | 99.92 | 100.12 | met |
+| f0_calibrated_mismatch (kHz) | 97 to 103 | 99.83 to 100.20 | | | met |
+| f0_calibrated_tight (kHz, stretch) | 98.5 to 101.5 | 100.08 | 99.92 | 100.12 | met |
+| f0_uncalibrated (kHz, no limit) | | 98.43 | 80.49 | 123.34 | measured |
+| found code: ctrim, ftrim (k = gm*RA there) | | 3, 31 (3.73) | 0, 26 (3.47) | 7, 33 (3.76) | |
+| q | 1.6 to 2.4 | 2.027 | 2.029 | 1.972 | met |
+| thd (dB) | at most -40 | -54.1 | -54.7 | -50.7 | met |
+| noise (uVrms, 10 kHz to 1 MHz) | at most 100 | 91.95 | | | met |
+| supply_current (uA) | at most 40 | 27.2 | | | met |
 | calibration_time (ms) | at most 2 | 1.760 | 1.760 | 1.760 | met |
-| main_f0_typical (kHz, fixed mid code) | 90 to 110 | 100.40 | | | met |
-| main_gain (dB, fixed mid code) | -1 to 1 | -0.62 | -0.83 | -0.60 | met |
-| gm_ra (smallest over every code) | at least 1.6 | 2.10 | 2.37 | 1.75 | met |
+| main_f0_typical (kHz, fixed mid code) | 90 to 110 | 100.41 | | | met |
+| main_gain (dB, fixed mid code) | -1 to 1 | 0.02 | -0.04 | -0.17 | met |
+| gm_ra (smallest over every code) | at least 1.6 | 1.73 | 1.70 | 1.75 | met |
 | dac_monotonic (smallest step, LSB) | at least 0.1 | 0.999 | 0.999 | 1.000 | met |
-| tuning_span | at least 1.353 | 1.433 | | | met |
-| stability (largest Q over the extreme codes) | at most 3 | 2.04 | 2.02 | 2.08 | met |
-| startup (us) | at most 100 | 20.0 | 32.1 | 19.1 | met |
-| startup_mismatch (us) | at most 100 | 19.96 to 22.91 | | | met |
+| tuning_span | at least 1.353 | 1.360 | | | met |
+| stability (largest Q over the extreme codes) | at most 3 | 2.11 | 2.09 | 2.06 | met |
+| startup (us) | at most 100 | 35.2 | 65.2 | 27.0 | met |
+| startup_mismatch (us) | at most 100 | 34.1 to 45.6 | | | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | met |
-| model_f0, dynamic_range | | | | | not built yet (pending) |
+| model_f0, f0_calibrated_model, dynamic_range | | | | | not built yet (pending) |
 | flow_setup_slack, flow_hold_slack, flow_violations | | | | | not built yet (pending) |
 
 The same run ends SIGNOFF OPEN: every failing row is on the pending list, and the three planted faults
 (gm2p's output on P, aimed at main_f0_typical; swapped vote sense and a decision on the last vote alone,
-both aimed at logic_bench) were caught. Noise factor per transconductor output at tt is 15.4 (vdta
-bench), against the plan's budget of 5; the design notes give the cause and the three attempts.
+both aimed at logic_bench) were caught.
+
+Block figures of the same run:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| k at fine code 0 and 63 (device gm times RA) | 1.73, 5.94 | 1.70, 5.82 | 1.75, 5.97 |
+| noise factor per output, gm and gR half | 3.27, 3.23 | 3.25, 3.20 | 3.30, 3.26 |
+| output resistance of one ota (Mohm) | 5.84 | 6.65 | 4.85 |
+| lag of the ota's output current at 100 kHz (degree) | 0.45 | 0.46 | 0.44 |
+| one fine step at the found code (%) | 0.35 | 0.42 | 0.33 |
+| common node, lowest on a 100 mV tone: found code, code 63 (V) | 0.350, 0.246 | 0.243, 0.138 | 0.472, 0.356 |
+| tuning current within 5 % of its value after the supply ramp starts (us) | 33.3 | 38.9 | 27.7 |
+
+The plan's 0.15 V for the common node at code 63 at slow is missed (0.138 V); the tail keeps 81 mV
+beyond its saturation voltage there. The noise shares at tt are degeneration 45 %, mirror resistors
+28 %, pair 20 %, mirror devices 8 %, tail 0.02 % and bias with dac 0.2 %.
+
+### Crossings
+
+`make crossings` ran each block's bench once on commit a167f7d at the crossings of
+crossings/sokel_tune.toml, 28 runs with none failed: ff at 70 C and 1.62 V with low passives, ss at
+70 C and 1.62 V with low passives, ff at 0 C and 1.98 V with high passives, and
+sf and fs at 1.8 V and 27 C for the comparator. The figures that come nearest a limit:
+
+| Bench | ff, 70 C, 1.62 V | ss, 70 C, low passives | ff, 0 C, high passives |
+|---|---|---|---|
+| search: f0 (kHz), code, k | | 99.80, (7, 19), 2.88 | 100.03, (0, 45), 4.73 |
+| search: q, thd (dB) | | 2.02, -53.0 | 2.02, -54.8 |
+| bandpass: thd (dB), gain (dB) at the fixed code | -51.7, -0.31 | -53.0, -0.05 | -58.3, 0.05 |
+| vdta: smallest k | 1.68 | 1.66 | 1.81 |
+| tuning: span, largest Q | 1.370, 2.05 | 1.363, 2.11 | 1.353, 2.11 |
+| startup (us) | 22.6 | 25.9 | 53.4 |
+| dac: smallest step (LSB) | 0.999 | 0.999 | 0.999 |
+| buffer: headroom (mV), thd (dB) | 417, -54.1 | 200, -56.7 | 503, -57.4 |
+| comparator: preamplifier bandwidth (MHz) | 34.0 | 33.9 | 22.4 |
+
+The comparator's preamplifier keeps 28.5 and 27.2 MHz at sf and fs with no wrong decision. At ss, 70 C
+with low passives the search ends at k = 2.88, under the plan's window of 3.1 to 5, where one fine step
+is 0.56 %. The tuning span at ff, 0 C with high passives is 1.3525, at the row's 1.353, which the
+specification gives at tt only. An earlier run of the same target, with 140 kohm mirror resistors,
+found the resonator latched at fine code 63 at ss, 70 C; the design notes give the cause and the fix.
+
+### Amplitude gap
+
+`make amplitude-gap` ran the search on commit a167f7d at tones of 100 and 200 mV peak-to-peak (design
+review, case 17), one run each, with the half-swing select in place:
+
+| Corner | 100 mVpp: code, f0 | 200 mVpp: code, f0 | Gap |
+|---|---|---|---|
+| tt | (3, 30), 99.72 kHz | (3, 31), 100.08 kHz | one fine step, 0.36 % |
+| fast | (7, 33), 100.12 kHz | (7, 33), 100.12 kHz | none |
+
+The gap is under the plan's 0.5 % at both corners.
 
 ## Commands
 
