@@ -35,10 +35,4 @@ xmp2c out d1 m2 ps2 sky130_fd_pr__pfet_01v8_lvt w={64*scale} l=0.5 ad={18.56*sca
 * mirror lead
 xcc ps2 vdd sky130_fd_pr__cap_mim_m3_1 w={8*sqrt(scale)} l={11*sqrt(scale)}
 * zero at xrs2 that cancels the mirror pole's lag at 100 kHz; it tracks the RC product
-
-* estimated wire loads
-cwd1 d1 vss 10f $ mirror gate line across both PMOS
-cws1 s1 vss 5f $ pair source to its resistor
-cws2 s2 vss 5f $ as s1
-cwt tail vss 5f $ common node between the resistors and the tail
 .ends ota
