@@ -58,9 +58,6 @@ class Canvas:
         index = self.layout.layer(*LAYERS[layer])
         self.cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
-    def region(self, layer):
-        return db.Region(self.cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer])))
-
     def bbox(self):
         return self.cell.dbbox()
 
@@ -68,23 +65,22 @@ class Canvas:
 # contacts and vias
 
 def square_array(low, high, size, pitch, margin):
+    # snap the start once: snapping each cut apart can leave 0.185 between mcons
     count = max(1, int((high - low - 2 * margin - size) / pitch + 1e-9) + 1)
     start = snap((low + high) / 2 - ((count - 1) * pitch + size) / 2)
     return [snap(start + i * pitch) for i in range(count)]
 
 
-def contact_column(canvas, x, y1, y2, strap=True):
-    """licon column on diffusion or tap from y1 to y2, li over it, mcon and met1 when strap is set"""
-    for y in square_array(y1, y2, 0.17, 0.34, 0.06):
-        canvas.box("licon", x - 0.085, y, x + 0.085, y + 0.17)
+def contact_column(canvas, x, y1, y2):
     ys = square_array(y1, y2, 0.17, 0.34, 0.06)
+    for y in ys:
+        canvas.box("licon", x - 0.085, y, x + 0.085, y + 0.17)
     li_low = ys[0] - 0.08
     li_high = max(ys[-1] + 0.17 + 0.08, li_low + 0.36)
     canvas.box("li", x - 0.085, li_low, x + 0.085, li_high)
-    if strap:
-        for y in square_array(li_low, li_high, 0.17, 0.36, 0.0):
-            canvas.box("mcon", x - 0.085, y, x + 0.085, y + 0.17)
-        canvas.box("met1", x - STRAP / 2, li_low, x + STRAP / 2, li_high)
+    for y in square_array(li_low, li_high, 0.17, 0.36, 0.0):
+        canvas.box("mcon", x - 0.085, y, x + 0.085, y + 0.17)
+    canvas.box("met1", x - STRAP / 2, li_low, x + STRAP / 2, li_high)
     return li_low, li_high
 
 
@@ -118,8 +114,7 @@ class Pin:
 
 
 def mos(canvas, x0, polarity, wf, length, nf, drain, gate, source, body, lvt=False, pins=None):
-    """fingers along x from x0, diffusion from y=0 to wf, gates joined by a poly bar above;
-    a body tap at each end, the gate reached by li along the bar and a met1 strap right of it"""
+    # body tap at each end, gate strap right of the right tap
     tap_left = x0
     diff_left = tap_left + TAP + DIFF_TAP_GAP
     diff_right = diff_left + nf * length + (nf + 1) * SD
@@ -146,6 +141,7 @@ def mos(canvas, x0, polarity, wf, length, nf, drain, gate, source, body, lvt=Fal
         pins.append(Pin(net, x + SD / 2, top, "up"))
         x += SD + length
 
+    # poly contacts 0.25 above the diffusion: 0.235 to p+ diffusion is the rule
     bar_low = wf + 0.14
     bar_high = wf + 0.51
     first_gate = diff_left + SD
@@ -164,8 +160,7 @@ def mos(canvas, x0, polarity, wf, length, nf, drain, gate, source, body, lvt=Fal
 
 
 def resistor_chain(canvas, x0, segments, length, end_a, end_b, pins):
-    """res_high_po w=0.35 segments from x0 at RES_PITCH, bodies from y=0 to length, joined head to
-    head in a meander; end_a at the top of the first, end_b at the free end of the last"""
+    # meander; with an odd count the last end is at the bottom
     for index in range(segments):
         x = x0 + index * RES_PITCH
         canvas.box("poly", x - RES_W / 2, -RES_HEAD, x + RES_W / 2, length + RES_HEAD)
@@ -192,7 +187,6 @@ def resistor_chain(canvas, x0, segments, length, end_a, end_b, pins):
 
 
 def mim(canvas, x, y, width, length):
-    """cap_mim_m3_1: capm of exact width x length with met3 around it and via3 to met4 on top"""
     canvas.box("capm", x, y, x + width, y + length)
     canvas.box("met3", x - 0.2, y - 0.2, x + width + 0.2, y + length + 0.2)
     canvas.box("met4", x + 0.1, y + 0.1, x + width - 0.1, y + length - 0.1)
@@ -213,7 +207,7 @@ class Member:
 
 
 def pair_row(canvas, members, scale, pins):
-    """input pairs in their own p-wells in one deep n-well, as A1 B1 B2 A2 with a dummy at each end"""
+    # p-wells as A1 B1 B2 A2, dummies at the ends
     nf, wf = fingers(120 * scale)
     order = [(None, None)]
     order += [(member, "1") for member in members]
@@ -224,6 +218,7 @@ def pair_row(canvas, members, scale, pins):
     for member, side in order:
         left = x + 0.2
         if member is None:
+            # every terminal on vss, so LVS drops it
             info = mos(canvas, left, "n", wf, 0.75, 1, "vss", "vss", "vss", "vss", lvt=True, pins=pins)
         else:
             drain = member.net("d1") if side == "1" else member.net("out")
@@ -251,7 +246,7 @@ def pair_row(canvas, members, scale, pins):
 
 
 def resistor_row(canvas, members, scale, pins):
-    """ra halves as A1 B1 B2 A2 between two dummies, then the mirror resistors"""
+    # ra halves in the same order
     units = max(1, round(1 / scale))
     mirror_total = 110 / scale
     mirror_segments = max(2, 2 * math.ceil(mirror_total / (2 * RA_UNIT)))
@@ -277,7 +272,7 @@ def tail_row(canvas, members, scale, pins):
 
 
 def mirror_row(canvas, members, scale, pins):
-    """each mirror half in an n-well of its own, tied to its source"""
+    # one n-well per mirror half
     nf_main, wf_main = fingers(16 * scale)
     nf_cascode, wf_cascode = fingers(64 * scale)
     x = 0.0
@@ -300,16 +295,42 @@ def place(target, row, y):
     target.cell.insert(db.DCellInstArray(row.cell.cell_index(), db.DTrans(db.DVector(0, snap(y)))))
 
 
-def ota_group(layout, name, members):
-    """one cell with the otas of one scale; ports on met1 at the top edge"""
+def beside(layout, name, parts, gap=2.0):
+    # tops aligned
+    canvas = Canvas(layout, name)
+    top = max(part[0].bbox().top for part in parts)
+    pins = []
+    x = 0.0
+    for part, part_pins, width in parts:
+        dy = snap(top - part.bbox().top)
+        canvas.cell.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(db.DVector(x, dy))))
+        pins += [Pin(pin.net, pin.x + x, pin.y + dy, pin.side) for pin in part_pins]
+        x = snap(x + width + gap)
+    return canvas, pins, x - gap
+
+
+def ota_group(name, members):
+    # smaller of two floorplans
+    options = []
+    for folded in (False, True):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = draw_group(layout, name, members, folded)
+        options.append((cell.bbox().width() * cell.bbox().height(), layout, cell))
+    return min(options, key=lambda option: option[0])[1:]
+
+
+def draw_group(layout, name, members, folded):
+    # folded puts the tails and mirrors beside the resistors
     scale = members[0].scale
-    builders = [pair_row, resistor_row, tail_row, mirror_row]
     rows = []
-    for index, builder in enumerate(builders):
-        canvas = Canvas(layout, f"{name}_row{index}")
+    for builder in (pair_row, resistor_row, tail_row, mirror_row):
+        canvas = Canvas(layout, f"{name}_{builder.__name__}")
         pins = []
         width = builder(canvas, members, scale, pins)
         rows.append((canvas, pins, width))
+    if folded:
+        rows = [rows[0], beside(layout, f"{name}_band", rows[1:])]
 
     top_cell = Canvas(layout, name)
     ports = ["vdd", "vss", "nbias"]
@@ -355,9 +376,9 @@ def ota_group(layout, name, members):
     for index, track_y in enumerate(tracks):
         for (net, side), level in track_y.items():
             nets_in_channels.setdefault(net, []).append((index, side, level))
-    vertical = [net for net in ["vdd"] + sorted(nets_in_channels)
-                if net in ports or len(nets_in_channels.get(net, [])) > 1]
-    vertical = list(dict.fromkeys(vertical))
+    lead_nets = ["vdd"] + [member.net("ps2") for member in members]
+    vertical = lead_nets + [net for net in sorted(nets_in_channels)
+                            if net not in lead_nets and (net in ports or len(nets_in_channels[net]) > 1)]
     track_x = {net: snap(side_left + i * TRACK_PITCH) for i, net in enumerate(vertical)}
 
     # pins to tracks
@@ -394,6 +415,7 @@ def ota_group(layout, name, members):
     for index, member in enumerate(members):
         x = plate_left + index * (mim_width + 1.0)
         mim(top_cell, x, plate_y, mim_width, mim_length)
+        # the leftmost plate's arm runs highest, so no arm crosses another plate's riser
         arm_y = plate_y + mim_length + 2.0 + (len(members) - 1 - index) * 2.0
         net = member.net("ps2")
         top_cell.box("met4", x + 0.1, plate_y + 1.0, x + 0.9, arm_y + 0.3)
@@ -435,9 +457,7 @@ def main():
     out = os.path.join(root, "build", "gds")
     os.makedirs(out, exist_ok=True)
     for name, spec in GROUPS:
-        layout = db.Layout()
-        layout.dbu = 0.001
-        group = ota_group(layout, name, [Member(member, scale) for member, scale in spec])
+        layout, group = ota_group(name, [Member(member, scale) for member, scale in spec])
         for cell in list(layout.each_cell()):
             if cell.cell_index() != group.cell.cell_index() and cell.parent_cells() == 0:
                 layout.delete_cell(cell.cell_index())
