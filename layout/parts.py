@@ -39,9 +39,13 @@ class Pen:
         point = self.trans * db.DPoint(x, y)
         self.cell.shapes(self.cell.layout().layer(*TEXT[layer])).insert(db.DText(text, snap(point.x), snap(point.y)))
 
-    def cuts(self, layer, x1, y1, x2, y2):
-        """Square cuts centred in the box, as many as fit; at least one."""
-        size, space = CUTS[layer]
+    def region(self, layer, region):
+        trans = db.ICplxTrans(self.trans, self.cell.layout().dbu)
+        self.cell.shapes(self.cell.layout().layer(*LAYERS[layer])).insert(region.transformed(trans))
+
+    # square cuts centred in the box, at least one
+    def cuts(self, layer, x1, y1, x2, y2, space=None):
+        size, space = CUTS[layer][0], space or CUTS[layer][1]
         pitch = size + space
         columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
         rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
@@ -55,7 +59,6 @@ class Pen:
 
 
 def via1(pen, x, y, width=0.32, height=0.32):
-    """Met1 to met2 contact centred at x, y."""
     pen.box("met1", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
     pen.box("met2", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
     across, up = min(0.085, (width - 0.15) / 2), min(0.085, (height - 0.15) / 2)
@@ -63,7 +66,6 @@ def via1(pen, x, y, width=0.32, height=0.32):
 
 
 def via2(pen, x1, y1, x2, y2):
-    """Met2 to met3 cuts in the box, with both metals over it."""
     pen.box("met2", x1, y1, x2, y2)
     pen.box("met3", x1, y1, x2, y2)
     pen.cuts("via2", x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085)
@@ -76,7 +78,6 @@ def via3(pen, x1, y1, x2, y2):
 
 
 def tap(pen, x1, y1, x2, y2, implant):
-    """A tap strip with li and met1 over its whole box; at least 0.41 wide."""
     pen.box("tap", x1, y1, x2, y2)
     pen.box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
     pen.cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12)
@@ -86,7 +87,6 @@ def tap(pen, x1, y1, x2, y2, implant):
 
 
 def sd_column(pen, x, w):
-    """Contacts of one source or drain, centred at x; returns its met1 box."""
     count = int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1
     low = snap((w - count * 0.34 + 0.17) / 2)
     for i in range(count):
@@ -94,17 +94,15 @@ def sd_column(pen, x, w):
     high = low + count * 0.34 - 0.17
     bottom, top = min(low - 0.08, 0), max(high + 0.08, w)
     pen.box("li", x - 0.085, bottom, x + 0.085, top)
-    mlow, _, _, mhigh = pen.cuts("mcon", x - 0.085, bottom, x + 0.085, top)
-    bottom, top = min(bottom, mlow - 0.06), max(top, mhigh + 0.06)
+    cut_bottom, _, _, cut_top = pen.cuts("mcon", x - 0.085, bottom, x + 0.085, top)
+    bottom, top = min(bottom, cut_bottom - 0.06), max(top, cut_top + 0.06)
     pen.box("met1", x - 0.13, bottom, x + 0.13, top)
     return x - 0.13, bottom, x + 0.13, top
 
 
+# diffusion from (0, 0) and the fingers' gates joined by a poly bar above it; returns the met1 boxes of the
+# source and drain columns, left to right, and of the gate bar
 def mos(pen, w, l, fingers=1, kind="nfet"):
-    """One transistor of several fingers, diffusion from (0, 0), gates joined by a poly bar above.
-
-    Returns the met1 boxes of the source and drain columns, left to right, and of the gate bar.
-    """
     pitch = l + SD
     length = SD + fingers * pitch
     pen.box("diff", 0, 0, length, w)
@@ -140,7 +138,6 @@ def mos(pen, w, l, fingers=1, kind="nfet"):
 
 
 def tail_bias(layout):
-    """Diode of the tail bias: nfet w=20 l=2 in four fingers, drain and gate itune, source and body vss."""
     cell = layout.create_cell("tail_bias")
     pen = Pen(cell)
     columns, gate = mos(pen, 5, 2, fingers=4)
@@ -159,7 +156,6 @@ def tail_bias(layout):
 
 
 def clamps(layout):
-    """The four anti-latch clamps, lvt pfets w=2 l=1, each diode-connected in a well tied to its source."""
     cell = layout.create_cell("clamps")
     pen = Pen(cell)
     tracks = {"vcm": -1.0, "z": -1.6, "p": -2.2}
@@ -188,7 +184,6 @@ def clamps(layout):
 
 
 def half_swing(layout):
-    """Half-swing select: the inverter of en and the two transmission gates onto in_half."""
     cell = layout.create_cell("half_swing")
     pen = Pen(cell)
     pitch = 1.5
@@ -251,7 +246,148 @@ def half_swing(layout):
     return cell
 
 
-PARTS = {"tail_bias": tail_bias, "clamps": clamps, "half_swing": half_swing}
+UNIT = 23.75
+GAP = 2.4
+STEP = UNIT + GAP
+MARGIN = 1.3
+
+# inner array, column and row from the lower left: trim units and the gap that takes their bottom plate down;
+# the rest of the inner places are base units
+TRIM = {
+    (1, 0): ("b2", "left"), (1, 3): ("b2", "left"), (3, 0): ("b2", "right"), (3, 3): ("b2", "right"),
+    (1, 2): ("b1", "right"), (3, 1): ("b1", "left"), (2, 1): ("b0", "right"),
+}
+SPARE = (2, 2)
+
+
+def dbu_box(x1, y1, x2, y2):
+    return db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000))
+
+
+# side adds a via3 strap that ties the top plate to the met3 below
+def mim_plates(pen, x, y, side=None):
+    pen.box("capm", x, y, x + UNIT, y + UNIT)
+    pen.box("met4", x + 0.195, y + 0.195, x + UNIT - 0.195, y + UNIT - 0.195)
+
+    # top plate vias on a 0.8 pitch, a quarter of the kit generator's count, to keep the file and the checks small
+    pen.cuts("via3", x + 0.4, y + 0.4, x + UNIT - 0.4, y + UNIT - 0.4, space=0.6)
+    inner, outer = 0.3, 1.1
+    strap = {
+        "left": (x - outer, y + 0.195, x - inner, y + UNIT - 0.195),
+        "right": (x + UNIT + inner, y + 0.195, x + UNIT + outer, y + UNIT - 0.195),
+        "bottom": (x + 0.195, y - outer, x + UNIT - 0.195, y - inner),
+        "top": (x + 0.195, y + UNIT + inner, x + UNIT - 0.195, y + UNIT + outer),
+    }.get(side)
+    if strap:
+        via3(pen, *strap)
+        pen.box("met4", min(strap[0], x + 0.195), min(strap[1], y + 0.195),
+                max(strap[2], x + UNIT - 0.195), max(strap[3], y + UNIT - 0.195))
+
+
+def switch(pen, x, gate_net, t_tracks):
+    top = -4.5
+    (source, drain), pad = mos(pen.moved(x, top, mirror=True), 1, 0.15)
+    pen.box("met1", x + source[0], top, x + source[2], -4.2)
+    gate_x = x + (pad[0] + pad[2]) / 2
+    pen.box("met1", x + pad[0], top - pad[3], x + pad[2], -6.3)
+    via1(pen, gate_x, -6.3)
+    pen.box("met2", gate_x - 0.16, t_tracks[gate_net], gate_x + 0.16, -6.3)
+    via1(pen, gate_x, t_tracks[gate_net])
+    drain_x = x + (drain[0] + drain[2]) / 2
+    via1(pen, drain_x, top - 0.5, 0.26, 0.32)
+    return drain_x
+
+
+def cbank(layout):
+    cell = layout.create_cell("cbank")
+    pen = Pen(cell)
+    columns, rows = 7, 6
+    width, height = (columns - 1) * STEP + UNIT, (rows - 1) * STEP + UNIT
+    plane = db.Region(dbu_box(-MARGIN, -MARGIN, width + MARGIN, height + MARGIN))
+    islands = db.Region()
+    active = set()
+    for c in range(columns):
+        for r in range(rows):
+            x, y = c * STEP, r * STEP
+            inner = (c - 1, r - 1)
+            if 1 <= c < columns - 1 and 1 <= r < rows - 1 and inner != SPARE:
+                active.add((c, r))
+                mim_plates(pen, x, y)
+                # trim plates sit in holes of the vss plane: Magic wants 1.34 from a capm to unrelated met3,
+                # the kit deck 1.2 between bottom plates
+                if inner in TRIM:
+                    plane -= db.Region(dbu_box(x - 1.6, y - 1.6, x + UNIT + 1.6, y + UNIT + 1.6))
+                    islands += db.Region(dbu_box(x - 0.6, y - 0.6, x + UNIT + 0.6, y + UNIT + 0.6))
+                continue
+
+            # dummies with both plates on vss, which LVS drops as shorted devices
+            side = "left" if c == 0 else "right" if c == columns - 1 else "bottom" if r == 0 else "top"
+            mim_plates(pen, x, y, side)
+    pen.region("met3", plane)
+    pen.region("met3", islands)
+
+    # top plates joined
+    for c, r in active:
+        x, y = c * STEP, r * STEP
+        if (c + 1, r) in active:
+            pen.box("met4", x + UNIT - 0.5, y + UNIT / 2 - 1, x + STEP + 0.5, y + UNIT / 2 + 1)
+        if (c, r + 1) in active:
+            pen.box("met4", x + UNIT / 2 - 1, y + UNIT - 0.5, x + UNIT / 2 + 1, y + STEP + 0.5)
+    exit_y = 2 * STEP + UNIT + GAP / 2
+    pen.box("met4", -MARGIN, exit_y - 0.5, STEP + UNIT / 2 + 1, exit_y + 0.5)
+    pen.label("met4", "top", -MARGIN + 0.5, exit_y)
+
+    # trim bottom plates down to met2 lines in the column gaps
+    lines = {}
+    for (i, j), (net, side) in TRIM.items():
+        x, y = (i + 1) * STEP, (j + 1) * STEP
+        gap = i if side == "left" else i + 1
+        offset = {"b0": 0.75, "b1": 1.65}[net] if gap == 3 else 1.2
+        line_x = gap * STEP + UNIT + offset
+        lines[(gap, net)] = line_x
+        if side == "left":
+            via2(pen, x + 0.3, y - 0.57, x + 1.3, y - 0.17)
+            pen.box("met2", line_x - 0.25, y - 0.57, x + 1.3, y - 0.17)
+        else:
+            via2(pen, x + UNIT - 1.3, y - 0.57, x + UNIT - 0.3, y - 0.17)
+            pen.box("met2", x + UNIT - 1.3, y - 0.57, line_x + 0.25, y - 0.17)
+        pen.box("met2", line_x - 0.25, -3.36, line_x + 0.25, y - 0.17)
+
+    # joins of the split bits
+    joins = {"b2": -2.0, "b1": -2.6}
+    for net, y in joins.items():
+        positions = sorted(x for (gap, name), x in lines.items() if name == net)
+        pen.box("met1", positions[0] - 0.16, y - 0.16, positions[-1] + 0.16, y + 0.16)
+        for x in positions:
+            via1(pen, x, y, 0.5, 0.32)
+
+    # switches, each beside its line, drains fed from a met2 spread
+    t_tracks = {"t0": -7.0, "t1": -7.6, "t2": -8.2}
+    places = []
+    for (gap, net), x in sorted(lines.items(), key=lambda item: item[1]):
+        offsets = (-2.0, 0.5) if net == "b2" else (0.5,) if (gap, net) == (3, "b1") else (-2.0,)
+        places += [(x + offset, x, net) for offset in offsets]
+    for origin, line_x, net in places:
+        drain_x = switch(pen, origin, "t" + net[1], t_tracks)
+        pen.box("met2", min(drain_x, line_x) - 0.16, -3.36, max(drain_x, line_x) + 0.16, -3.04)
+        pen.box("met2", drain_x - 0.13, -5.0, drain_x + 0.13, -3.04)
+
+    # vss: tap rail under the array, joined to the met3 plane in the outer column gaps
+    left, right = places[0][0] - 1.0, places[-1][0] + 1.8
+    tap(pen, min(left, UNIT), -4.2, max(right, 5 * STEP + UNIT + GAP), -3.79, "psdm")
+    for gap in (0, 5):
+        x = gap * STEP + UNIT + GAP / 2
+        via2(pen, x - 0.4, -1.2, x + 0.4, -0.3)
+        pen.box("met2", x - 0.4, -4.2, x + 0.4, -0.3)
+        via1(pen, x, -4.0, 0.8, 0.41)
+    pen.label("met1", "vss", UNIT + GAP / 2, -4.0)
+    for net, y in t_tracks.items():
+        pen.box("met1", left, y - 0.16, right, y + 0.16)
+        pen.label("met1", net, left + 0.3, y)
+    return cell
+
+
+PARTS = {"tail_bias": tail_bias, "clamps": clamps, "half_swing": half_swing, "cbank": cbank}
 
 
 def main(folder, names):
