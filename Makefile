@@ -14,6 +14,10 @@ VENV_READY := $(VENV)/installed
 PYTHON_PACKAGES := numpy scipy pytest
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
+# python with the klayout module, for the drawn core
+PYTHON_EXE ?= /opt/eda/bin/python3
+CORE_GDS := $(BUILD)/gds/vdta_core.gds
+
 # runs outside CI
 AMPLITUDE_DIR := $(BUILD)/amplitude-gap
 AMPLITUDE_CORNERS := tt fast
@@ -26,10 +30,16 @@ SMOKE_DONE_MIN := 1.764e-3
 SMOKE_DONE_MAX := 1.766e-3
 SMOKE_CODE := 227
 
-.PHONY: test calibrate amplitude-gap crossings venv pytest pending cosim cosim-smoke logic-bench logic-reset clean
+.PHONY: test layout calibrate amplitude-gap crossings venv pytest pending cosim cosim-smoke logic-bench logic-reset clean
 
 test: pytest cosim-smoke pending
 	signoff run signoff/sokel_tune.toml
+
+layout:
+	rm -f $(CORE_GDS)
+	mkdir -p $(dir $(CORE_GDS))
+	$(PYTHON_EXE) layout/vdta_core.py
+	@test -f $(CORE_GDS) || { echo "layout/vdta_core.py wrote no $(CORE_GDS)"; exit 1; }
 
 calibrate: venv cosim
 	signoff sim signoff/sokel_tune.toml search --corner tt --samples 0
