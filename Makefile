@@ -32,8 +32,9 @@ SMOKE_CODE := 227
 
 .PHONY: test layout calibrate amplitude-gap crossings venv pytest pending cosim cosim-smoke logic-bench logic-reset clean
 
-test: pytest cosim-smoke pending
+test: pytest cosim-smoke pending layout
 	signoff run signoff/sokel_tune.toml
+	signoff run signoff/vdta_core.toml
 
 layout:
 	rm -f $(CORE_GDS)

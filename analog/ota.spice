@@ -1,6 +1,5 @@
 * ota: degenerated lvt nmos transconductor, current into out = gm'*(inp - inn)
-.subckt ota vdd vss inp inn out nbias scale=1 tail_w=0 tail_l=2
-.param wt={tail_w > 0 ? tail_w : 40*scale}
+.subckt ota vdd vss inp inn out nbias scale=1 tail_widen=1 tail_l=2
 
 * input pair
 xm1 d1 inp s1 s1 sky130_fd_pr__nfet_01v8_lvt w={120*scale} l=0.75 ad={17.4*scale} as={17.4*scale} pd={124.64*scale} ps={124.64*scale}
@@ -15,7 +14,7 @@ xra2 s2 tail vss sky130_fd_pr__res_high_po w=0.35 l={70/scale}
 * matches xra1
 
 * common tail
-xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w={wt} l={tail_l} ad={0.145*wt} as={0.145*wt} pd={2*wt+0.58} ps={2*wt+0.58}
+xmt tail nbias vss vss sky130_fd_pr__nfet_01v8 w={40*scale*tail_widen} l={tail_l} ad={5.8*scale*tail_widen} as={5.8*scale*tail_widen} pd={44.64*scale*tail_widen} ps={44.64*scale*tail_widen}
 * twice the bias diode; wide for 0.1 V beyond saturation at slow, its noise cancels at out
 
 * degenerated pmos mirror

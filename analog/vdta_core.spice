@@ -29,11 +29,13 @@ xpass_vcm_p vcm enb in_half vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as
 * each output leaks about 0.018 gm' at every corner. Loss on z reaches p as a conductance that falls
 * as 1/f^2, which lifts the magnitude peak 1.4 % above the zero-phase point, so each node gets its
 * own small ota in positive feedback, sized for the outputs that load it
-xgqz vdd vss z vcm z itune ota scale=0.037 tail_w=4.44 tail_l=9.5
+xgqz vdd vss z vcm z itune ota scale=0.037 tail_widen=3 tail_l=9.5
 * a twenty-seventh of gm': gm1, gm2p and the clamps on z
-xgqp vdd vss p vcm p itune ota scale=0.0263 tail_w=4.2 tail_l=12.5
+xgqp vdd vss p vcm p itune ota scale=0.0263 tail_widen=4 tail_l=12.5
 * the smallest ota the kit allows (mirror devices 0.42 um wide), about a thirty-eighth of gm': gm2n,
 * both gr halves and the clamps on p
+* their tails are wider and longer than the scale gives: at 1.5 and 1.05 um wide the tail carried
+* 19 % less current than its share, and the lengths bring k back to that of gm1
 
 * c0 bank
 xc0 vss z t0 t1 t2 cbank

@@ -30,7 +30,60 @@ def tone_vpp():
     return level / 1e3
 
 
+def subcircuit(netlist, name):
+    """Device lines of the first definition of a subcircuit, continuation lines joined."""
+    body = None
+    for raw in netlist.splitlines():
+        line = raw.strip()
+        words = line.lower().split()
+        if body is None:
+            if words[:2] == [".subckt", name]:
+                body = []
+            continue
+        if words[:1] == [".ends"]:
+            return body
+        if line.startswith("+") and body:
+            body[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            body.append(line)
+    raise measure.MeasureError(f"no subcircuit {name} in the netlist")
+
+
+def core_probes(netlist):
+    """Probe names for the bias diode, gm1's diode-side pair device and the gm2 common nodes.
+
+    The extracted core is flat with renumbered devices, so its fingers are found by their terminals.
+    """
+    lines = subcircuit(netlist, "vdta_core")
+    if any(line.lower().split()[0] == "xbias" for line in lines):
+        diode = ["@m.xdut.xcore.xbias.xmd.msky130_fd_pr__nfet_01v8[id]"]
+        pair = ["@m.xdut.xcore.xgm1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]"]
+        tails = ("xdut.xcore.xgm2p.tail", "xdut.xcore.xgm2n.tail")
+    else:
+        diode, pair = [], []
+        for line in lines:
+            words = line.lower().split()
+            if not words[0].startswith("x") or len(words) < 6:
+                continue
+            name, drain, gate, source, body, model = words[:6]
+            if model == "sky130_fd_pr__nfet_01v8" and drain == gate == "itune" and source == body == "vss":
+                diode.append(f"@m.xdut.xcore.{name}.m{model}[id]")
+            if model == "sky130_fd_pr__nfet_01v8_lvt" and (drain, gate, source) == ("xgm1_d1", "p", "xgm1_s1"):
+                pair.append(f"@m.xdut.xcore.{name}.m{model}[gm]")
+        if not diode or not pair:
+            raise measure.MeasureError("the extracted core has no bias diode or no gm1 pair device")
+        tails = ("xdut.xcore.xgm2p_tail", "xdut.xcore.xgm2n_tail")
+    return {
+        "diode_saves": " ".join(diode),
+        "diode_current": " + ".join(diode),
+        "gm1_gm": " + ".join(pair),
+        "gm2p_tail": tails[0],
+        "gm2n_tail": tails[1],
+    }
+
+
 def deck(header, netlist, library, tone):
+    probes = core_probes(open(netlist).read())
     lines = [
         "search from power-up",
         f".include {header}",
@@ -38,6 +91,9 @@ def deck(header, netlist, library, tone):
         f".include {ROOT}/analog/sokel_tune.spice",
         f".param tone_vpp = {tone!r}",
         f'.model search d_cosim simulation = "{library}" delay = 2n',
+        ".control",
+        *(f'set {name} = "{value}"' for name, value in probes.items()),
+        ".endc",
         f".include {ROOT}/benches/search.spice",
         ".end",
     ]

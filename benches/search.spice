@@ -1,4 +1,4 @@
-* benches/search.py includes this after the corner header, the cells, the top level, tone_vpp and the d_cosim model
+* benches/search.py includes this after the corner header, the cells, the top level, tone_vpp, the d_cosim model and the probe names of the core
 .param from_sources=0 bit_f0=0 bit_f1=0 bit_f2=0 bit_f3=0 bit_f4=0 bit_f5=0 bit_t0=0 bit_t1=0 bit_t2=0
 
 * supply, mid-rail and reference
@@ -75,12 +75,8 @@ vra ra 0 0.05
 
 .control
 
-* common nodes of the gm2 pair
-set gm2p_tail = xdut.xcore.xgm2p.tail
-set gm2n_tail = xdut.xcore.xgm2n.tail
-
 * power-up and search
-save i(vra) v(vdd) v(out) v(done) v(xdut.p) v(vcm) i(vsupply) @m.xdut.xcore.xbias.xmd.msky130_fd_pr__nfet_01v8[id]
+save i(vra) v(vdd) v(out) v(done) v(xdut.p) v(vcm) i(vsupply) $diode_saves
 save v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(t0) v(t1) v(t2) v($gm2p_tail) v($gm2n_tail)
 tran 50n 1.95m 1.6m 50n
 let vdd_level = v(vdd)[length(time) - 1]
@@ -102,7 +98,8 @@ let bit_t1 = v(t1)[length(time) - 1] gt vdd_level/2
 set level_t1 = "$&bit_t1"
 let bit_t2 = v(t2)[length(time) - 1] gt vdd_level/2
 set level_t2 = "$&bit_t2"
-wrdata search_tran.txt v(out) v(done) v(xdut.p) v(vcm) i(vsupply) @m.xdut.xcore.xbias.xmd.msky130_fd_pr__nfet_01v8[id] v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(t0) v(t1) v(t2)
+let diode = $diode_current
+wrdata search_tran.txt v(out) v(done) v(xdut.p) v(vcm) i(vsupply) diode v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(t0) v(t1) v(t2)
 wrdata search_tail.txt v($gm2p_tail) v($gm2n_tail)
 
 * first trial code, ctrim 4 and ftrim 48, from sources
@@ -134,8 +131,8 @@ alterparam bit_t2 = $level_t2
 reset
 option sparse
 op
-let itune_op = @m.xdut.xcore.xbias.xmd.msky130_fd_pr__nfet_01v8[id]
-let gm_op = @m.xdut.xcore.xgm1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let itune_op = $diode_current
+let gm_op = $gm1_gm
 let rdeg = 0.05/abs(i(vra))
 echo "itune_op = $&itune_op"
 echo "gm_op = $&gm_op"
@@ -172,7 +169,7 @@ alterparam bit_f4 = $next_f4
 alterparam bit_f5 = $next_f5
 reset
 op
-let itune_next = @m.xdut.xcore.xbias.xmd.msky130_fd_pr__nfet_01v8[id]
+let itune_next = $diode_current
 echo "itune_next_op = $&itune_next"
 ac dec 100 10k 1meg
 wrdata search_ac_next.txt mag(v(out))

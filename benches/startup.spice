@@ -37,9 +37,9 @@ rt2 t2 0 1k
 xdut vdd 0 vcm iref in out clk en dec f0 f1 f2 f3 f4 f5 t0 t1 t2 sokel_tune
 cload out 0 5p
 
-.save v(xdut.z) v(xdut.p) v(vcm) v(in) @m.xdut.xcore.xbias.xmd.msky130_fd_pr__nfet_01v8[id]
+.save v(xdut.z) v(xdut.p) v(vcm) v(in) @m.xdut.xgmb.xoc.msky130_fd_pr__nfet_01v8_lvt[id]
 .control
 tran 50n 500u 0 50n
-wrdata startup_tran.txt v(xdut.z) v(xdut.p) v(vcm) v(in) @m.xdut.xcore.xbias.xmd.msky130_fd_pr__nfet_01v8[id]
+wrdata startup_tran.txt v(xdut.z) v(xdut.p) v(vcm) v(in) @m.xdut.xgmb.xoc.msky130_fd_pr__nfet_01v8_lvt[id]
 .endc
 .end

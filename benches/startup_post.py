@@ -7,15 +7,15 @@ BURST_END = 300e-6 + 5.25 / 100e3
 TOLERANCE = 0.02
 
 run = os.environ.get("SIGNOFF_DIR", ".")
-time, (z, p, vcm, _, itune) = measure.read_columns(os.path.join(run, "startup_tran.txt"), 5)
+time, (z, p, vcm, _, bias_current) = measure.read_columns(os.path.join(run, "startup_tran.txt"), 5)
 before = time < BURST_END - 5.25 / 100e3
 
-# tuning current from gm_bias's zero-current state to within 5 % of its value before the burst
+# gm_bias's output current from its zero-current state to within 5 % of its value before the burst
 settled = before & (time > BURST_END - 10.25 / 100e3)
-final = itune[settled].mean()
+final = bias_current[settled].mean()
 if not final > 0:
-    raise SystemExit(f"startup: tuning current {final:.3g} A before the burst")
-bias = measure.settle_time(time[before], itune[before], final, 0.05 * final, time[0])
+    raise SystemExit(f"startup: gm_bias output current {final:.3g} A before the burst")
+bias = measure.settle_time(time[before], bias_current[before], final, 0.05 * final, time[0])
 print(f"bias_settle_us = {bias * 1e6:.3f}")
 power_up = max(measure.settle_time(time[before], node[before], vcm[before], TOLERANCE, RAMP_END) for node in (z, p))
 overload = max(measure.settle_time(time, node, vcm, TOLERANCE, BURST_END) for node in (z, p))

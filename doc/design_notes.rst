@@ -7,6 +7,25 @@ scratch deck. Scratch decks are not kept in the repository. They are the bench's
 transconductor alone with a current source for the tuning current, run with the corner header that
 ``signoff sim`` wrote.
 
+Drawn core
+----------
+
+The core was drawn by layout/vdta_core.py and checked with signoff/vdta_core.toml, whose bench
+(benches/core.spice) takes gm*RA of every ota in the core from node voltages alone, so that it runs
+on the extracted netlist as well as on the schematic.
+
+Restoring otas short of current
+   The core bench on the schematic gave gm*RA at fine code 0 of 1.406 at tt, 1.161 at slow and 1.571
+   at fast for xgqz, and 1.376, 1.161 and 1.599 for xgqp, against 1.73, 1.70 and 1.75 for gm1
+   (commit 68e01ad with the bench added). Their tails, scaled to 1.48 and 1.05 um wide at l = 2, carry
+   about 19 % less than their share of the diode's current: the kit's narrow-width threshold shift
+   is not in the scale. A tail of the same W/L at l = 8 carried 41 % more instead (k 2.45 at tt),
+   because the threshold also falls with length. Fix: tails of 4.44/9.5 and 4.21/12.5, whose lengths
+   were chosen by sweeping l at tt (k of 1.67 to 2.12 over l = 8 to 12). The core bench gives
+   gm_ra_min of 1.693 at tt, 1.639 at slow and 1.656 at fast, the restoring otas at 1.74, 1.78 and
+   1.66. Their gm' rises by about 9 % at tt, which moved the bandpass bench's f0 at the fixed code
+   from 100.41 to 100.39 kHz and its gain from 0.02 to 0.07 dB.
+
 Second circuit: common tail, constant-gm bias
 ---------------------------------------------
 
