@@ -45,9 +45,4 @@ xkz2 z z vcm vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 xkp1 vcm vcm p p sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkp2 p p vcm vcm sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wire loads
-cwz z vss 40f
-cwp p vss 40f
-cwb itune vss 20f
-cwh in_half vss 5f
 .ends vdta_core
