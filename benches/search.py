@@ -66,9 +66,11 @@ def core_probes(netlist):
             if not words[0].startswith("x") or len(words) < 6:
                 continue
             name, drain, gate, source, body, model = words[:6]
-            if model == "sky130_fd_pr__nfet_01v8" and drain == gate == "itune" and source == body == "vss":
+            # either diffusion may come out as the drain; ngspice gives id and gm in the device's own sense
+            ends = {drain, source}
+            if model == "sky130_fd_pr__nfet_01v8" and gate == "itune" and body == "vss" and ends == {"itune", "vss"}:
                 diode.append(f"@m.xdut.xcore.{name}.m{model}[id]")
-            if model == "sky130_fd_pr__nfet_01v8_lvt" and (drain, gate, source) == ("xgm1_d1", "p", "xgm1_s1"):
+            if model == "sky130_fd_pr__nfet_01v8_lvt" and gate == "p" and ends == {"xgm1_d1", "xgm1_s1"}:
                 pair.append(f"@m.xdut.xcore.{name}.m{model}[gm]")
         if not diode or not pair:
             raise measure.MeasureError("the extracted core has no bias diode or no gm1 pair device")

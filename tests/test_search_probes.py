@@ -39,7 +39,7 @@ def test_extracted_core_probes_sum_fingers():
 
 
 def test_core_without_diode_fails():
-    text = read_case("core_extracted.spice").replace("itune itune vss vss", "itune itune vss itune")
+    text = read_case("core_extracted.spice").replace("itune itune vss vss", "itune itune vss itune").replace("vss itune itune vss", "vss itune itune itune")
     with pytest.raises(measure.MeasureError):
         search_module().core_probes(text)
 
