@@ -15,16 +15,49 @@ The core was drawn by layout/vdta_core.py and checked with signoff/vdta_core.tom
 on the extracted netlist as well as on the schematic.
 
 Restoring otas short of current
-   The core bench on the schematic gave gm*RA at fine code 0 of 1.406 at tt, 1.161 at slow and 1.571
+   The core bench on the schematic gave gm*RA at fine code 0 of 1.406 at tt, 1.236 at slow and 1.571
    at fast for xgqz, and 1.376, 1.161 and 1.599 for xgqp, against 1.73, 1.70 and 1.75 for gm1
-   (commit 68e01ad with the bench added). Their tails, scaled to 1.48 and 1.05 um wide at l = 2, carry
+   (commit 0b34467, where the bench was added). Their tails, scaled to 1.48 and 1.05 um wide at l = 2, carry
    about 19 % less than their share of the diode's current: the kit's narrow-width threshold shift
    is not in the scale. A tail of the same W/L at l = 8 carried 41 % more instead (k 2.45 at tt),
    because the threshold also falls with length. Fix: tails of 4.44/9.5 and 4.21/12.5, whose lengths
    were chosen by sweeping l at tt (k of 1.67 to 2.12 over l = 8 to 12). The core bench gives
    gm_ra_min of 1.693 at tt, 1.639 at slow and 1.656 at fast, the restoring otas at 1.74, 1.78 and
-   1.66. Their gm' rises by about 9 % at tt, which moved the bandpass bench's f0 at the fixed code
-   from 100.41 to 100.39 kHz and its gain from 0.02 to 0.07 dB.
+   1.66 (commit a389266, schematic core). Their gm' rises by about 9 % at tt. With the schematic core
+   the bandpass bench's f0 at the fixed code moved from 100.41 to 100.39 kHz and its gain from 0.02
+   to 0.07 dB (tt, working tree before commit a389266, with xgqp's tail 4.2 um wide).
+
+Tails in fingers of the diode
+   A first assembly drew each scale-1 tail as four 10 um fingers at l = 2 against the bias diode's
+   four 5 um fingers. gm1's k came out 6 % above the schematic's at fast (core bench on that trial
+   layout, not committed), because the tail and the diode no longer share a finger width. Fix: every
+   scaled tail is drawn in fingers of the diode's 5/2 unit (eight for gm1, gm2p and gm2n, two for each
+   gR half). The core bench then gives gm1's k at code 0 of 1.722 at tt, 1.681 at slow and 1.745 at
+   fast on the extracted core, against 1.732, 1.697 and 1.747 on the schematic (sign-off run of commit
+   b73b030).
+
+Restoring otas' degeneration from 70 um units
+   On the extracted core k at code 0 is 1.925, 2.038 and 1.761 (tt, slow, fast) for xgqz and 1.952,
+   2.064 and 1.786 for xgqp, 6 to 15 % above the schematic's 1.742, 1.778 and 1.656 and 1.750, 1.785 and
+   1.662. The gR halves read 1.726, 1.684 and 1.748 against 1.693, 1.639 and 1.726 (sign-off run of
+   commit b73b030, and commit a389266 for the schematic). Each half of RA is drawn as 70 um units,
+   27 and 38 of them in the restoring otas and 4 in a gR half, and each unit adds its own contact heads,
+   which the one long resistor of the schematic has only once. LVS merges the series units, so the
+   schematic keeps l = 70/scale. The restoring otas' gm' falls by a few percent. It is left so: q stays
+   at 1.93 to 1.99 with the extracted core, and the design is judged on the extraction.
+
+Capacitance on Z from the C0 bank and the buses
+   The extraction puts 1,323 fF on Z. The C0 bank holds 1,012 fF of it, about 53 fF per unit between
+   the top plate and its own bottom plate (4.8 % of a unit), the fringe at the plate edges that the
+   kit's MIM model, an area term alone, leaves out. The met2 buses add 311 fF, of which 60 fF to vcm
+   and 32 fF to P. With the extracted core the bandpass bench's f0 at the fixed code fell from 100.39
+   to 96.36 kHz at tt (schematic core on the working tree before commit a389266, against the sign-off
+   run of commit b73b030), the search's first trial from 98.47 to 94.70 kHz, the found fine code rose
+   from 31 to 45 (k 3.73 to 4.68), and q at the found code from 2.035 to 1.981 (search bench, tt,
+   commit a389266 on the schematic core against the same sign-off run). The fringe belongs to the
+   unit and cannot be drawn away. The C1 bank at the top level is still a schematic, so C0 is now about
+   6 % above C1, which lowers Q by about 3 %. Drawing C1 the same way restores the balance. The fast
+   corner already needs the top capacitance trim (ctrim 7), as before the layout.
 
 Second circuit: common tail, constant-gm bias
 ---------------------------------------------

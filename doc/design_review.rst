@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reading and hand calculation against the
 specification. Each finding below names a concrete failing case, its fix in the design, and the bench,
 row or test that now covers it. A second reading of the plan added three cases (13 to 15), and the review of its second revision, the common-tail transconductor, added four (16 to 19). The results
-are those of the sign-off run named in the README (commit a167f7d, schematic), except where a row names another run.
+are those of the sign-off run named in the README (commit b73b030, with the drawn core extracted),
+except where a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -22,14 +23,14 @@ are those of the sign-off run named in the README (commit a167f7d, schematic), e
      - breaks q
      - R1 is the transconductor gR, half of the ota, so Q = (gm'/gR)*sqrt(C1/C0) at every code and corner.
      - q row at every corner, tuning.q_max
-     - met: q 1.97 to 2.03, q_max 2.11
+     - met: q 1.93 to 1.99, q_max 2.10
    * - 2
      - With k of at least 1.6 the current alone moves f0 by a ratio of 1.63, while the RC product
        moves by 1.67, so no code reaches 100 kHz at both passive corners.
      - breaks f0_calibrated
      - 3-bit capacitance trim on C0 and C1 alike, decided first.
      - search at slow and fast
-     - met: f0 99.92 kHz at slow (ctrim 0), 100.12 at fast (ctrim 7)
+     - met: f0 99.95 kHz at slow (ctrim 0), 100.08 at fast (ctrim 7)
    * - 3
      - With Z at a rail both gm1 and gm2p saturate and Z stays there when mismatch makes gm2p the
        stronger; power-up starts there.
@@ -38,27 +39,28 @@ are those of the sign-off run named in the README (commit a167f7d, schematic), e
        mirror could not source a whole tail at the top codes at slow, which made the same state; its
        110 kohm source resistors keep the sourced and sunk saturation currents equal (design notes).
      - startup and startup_mismatch rows; the top codes at slow by scratch runs of the startup deck
-     - met: 65.2 us worst corner, 45.6 us worst sample
+     - met: 73.1 us worst corner, 46.8 us worst sample
    * - 4
      - A linear DAC into gm' = gm/(1 + k) moves f0 by about 4 % a step at low codes.
      - breaks f0_calibrated
      - Capacitance decided at a reference fine code (48, k near 5), then the fine code.
      - search prints the code and k
-     - met: codes (3, 31), (0, 26), (7, 33)
+     - met: codes (3, 45), (0, 38), (7, 47)
    * - 5
      - Noise factor 8 to 11 per output at k near 10 gives 130 to 175 uVrms at 10 pF.
      - breaks noise
      - One common tail whose noise cancels at the output, calibrated k of 3.1 to 5, 17 pF, degenerated
        mirrors.
      - noise row, vdta.nf_gm and vdta.nf_gr
-     - met: 91.95 uVrms at tt; noise factor 3.27 per output
+     - met: 91.21 uVrms at tt; noise factor 3.27 per output
    * - 6
      - The DC level of P is -(Vos1 + Vos2p), several millivolts, while 1 % of f0 is 4 mV at P.
      - breaks f0_calibrated_mismatch
      - Continuously biased preamplifier, coupling capacitors reset at the falling clock edge,
        decision at the rising edge; clock duty 50 +- 0.5 %.
      - f0_calibrated_mismatch, search.vp_offset_mv
-     - met: 99.83 to 100.20 kHz over 10 samples
+     - met: 99.74 to 100.31 kHz over 10 samples, with the extracted core; V(P) - vcm is -3.7, 1.9 and
+       -10.5 mV at tt, slow and fast
    * - 7
      - A StrongARM with a small lvt pair has 5.5 mV sigma offset, 4.1 % of f0 at 3 sigma.
      - breaks f0_calibrated_mismatch
@@ -71,14 +73,14 @@ are those of the sign-off run named in the README (commit a167f7d, schematic), e
      - breaks thd, biases f0
      - The preamplifier keeps the latch off P, and the comparator is off once done.
      - thd row; comparator bench kick_mv
-     - thd met (-50.7 dB at worst, fast); kick_mv 0.0004 mV at tt (comparator bench on commit a88f962,
+     - thd met (-51.7 dB at worst, fast); kick_mv 0.0004 mV at tt (comparator bench on commit a88f962,
        block unchanged)
    * - 9
      - A current ratio of 7 with k0 = 1.75 gives a span under 1.353.
      - breaks tuning_span
      - Current ratio of 85/22 with k0 near 1.7 (case 16 replaced the ratio of 9).
      - tuning_span row, vdta.gmid_code63
-     - met: span 1.360, I(63)/I(0) 3.86
+     - met: span 1.363, I(63)/I(0) 3.86
    * - 10
      - d_cosim restarts its outputs at zero at an operating point, so .ac and .noise see code 0.
      - breaks q, noise, f0
@@ -92,7 +94,7 @@ are those of the sign-off run named in the README (commit a167f7d, schematic), e
      - breaks supply_current
      - Calibrated k of at most 8 at typical, every branch counted.
      - supply_current row with the found code printed
-     - met: 27.2 uA at tt
+     - met: 30.9 uA at tt
    * - 12
      - Ramp, release, synchroniser and 174 cycles can reach 1.98 ms.
      - risk to calibration_time
@@ -107,7 +109,7 @@ are those of the sign-off run named in the README (commit a167f7d, schematic), e
      - Clamps on Z and P are required (the alternative is dropped), and the startup bench's overload
        is a rail-to-rail 100 kHz burst that ends with the input at its peak.
      - startup and startup_mismatch rows
-     - met: overload settles in 20.5 us at worst
+     - met: overload settles in 21.5 us at worst
    * - 14
      - A search that runs while trim_load is high judges the external code, stores the largest
        capacitance and fine code 0, and reports done; at typical f0 then falls to about 67 kHz.
@@ -133,8 +135,8 @@ are those of the sign-off run named in the README (commit a167f7d, schematic), e
        each code is the same at every corner. k at code 0 near 1.7, a current ratio of 85/22, the
        capacitance step 8.3 % (12 base units, 1 to 4 trim units), the reference fine code at k near 5.
      - search prints the code, k and the fine step at every corner; vdta prints k at codes 0 and 63
-     - met: k at code 0 is 1.73, 1.70 and 1.75 at tt, slow and fast; the search ends at k 3.73, 3.47
-       and 3.76 with fine steps of 0.35, 0.42 and 0.33 %
+     - met: k at code 0 is 1.73, 1.70 and 1.75 at tt, slow and fast (1.72, 1.68 and 1.75 on the
+       drawn core); the search ends at k 4.68, 4.27 and 4.71 with fine steps of 0.23, 0.28 and 0.22 %
    * - 17
      - The third-order term lowers gm' at the tone's level, and at lower k it pulls the search's
        result past its share of the budget.
@@ -151,7 +153,8 @@ are those of the sign-off run named in the README (commit a167f7d, schematic), e
      - Each pair device's body on its own source (its own p-well in a deep n-well). The pair's gm/Id
        falls at the top codes, so the current ratio is 85/22 rather than 3.6 (design notes).
      - tuning_span and gm_ra rows; vdta prints k from the device's own gm
-     - met: span 1.360 at tt; gm_ra 1.70 at worst (slow)
+     - met: span 1.363 at tt; gm_ra 1.70 at worst (slow), 1.68 on the drawn core, where LVS finds
+       each pair body on its own source and the layout fault (bodies on vss) is caught
    * - 19
      - k*nUT across each RA whatever the sizing leaves the common node at 0.035 to 0.075 V on the
        negative peak at slow, and a tail leaving saturation costs the whole THD budget.
@@ -159,5 +162,6 @@ are those of the sign-off run named in the README (commit a167f7d, schematic), e
      - k held over corners (case 16), a 120/0.75 lvt pair for VGS of about 0.44 V at slow, and the stack
        checked at code 63.
      - thd row at slow; search.tail_min_v at the found code; vdta.tail_min_code63_v at code 63
-     - thd -54.7 dB at slow; the node is at 0.243 V at the found code, and at code 63 at 0.138 V with
-       the tail 81 mV beyond saturation, under the plan's 0.15 V (design notes)
+     - thd -56.1 dB at slow with the extracted core; the node is at 0.207 V at the found code there,
+       and at code 63 (schematic replica, vdta bench) at 0.138 V with the tail 81 mV beyond
+       saturation, under the plan's 0.15 V (design notes)

@@ -52,7 +52,7 @@ Verilator model built by `make cosim`.
 | Block | File | Contents |
 |---|---|---|
 | ota | analog/ota.spice | lvt NMOS pair (120/0.75), bodies on their own sources, two 70 kohm RA units and one common tail, self-cascoded lvt PMOS mirror with 110 kohm source resistors and a lead capacitor |
-| vdta_core | analog/vdta_core.spice | gm1, gm2p, gm2n, gR in two quarter-scale halves with the half-swing select, loss-restoring otas on Z (1/18) and P (1/26), tail bias, C0 bank, clamps on Z and P |
+| vdta_core | analog/vdta_core.spice | gm1, gm2p, gm2n, gR in two quarter-scale halves with the half-swing select, loss-restoring otas on Z and P (scales 0.037 and 0.0263, with longer tails), tail bias, C0 bank, clamps on Z and P; drawn by layout/vdta_core.py |
 | tail_bias | analog/tail_bias.spice | diode for the tails' gate voltage, in the core and in the benches' gm' replicas |
 | cbank | analog/cbank.spice | 12 unit base plus 1, 2 and 4 unit trim of 1.14 pF, NMOS bottom-plate switches |
 | gm_bias | analog/gm_bias.spice | weak-inversion beta multiplier (M = 8) with one RA unit, cascoded, start-up from the iref diode |
@@ -63,58 +63,85 @@ Verilator model built by `make cosim`.
 
 ## Results
 
-From the `signoff run signoff/sokel_tune.toml` made by `.ci/run` on a clean clone of commit a167f7d
-on 2026-12-25, every block simulated from its schematic (no layout drawn yet). The search figures are
-those of the search bench (power-up, search, then .ac and .noise at the found code in the same ngspice
-run); mismatch rows are over 10 fixed-seed samples at tt.
+From the runs of `signoff run signoff/sokel_tune.toml` and `signoff run signoff/vdta_core.toml` made
+by `.ci/run` on a clean clone of commit b73b030 on 2026-12-25. The core (vdta_core) is simulated from
+its drawn layout, extracted with capacitance only, in every bench that holds the whole filter (search,
+bandpass, tuning, startup). gm_bias, the dac, the C1 bank, the buffer and the comparator are simulated
+from their schematics, and so are the ota replicas of the vdta and bandpass benches that measure gm'
+alone. The search figures are those of the search bench (power-up, search, then .ac and .noise at the
+found code in the same ngspice run); mismatch rows are over 10 fixed-seed samples at tt.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| f0_calibrated (kHz) | 97 to 103 | 100.08 | 99.92 | 100.12 | met |
-| f0_calibrated_mismatch (kHz) | 97 to 103 | 99.83 to 100.20 | | | met |
-| f0_calibrated_tight (kHz, stretch) | 98.5 to 101.5 | 100.08 | 99.92 | 100.12 | met |
-| f0_uncalibrated (kHz, no limit) | | 98.43 | 80.49 | 123.34 | measured |
-| found code: ctrim, ftrim (k = gm*RA there) | | 3, 31 (3.73) | 0, 26 (3.47) | 7, 33 (3.76) | |
-| q | 1.6 to 2.4 | 2.027 | 2.029 | 1.972 | met |
-| thd (dB) | at most -40 | -54.1 | -54.7 | -50.7 | met |
-| noise (uVrms, 10 kHz to 1 MHz) | at most 100 | 91.95 | | | met |
-| supply_current (uA) | at most 40 | 27.2 | | | met |
-| calibration_time (ms) | at most 2 | 1.760 | 1.760 | 1.760 | met |
-| main_f0_typical (kHz, fixed mid code) | 90 to 110 | 100.41 | | | met |
-| main_gain (dB, fixed mid code) | -1 to 1 | 0.02 | -0.04 | -0.17 | met |
-| gm_ra (smallest over every code) | at least 1.6 | 1.73 | 1.70 | 1.75 | met |
-| dac_monotonic (smallest step, LSB) | at least 0.1 | 0.999 | 0.999 | 1.000 | met |
-| tuning_span | at least 1.353 | 1.360 | | | met |
-| stability (largest Q over the extreme codes) | at most 3 | 2.11 | 2.09 | 2.06 | met |
-| startup (us) | at most 100 | 35.2 | 65.2 | 27.0 | met |
-| startup_mismatch (us) | at most 100 | 34.1 to 45.6 | | | met |
-| logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | met |
-| model_f0, f0_calibrated_model, dynamic_range | | | | | not built yet (pending) |
-| flow_setup_slack, flow_hold_slack, flow_violations | | | | | not built yet (pending) |
+| Row | Limit | tt | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| f0_calibrated (kHz) | 97 to 103 | 100.03 | 99.95 | 100.08 | extracted core | met |
+| f0_calibrated_mismatch (kHz) | 97 to 103 | 99.74 to 100.31 | | | extracted core | met |
+| f0_calibrated_tight (kHz, stretch) | 98.5 to 101.5 | 100.03 | 99.95 | 100.08 | extracted core | met |
+| f0_uncalibrated (kHz, no limit) | | 94.70 | 77.75 | 118.20 | extracted core | measured |
+| found code: ctrim, ftrim (k = gm*RA there) | | 3, 45 (4.68) | 0, 38 (4.27) | 7, 47 (4.71) | extracted core | |
+| q | 1.6 to 2.4 | 1.981 | 1.988 | 1.929 | extracted core | met |
+| thd (dB) | at most -40 | -55.2 | -56.1 | -51.7 | extracted core | met |
+| noise (uVrms, 10 kHz to 1 MHz) | at most 100 | 91.21 | | | extracted core | met |
+| supply_current (uA) | at most 40 | 30.9 | | | extracted core | met |
+| calibration_time (ms) | at most 2 | 1.760 | 1.760 | 1.760 | extracted core | met |
+| main_f0_typical (kHz, fixed mid code) | 90 to 110 | 96.36 | | | extracted core | met |
+| main_gain (dB, fixed mid code) | -1 to 1 | 0.09 | 0.07 | -0.15 | extracted core | met |
+| gm_ra (smallest over every code) | at least 1.6 | 1.73 | 1.70 | 1.75 | schematic replicas | met |
+| gm_ra of the drawn core on its own (signoff/vdta_core.toml) | at least 1.6 | 1.72 | 1.68 | 1.75 | extracted core | met |
+| dac_monotonic (smallest step, LSB) | at least 0.1 | 0.999 | 0.999 | 1.000 | schematic | met |
+| tuning_span | at least 1.353 | 1.363 | | | extracted core | met |
+| stability (largest Q over the extreme codes) | at most 3 | 2.10 | 2.09 | 2.02 | extracted core | met |
+| startup (us) | at most 100 | 36.8 | 73.1 | 28.1 | extracted core | met |
+| startup_mismatch (us) | at most 100 | 36.0 to 46.8 | | | extracted core | met |
+| logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | RTL | met |
+| model_f0, f0_calibrated_model, dynamic_range | | | | | model | not built yet (pending) |
+| flow_setup_slack, flow_hold_slack, flow_violations | | | | | flow | not built yet (pending) |
 
-The same run ends SIGNOFF OPEN: every failing row is on the pending list, and the three planted faults
-(gm2p's output on P, aimed at main_f0_typical; swapped vote sense and a decision on the last vote alone,
-both aimed at logic_bench) were caught.
+The sokel_tune run ends SIGNOFF OPEN: every failing row is on the pending list, and the three planted
+faults (gm2p's output on P in the schematic and the drawn core alike, aimed at main_f0_typical; swapped
+vote sense and a decision on the last vote alone, both aimed at logic_bench) were caught. The
+vdta_core run ends SIGNOFF PASS: DRC, LVS, extraction, its gm_ra row at every corner, and the layout
+fault (the pair devices' p-well taps on vss, caught by LVS). The whole CI run took about 40 minutes,
+of which the sokel_tune rows took 21, over the 30 that the specification aims at.
 
 Block figures of the same run:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| k at fine code 0 and 63 (device gm times RA) | 1.73, 5.94 | 1.70, 5.82 | 1.75, 5.97 |
+| k at fine code 0 and 63, schematic replica (device gm times RA) | 1.73, 5.94 | 1.70, 5.82 | 1.75, 5.97 |
+| k at fine code 0 and 63, drawn core, gm1 (node voltages) | 1.72, 5.91 | 1.68, 5.78 | 1.75, 5.96 |
 | noise factor per output, gm and gR half | 3.27, 3.23 | 3.25, 3.20 | 3.30, 3.26 |
 | output resistance of one ota (Mohm) | 5.84 | 6.65 | 4.85 |
-| lag of the ota's output current at 100 kHz (degree) | 0.45 | 0.46 | 0.44 |
-| one fine step at the found code (%) | 0.35 | 0.42 | 0.33 |
-| common node, lowest on a 100 mV tone: found code, code 63 (V) | 0.350, 0.246 | 0.243, 0.138 | 0.472, 0.356 |
-| tuning current within 5 % of its value after the supply ramp starts (us) | 33.3 | 38.9 | 27.7 |
+| lag of the ota's output current at 100 kHz (degree) | 0.43 | 0.44 | 0.42 |
+| one fine step at the found code (%) | 0.23 | 0.28 | 0.22 |
+| common node, lowest on a 100 mV tone: found code (extracted), code 63 (replica) (V) | 0.304, 0.246 | 0.207, 0.138 | 0.421, 0.356 |
+| gm_bias output current within 5 % of its final value after the supply ramp starts (us) | 15.8 | 17.9 | 13.8 |
 
 The plan's 0.15 V for the common node at code 63 at slow is missed (0.138 V); the tail keeps 81 mV
 beyond its saturation voltage there. The noise shares at tt are degeneration 45 %, mirror resistors
 28 %, pair 20 %, mirror devices 8 %, tail 0.02 % and bias with dac 0.2 %.
 
+### Drawn core
+
+![vdta_core layout](doc/vdta_core_layout.png)
+
+layout/vdta_core.py draws the core with klayout.db (`make layout`, which also writes the picture above).
+It is 680.85 by 195.90 um (0.133 mm2). From left to right: the C0 bank (19 MIM units of 23.75 um in a
+ring of shorted dummies, trim units spread over the array, seven switches), the clamps, the ota groups
+(gm1 with gm2p, gm2n, gqz, gqp, and the two gR halves), the half-swing select and the bias diode, all
+joined by met2 buses along the top edge. In each group the pair devices sit in p-wells of their own in
+one deep n-well, ordered dummy, A1, B1, B2, A2, dummy, and the RA units in the same mirrored order with
+dummies at the ends. The tails are fingers of the bias diode's 5/2 unit, so each copies it finger for
+finger. KLayout's deck and Magic's full rules find no violation, and netgen matches 121 devices and 11
+ports.
+
+The extraction puts 1,323 fF on Z (1,012 fF of it in the C0 bank, the fringe of each MIM unit to its
+own bottom plate, which the kit's area-only MIM model leaves out), 359 fF on P and 176 fF on itune.
+With it the uncalibrated f0 is 4 % lower than on the schematic and the search lands 14 fine codes
+higher; the design notes give the comparison.
+
 ### Crossings
 
-`make crossings` ran each block's bench once on commit a167f7d at the crossings of
+`make crossings` ran each block's bench once on commit a167f7d, with the core still a schematic, at the crossings of
 crossings/sokel_tune.toml, 28 runs with none failed: ff at 70 C and 1.62 V with low passives, ss at
 70 C and 1.62 V with low passives, ff at 0 C and 1.98 V with high passives, and
 sf and fs at 1.8 V and 27 C for the comparator. The figures that come nearest a limit:
@@ -139,7 +166,7 @@ found the resonator latched at fine code 63 at ss, 70 C; the design notes give t
 
 ### Amplitude gap
 
-`make amplitude-gap` ran the search on commit a167f7d at tones of 100 and 200 mV peak-to-peak (design
+`make amplitude-gap` ran the search on commit a167f7d (schematic core) at tones of 100 and 200 mV peak-to-peak (design
 review, case 17), one run each, with the half-swing select in place:
 
 | Corner | 100 mVpp: code, f0 | 200 mVpp: code, f0 | Gap |
@@ -151,8 +178,9 @@ The gap is under the plan's 0.5 % at both corners.
 
 ## Commands
 
+    make layout          # draws the core into build/gds/vdta_core.gds and doc/vdta_core_layout.png
     make calibrate       # runs the search from power-up at the typical corner and prints its figures
-    make test            # the project's tests: pytest, the d_cosim smoke run, then signoff run
+    make test            # the project's tests: pytest, the d_cosim smoke run, the layout, then both signoff runs
     make amplitude-gap   # the search at 100 and 200 mV peak-to-peak at tt and fast (outside CI)
     make crossings       # each block's bench once at the crossings of crossings/sokel_tune.toml (outside CI)
 
@@ -169,3 +197,4 @@ benches ngspice 45 with the SKY130 kit under `$PDK_ROOT`.
 
 - doc/design_review.rst: faults found in the plan before design, and what covers each
 - doc/design_notes.rst: design failures met on the way, with cause and fix
+- doc/vdta_core_layout.png: the drawn core, written by layout/vdta_core.py
