@@ -3,6 +3,8 @@ RTL := rtl/sokel_search.sv
 COSIM_RTL := rtl/sokel_search_cosim.sv
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/sokel_search_cosim.so
+MODEL_DIR := $(BUILD)/model
+MODEL_OSDI := $(MODEL_DIR)/sokel_filter.osdi
 BENCH_DIR := $(BUILD)/logic-bench
 RESET_DIR := $(BUILD)/logic-reset
 
@@ -23,6 +25,12 @@ AMPLITUDE_DIR := $(BUILD)/amplitude-gap
 AMPLITUDE_CORNERS := tt fast
 AMPLITUDE_LEVELS_MVPP := 100 200
 
+# model records, outside CI
+MODEL_RECORD_DIR := $(BUILD)/model-records
+MODEL_CORNERS := tt slow fast
+MODEL_RECORD_SAMPLES := 10
+MODEL_RECORD_SEEDS := 20
+
 # smoke expectation
 # first clock edge after release at 55 us, done on the 172nd edge, and the
 # noise-free code of the stand-in filter (011_100011)
@@ -30,9 +38,9 @@ SMOKE_DONE_MIN := 1.764e-3
 SMOKE_DONE_MAX := 1.766e-3
 SMOKE_CODE := 227
 
-.PHONY: test layout calibrate amplitude-gap crossings venv pytest pending cosim cosim-smoke logic-bench logic-reset clean
+.PHONY: test model model-thd model-search layout calibrate amplitude-gap crossings venv pytest pending cosim cosim-smoke logic-bench logic-reset clean
 
-test: pytest cosim-smoke pending layout
+test: pytest cosim-smoke pending layout model
 	signoff run signoff/sokel_tune.toml
 	signoff run signoff/vdta_core.toml
 
@@ -66,6 +74,28 @@ amplitude-gap: venv cosim
 crossings: venv cosim
 	crossings/run $(CROSSINGS_ONLY)
 
+# distortion of the model against tone level at the code its search finds, each corner
+# signoff sim exits non-zero on any missed row, so the record script judges the figures
+model-thd: venv cosim model
+	mkdir -p $(MODEL_RECORD_DIR)
+	@for corner in $(MODEL_CORNERS); do \
+		echo "model distortion at $$corner: $(MODEL_RECORD_DIR)/thd-$$corner.log"; \
+		MODEL_THD_RECORD=1 signoff sim signoff/sokel_tune.toml model --corner $$corner --samples 0 -j 1 \
+			--out $(MODEL_RECORD_DIR)/thd-$$corner > $(MODEL_RECORD_DIR)/thd-$$corner.log 2>&1 || true; \
+	done
+	python3 -m model.record thd $(foreach corner,$(MODEL_CORNERS),$(MODEL_RECORD_DIR)/thd-$(corner))
+
+# searches on the model: mismatch samples, each searched with its own comparator noise seeds
+model-search: venv cosim model
+	mkdir -p $(MODEL_RECORD_DIR)
+	@for corner in $(MODEL_CORNERS); do \
+		echo "model searches at $$corner: $(MODEL_RECORD_DIR)/search-$$corner.log"; \
+		MODEL_SEARCH_SEEDS=$(MODEL_RECORD_SEEDS) signoff sim signoff/sokel_tune.toml model --corner $$corner \
+			--samples $(MODEL_RECORD_SAMPLES) -j 2 --out $(MODEL_RECORD_DIR)/search-$$corner \
+			> $(MODEL_RECORD_DIR)/search-$$corner.log 2>&1 || true; \
+	done
+	python3 -m model.record search $(foreach corner,$(MODEL_CORNERS),$(MODEL_RECORD_DIR)/search-$(corner))
+
 venv: $(VENV_READY)
 
 $(VENV_READY):
@@ -82,6 +112,12 @@ pending:
 	@cat signoff/pending
 
 cosim: $(COSIM_LIB)
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/sokel_filter.va
+	mkdir -p $(MODEL_DIR)
+	openvaf $< -o $@ > $(MODEL_DIR)/openvaf.log 2>&1 || { cat $(MODEL_DIR)/openvaf.log; exit 1; }
 
 # vlnggen names its output after the first argument ending in .v and always
 # exits 0, so it gets a .v link to the wrapper and the library is checked after

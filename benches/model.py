@@ -1,0 +1,570 @@
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model import fit  # noqa: E402
+from sokel import measure  # noqa: E402
+
+CLOCK_HZ = 100e3
+FIXED_CTRIM = 3
+FIXED_FTRIM = 32
+SEARCH_TONE_VPP = 0.2
+TRANSCONDUCTORS = ("gm1", "gm2p", "gm2n", "gra", "grb", "gqz", "gqp")
+TAIL_CODES = (0, 1, 2, 4, 8, 16, 32)
+SWEEP_CODES = (0, 32, 63)
+TRIM_CODES = (0, 1, 2, 4)
+STAIRCASE_MV = np.round(np.r_[-6.0, -4.0, -3.0, -2.0, np.arange(-1.5, 1.5001, 0.1), 2.0, 3.0, 4.0, 6.0], 3)
+STAIRCASE_START = 50e-6
+DR_LEVELS_VPP = (0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.6)
+RECORD_LEVELS_VPP = (0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4)
+FINE_LINES = ["f0", "f1", "f2", "f3", "f4", "f5"]
+TRIM_LINES = ["t0", "t1", "t2"]
+
+
+SIMULATION_SECONDS = 300
+FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|aborted|timestep too small|no such (variable|command)|"
+                     r"can't evaluate|unable to find|failed!", re.IGNORECASE | re.MULTILINE)
+
+
+class Run:
+    def __init__(self):
+        self.folder = os.environ["SIGNOFF_DIR"]
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+        self.osdi = os.path.join(ROOT, "build", "model", "sokel_filter.osdi")
+        self.library = os.path.join(ROOT, "build", "cosim", "sokel_search_cosim.so")
+        for path, target in ((self.osdi, "model"), (self.library, "cosim")):
+            if not os.path.isfile(path):
+                raise SystemExit(f"model: {path} is missing; run 'make {target}' first")
+
+    def simulate(self, name, text):
+        deck = os.path.join(self.folder, f"{name}.sp")
+        with open(deck, "w") as handle:
+            handle.write(text)
+        try:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, capture_output=True, text=True,
+                                    timeout=SIMULATION_SECONDS)
+        except subprocess.TimeoutExpired:
+            raise SystemExit(f"model: ngspice ran over {SIMULATION_SECONDS} s on {name}, see {deck}")
+        log = result.stdout + result.stderr
+        with open(os.path.join(self.folder, f"{name}.log"), "w") as handle:
+            handle.write(log)
+        if result.returncode != 0 or FAILURE.search(log):
+            raise SystemExit(f"model: ngspice failed on {name}, see {self.folder}/{name}.log")
+        return measure.read_figures(os.path.join(self.folder, f"{name}.log"))
+
+    def path(self, name):
+        return os.path.join(self.folder, name)
+
+
+def subcircuit_lines(path, name):
+    lines, inside = [], False
+    for raw in open(path):
+        words = raw.lower().split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return lines
+        elif inside and words and not words[0].startswith("*"):
+            lines.append(raw.strip())
+    raise measure.MeasureError(f"no subcircuit {name} in {path}")
+
+
+def transconductors():
+    """Each ota instance of the core and its parameters, as the schematic gives them."""
+    found = {}
+    for line in subcircuit_lines(os.path.join(ROOT, "analog", "vdta_core.spice"), "vdta_core"):
+        words = line.split()
+        if len(words) >= 8 and words[7].lower() == "ota":
+            found[words[0].lower()[1:]] = " ".join(words[8:])
+    if sorted(found) != sorted(TRANSCONDUCTORS):
+        raise measure.MeasureError(f"the core's otas are {sorted(found)}, the model's {sorted(TRANSCONDUCTORS)}")
+    return found
+
+
+def top_loads_on_p():
+    """Estimated wire loads on p in the top level."""
+    loads = []
+    for line in subcircuit_lines(os.path.join(ROOT, "analog", "sokel_tune.spice"), "sokel_tune"):
+        words = line.split()
+        if words[0].lower().startswith("c") and "p" in (words[1].lower(), words[2].lower()):
+            loads.append(words[3])
+    return loads
+
+
+def top_level_text():
+    """The top level's subcircuit without its includes, which the netlist already holds."""
+    text = open(os.path.join(ROOT, "analog", "sokel_tune.spice")).read()
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+def bits(code, count):
+    return [(code >> bit) & 1 for bit in range(count)]
+
+
+def code_sources(run, names, prefix="v"):
+    return [f"{prefix}{name} {name}s 0 0\nr{name} {name}s {name} 1k" for name in names]
+
+
+def alter_code(run, names, code):
+    return [f"alter v{name} dc = {run.vdd * level}" for name, level in zip(names, bits(code, len(names)))]
+
+
+def supplies(run):
+    return f"""vsupply vdd 0 {run.vdd}
+vmid vcm 0 {run.vdd / 2}
+iref vdd iref 1u
+riref iref vdd 100meg
+"""
+
+
+# transconductor replicas
+
+def ota_deck(run, otas):
+    lines = [
+        "transconductor replicas for the model",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        f".include {ROOT}/analog/tail_bias.spice",
+        supplies(run),
+        *code_sources(run, FINE_LINES),
+        "xgmb vdd 0 iref igm gm_bias",
+        "xdac vdd 0 iref igm f0 f1 f2 f3 f4 f5 itune_dac ibuf icmp dac",
+        f"vibuf ibuf 0 {run.vdd - 1.2}",
+        f"vicmp icmp 0 {run.vdd - 1.2}",
+        "vtail itune_dac itune 0",
+        "xbias itune 0 tail_bias",
+        "vin gin vcm dc 0 ac 0",
+    ]
+    for name, parameters in otas.items():
+        lines += [
+            f"x{name} vdd 0 gin vcm o_{name} itune ota {parameters}",
+            f"vs_{name} o_{name} s_{name} dc 0 ac 0",
+            f"rs_{name} s_{name} vcm 1 noisy=0",
+        ]
+    currents = " ".join(f"i(vs_{name})" for name in otas)
+    lines += [".control"]
+
+    # tail current at each fine bit, transfer curves at three codes
+    for code in TAIL_CODES + SWEEP_CODES[1:]:
+        lines += alter_code(run, FINE_LINES, code)
+        lines += ["op", "let tail = i(vtail)", f'echo "tail_{code} = $&tail"']
+        if code in SWEEP_CODES:
+            lines += ["dc vin -0.1 0.1 0.01", f"wrdata ota_dc_{code}.txt {currents}"]
+
+    # output conductance and noise at the fixed code
+    lines += alter_code(run, FINE_LINES, FIXED_FTRIM)
+    lines += ["op"]
+    lines += [f"alter vs_{name} ac = 1" for name in otas]
+    lines += ["ac lin 1 100k 100k"]
+    lines += [f"let go = -real(i(vs_{name}))\necho \"go_{name} = $&go\"" for name in otas]
+    lines += [f"alter vs_{name} ac = 0" for name in otas]
+    lines += ["alter vin ac = 1", "option sparse"]
+    for name in otas:
+        lines += [f"noise v(s_{name}) vin lin 3 90k 110k", "setplot previous",
+                  f"wrdata ota_noise_{name}.txt onoise_spectrum"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_otas(run, otas, figures):
+    tails = measure.need(figures, *(f"tail_{code}" for code in TAIL_CODES))
+    weights = fit.tail_weights([abs(tail) for tail in tails])
+    linear = {name: [] for name in otas}
+    cubic = {name: [] for name in otas}
+    for code in SWEEP_CODES:
+        voltage, currents = measure.read_columns(run.path(f"ota_dc_{code}.txt"), len(otas))
+        for name, current in zip(otas, currents):
+            one, three = fit.odd_terms(voltage, current)
+            linear[name].append(one)
+            cubic[name].append(three / one)
+
+    ratios = [fit.tail_ratio(weights, code) for code in SWEEP_CODES]
+    k_boltzmann = 1.380649e-23
+    parameters = {f"w{bit}": weight for bit, weight in enumerate(weights)}
+    report = {}
+    for name in otas:
+        ra, k0 = fit.degeneration(SWEEP_CODES, linear[name], weights)
+        vn = fit.cubic_voltage(ratios, k0, cubic[name])
+        gm_fixed = fit.effective_gm(ra, k0, fit.tail_ratio(weights, FIXED_FTRIM))
+        go = measure.need(figures, f"go_{name}")[0]
+        frequency, (density,) = measure.read_columns(run.path(f"ota_noise_{name}.txt"), 1)
+        current_noise = float(np.interp(CLOCK_HZ, frequency, density))
+        noise_factor = current_noise ** 2 / (4 * k_boltzmann * (run.temp + 273.15) * gm_fixed)
+        parameters.update({f"ra_{name}": ra, f"k0_{name}": k0, f"vn_{name}": vn,
+                           f"lo_{name}": go / gm_fixed, f"nf_{name}": noise_factor})
+        worst = max(abs(fit.effective_gm(ra, k0, ratio) / measured - 1) for ratio, measured in zip(ratios, linear[name]))
+        report[name] = (gm_fixed, worst)
+    return parameters, report
+
+
+# node capacitances of the core and the loads on p
+
+def node_deck(run):
+    loads = [f"cw_top{index} pn 0 {value}" for index, value in enumerate(top_loads_on_p())]
+    lines = [
+        "node capacitances for the model",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        f".include {ROOT}/analog/tail_bias.spice",
+        supplies(run),
+        *code_sources(run, FINE_LINES),
+        *code_sources(run, TRIM_LINES),
+        "xgmb vdd 0 iref igm gm_bias",
+        "xdac vdd 0 iref igm f0 f1 f2 f3 f4 f5 itune ibuf icmp dac",
+        "xcore vdd 0 vcm vcm pn zn itune t0 t1 t2 en vdta_core",
+        "ven en 0 0",
+        "vclk clk 0 0",
+        "vzn zn vcm dc 0 ac 0",
+        "vpn pn vcm dc 0 ac 0",
+        "xc1 0 pn t0 t1 t2 cbank",
+        "xbuf vdd 0 pn out ibuf buffer",
+        "cout out 0 5p",
+        "xcmp vdd 0 pn vcm clk en icmp dec comparator",
+        *loads,
+        ".control",
+    ]
+    lines += alter_code(run, FINE_LINES, FIXED_FTRIM)
+    for trim in TRIM_CODES:
+        lines += alter_code(run, TRIM_LINES, trim)
+        lines += [
+            "op",
+            "alter vzn ac = 1",
+            "alter vpn ac = 0",
+            "ac lin 1 100k 100k",
+            "let cz = imag(-i(vzn))/(2*pi*frequency)",
+            f'echo "cz_{trim} = $&cz"',
+            "alter vzn ac = 0",
+            "alter vpn ac = 1",
+            "ac lin 1 100k 100k",
+            "let cp = imag(-i(vpn))/(2*pi*frequency)",
+            f'echo "cp_{trim} = $&cp"',
+        ]
+
+    # buffer noise at the fixed code, p held
+    lines += alter_code(run, TRIM_LINES, FIXED_CTRIM)
+    lines += ["op", "option sparse", "noise v(out) vpn dec 20 10k 1meg", "setplot previous", "wrdata buffer_noise.txt onoise_spectrum",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_nodes(run, figures):
+    parameters = {}
+    for node in ("z", "p"):
+        base, steps = fit.trim_steps(measure.need(figures, *(f"c{node}_{trim}" for trim in TRIM_CODES)))
+        parameters[f"c{node}"] = base
+        parameters.update({f"c{node}{bit}": step for bit, step in enumerate(steps)})
+    frequency, (density,) = measure.read_columns(run.path("buffer_noise.txt"), 1)
+    return parameters, measure.integrated_noise(frequency, density, 10e3, 1e6)
+
+
+# transistor filter at the fixed code
+
+def filter_deck(run):
+    lines = [
+        "transistor filter at the fixed code",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        f".include {ROOT}/analog/tail_bias.spice",
+        top_level_text(),
+        supplies(run),
+        "vtone tone vcm dc 0 ac 1",
+        "rtone tone in 1k",
+        f"vclock clks 0 pulse(0 {run.vdd} 0 5n 5n {5e-6 - 5e-9} 10u)",
+        "rclock clks clk 100",
+        "ven ens 0 0",
+        "ren ens en 1k",
+        *code_sources(run, FINE_LINES + TRIM_LINES),
+        "xdut vdd 0 vcm iref in out clk en dec f0 f1 f2 f3 f4 f5 t0 t1 t2 sokel_tune",
+        "cload out 0 5p",
+        f".nodeset v(xdut.p)={run.vdd / 2} v(xdut.z)={run.vdd / 2}",
+        ".control",
+        *alter_code(run, FINE_LINES, FIXED_FTRIM),
+        *alter_code(run, TRIM_LINES, FIXED_CTRIM),
+        "op",
+        "ac dec 200 10k 1meg",
+        "wrdata filter_ac.txt mag(v(out))",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# comparator: decisions over a staircase, preamplifier gain and noise
+
+def staircase(run):
+    """Input about vcm that steps at the far half of each period, so the rising edge sees each level."""
+    points = [(0.0, 0.0)]
+    for index, level in enumerate(STAIRCASE_MV * 1e-3):
+        edge = STAIRCASE_START + index * 10e-6
+        points += [(edge - 2.5e-6, 0.0), (edge - 2.4e-6, level), (edge + 2.4e-6, level), (edge + 2.5e-6, 0.0)]
+    return " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
+
+
+def comparator_deck(run):
+    end = STAIRCASE_START + len(STAIRCASE_MV) * 10e-6
+    lines = [
+        "comparator for the model's limiter",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        f"vdd vdd 0 {run.vdd}",
+        f"vcm vcm 0 {run.vdd / 2}",
+        f"vclk clks 0 pulse(0 {run.vdd} 0 5n 5n {5e-6 - 5e-9} 10u)",
+        f"ven ens 0 pwl(0 0 22u 0 22.01u {run.vdd})",
+
+        # decisions
+        f"vstep step 0 pwl({staircase(run)})",
+        "bin inps 0 v = v(vcm) + v(step)",
+        "rinp inps inp 1k",
+        "rinn vcm inn 1k",
+        "rclk clks clk 100",
+        "ren ens en 1k",
+        "ibias ibias 0 1u",
+        "xcmp vdd 0 inp inn clk en ibias dec comparator",
+        "cdec dec 0 5f",
+
+        # preamplifier with the clock held high
+        f"vpre pres 0 dc {run.vdd / 2} ac 1",
+        "rpre pres pre_p 1k",
+        "rpren vcm pre_n 1k",
+        "rpreclk vdd pre_clk 100",
+        "rpreen vdd pre_en 1k",
+        "ipre pre_bias 0 1u",
+        "xpre vdd 0 pre_p pre_n pre_clk pre_en pre_bias pre_dec comparator",
+        ".option method=gear reltol=1e-4",
+        ".control",
+        "save v(dec)",
+        f"tran 50n {end:.6g}",
+        "wrdata comparator_tran.txt v(dec)",
+        "save all",
+        "op",
+        "ac lin 1 100k 100k",
+        "let preamp = mag(v(xpre.stage2_p) - v(xpre.stage2_n))",
+        'echo "preamp_gain = $&preamp"',
+        "option sparse",
+        "noise v(xpre.stage2_p, xpre.stage2_n) vpre dec 20 1k 200meg",
+        "setplot previous",
+        "wrdata comparator_noise.txt onoise_spectrum",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_comparator(run, figures):
+    gain = measure.need(figures, "preamp_gain")[0]
+    time, (dec,) = measure.read_columns(run.path("comparator_tran.txt"), 1)
+    decisions = []
+    for index in range(len(STAIRCASE_MV)):
+        level = np.interp(STAIRCASE_START + index * 10e-6 + 4e-6, time, dec)
+        if 0.1 * run.vdd < level < 0.9 * run.vdd:
+            raise measure.MeasureError(f"decision {index} sits at {level:.3f} V")
+        decisions.append(int(level > run.vdd / 2))
+    sense, trip_mv = fit.trip_point(STAIRCASE_MV, decisions)
+    frequency, (density,) = measure.read_columns(run.path("comparator_noise.txt"), 1)
+    sigma = fit.sampled_noise(frequency, density, gain, 0.5 / CLOCK_HZ)
+    return sense, gain, trip_mv * 1e-3, sigma
+
+
+# model decks
+
+def model_card(run, parameters):
+    values = " ".join(f"{name}={value:.8g}" for name, value in parameters.items())
+    return f".model filter sokel_filter vdd={run.vdd} {values}"
+
+
+def model_head(run, title, parameters, seed=None):
+    return [
+        title,
+        f".option seed={seed or run.seed}",
+        f".temp {run.temp}",
+        ".control",
+        f"pre_osdi {run.osdi}",
+        ".endc",
+        model_card(run, parameters),
+        f"vmid vcm 0 {run.vdd / 2}",
+        "nfilter in p z vcm en f0 f1 f2 f3 f4 f5 t0 t1 t2 filter",
+    ]
+
+
+def fixed_code_deck(run, parameters, ftrim, ctrim, name, levels=()):
+    """The model at one code: .ac and .noise, then a tone at each level."""
+    lines = model_head(run, f"model at ftrim {ftrim}, ctrim {ctrim}", parameters)
+    lines += ["vtone tone vcm dc 0 ac 1 sin(0 0.05 100k 0 0 0)", "rtone tone in 1k", "ven en 0 0"]
+    for line, level in zip(FINE_LINES + TRIM_LINES, bits(ftrim, 6) + bits(ctrim, 3)):
+        lines.append(f"v{line} {line} 0 {run.vdd * level}")
+    lines += [
+        ".control",
+        "option sparse",
+        "op",
+        "ac dec 200 10k 1meg",
+        f"wrdata {name}_ac.txt mag(v(p))",
+        "noise v(p) vtone dec 50 10k 1meg",
+        "setplot previous",
+        f"wrdata {name}_noise.txt onoise_spectrum",
+    ]
+    for index, level in enumerate(levels):
+        lines += [
+            f"alter @vtone[sin] = [ 0 {level / 2} 100k 0 0 0 ]",
+            "tran 20n 200u 0 20n",
+            f"wrdata {name}_tone{index}.txt v(p)",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def search_deck(run, parameters, comparator, seed, name):
+    sense, gain, trip, sigma = comparator
+    # the latch sees the difference of the samples at the falling and the rising edge, twice the tone's value
+    # at p, so the limiter on p gets twice the preamplifier's gain and half its trip and noise
+    limiter = (f".model limiter sokel_limiter gain={2 * sense * gain:.6g} offset={trip / 2:.6g} "
+               f"low=0 swing={run.vdd}")
+    lines = model_head(run, "search on the model", parameters, seed)
+    lines += [
+        limiter,
+        f'.model search d_cosim simulation = "{run.library}" delay = 2n',
+        f"vtone tone vcm dc 0 sin(0 {SEARCH_TONE_VPP / 2} 100k 0 0 0)",
+        "rtone tone in 1k",
+        f"vclock clks 0 pulse(0 {run.vdd} 0 5n 5n {5e-6 - 5e-9} 10u)",
+        "rclock clks clk 100",
+        f"vreset resets 0 pwl(0 0 50u 0 50.005u {run.vdd})",
+        "rreset resets rst_n 1k",
+        "creset rst_n 0 0.1p",
+        "vload trim_load 0 0",
+
+        # comparator noise, one draw a period
+        # it changes a quarter period after the rising edge: a step on the clock's falling edge hung ngspice
+        f"vnoise pn p dc 0 trrandom(2 10u 2.5u {sigma / 2:.6g} 0)",
+        "nlimiter pn vcm limited limiter",
+        "alimit [limited clk] [d_limited d_clk_latch] limit_bridge",
+        f".model limit_bridge adc_bridge in_low = {run.vdd / 2} in_high = {run.vdd / 2} rise_delay = 1n fall_delay = 1n",
+        "alatch d_limited d_clk_latch null null d_dec null latch",
+        ".model latch d_dff clk_delay = 1n set_delay = 1n reset_delay = 1n rise_delay = 1n fall_delay = 1n",
+
+        # search logic, bridged as on the transistors
+        "ainputs [clk rst_n trim_load trim_load trim_load trim_load trim_load trim_load trim_load trim_load trim_load trim_load]",
+        "+ [d_clk d_rst_n d_load d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0] adc",
+        f".model adc adc_bridge in_low = {0.35 * run.vdd} in_high = {0.65 * run.vdd} rise_delay = 1n fall_delay = 1n",
+        "alogic [d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_load d_dec d_rst_n d_clk]",
+        "+ [d_en d_done d_t2 d_t1 d_t0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0] search",
+        "aoutputs [d_en d_done d_t2 d_t1 d_t0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0]",
+        "+ [en done t2 t1 t0 f5 f4 f3 f2 f1 f0] dac",
+        f".model dac dac_bridge out_low = 0 out_high = {run.vdd} t_rise = 5n t_fall = 5n",
+        ".control",
+        "save v(done) v(en) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(t0) v(t1) v(t2)",
+        "tran 100n 1.9m 0 100n",
+        f"wrdata {name}_tran.txt v(done) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(t0) v(t1) v(t2)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_search(run, name):
+    time, columns = measure.read_columns(run.path(f"{name}_tran.txt"), 10)
+    done = measure.crossing(time, columns[0], run.vdd / 2, rising=True)
+    levels = [column[-1] for column in columns[1:]]
+    if any(0.1 * run.vdd < level < 0.9 * run.vdd for level in levels):
+        raise measure.MeasureError("a code line sits between the levels after done")
+    code = [int(level > run.vdd / 2) for level in levels]
+    ftrim = sum(bit << index for index, bit in enumerate(code[:6]))
+    ctrim = sum(bit << index for index, bit in enumerate(code[6:]))
+    return done, ctrim, ftrim
+
+
+def resonance(run, name):
+    frequency, (magnitude,) = measure.read_columns(run.path(f"{name}_ac.txt"), 1)
+    return measure.resonance(frequency, magnitude)
+
+
+def distortion(run, name, levels):
+    figures = []
+    for index, _ in enumerate(levels):
+        time, (value,) = measure.read_columns(run.path(f"{name}_tone{index}.txt"), 1)
+        figures.append(measure.thd_db(time, value, CLOCK_HZ, 10))
+    return figures
+
+
+def main():
+    run = Run()
+    otas = transconductors()
+
+    # block runs at this corner and sample
+    parameters, report = read_otas(run, otas, run.simulate("ota", ota_deck(run, otas)))
+    nodes, buffer_noise = read_nodes(run, run.simulate("nodes", node_deck(run)))
+    parameters.update(nodes)
+    comparator = read_comparator(run, run.simulate("comparator", comparator_deck(run)))
+    run.simulate("filter", filter_deck(run))
+    f0_transistor, _, _ = resonance(run, "filter")
+
+    # model against the transistors at the fixed code
+    run.simulate("fixed", fixed_code_deck(run, parameters, FIXED_FTRIM, FIXED_CTRIM, "fixed"))
+    f0_fixed, _, q_fixed = resonance(run, "fixed")
+
+    # search on the model, then the found code
+    # more searches, each with its own comparator noise, only for the long record
+    repeats = int(os.environ.get("MODEL_SEARCH_SEEDS") or 1)
+    found = []
+    for index in range(repeats):
+        name = "search" if index == 0 else f"search{index}"
+        seed = run.seed if index == 0 else run.seed * 1000 + index
+        run.simulate(name, search_deck(run, parameters, comparator, seed, name))
+        found.append(read_search(run, name))
+    done, ctrim, ftrim = found[0]
+    levels = DR_LEVELS_VPP
+    if os.environ.get("MODEL_THD_RECORD"):
+        levels = tuple(sorted(set(DR_LEVELS_VPP) | set(RECORD_LEVELS_VPP)))
+    run.simulate("found", fixed_code_deck(run, parameters, ftrim, ctrim, "found", levels))
+    f0_found, _, q_found = resonance(run, "found")
+    frequency, (density,) = measure.read_columns(run.path("found_noise.txt"), 1)
+    noise = math.hypot(measure.integrated_noise(frequency, density, 10e3, 1e6), buffer_noise)
+    thd = distortion(run, "found", levels)
+    largest = fit.level_at_thd(levels, thd)
+
+    for index, (_, other_ctrim, other_ftrim) in enumerate(found[1:], 1):
+        run.simulate(f"other{index}", fixed_code_deck(run, parameters, other_ftrim, other_ctrim, f"other{index}"))
+        print(f"record_code_{index} = {other_ctrim * 64 + other_ftrim}")
+        print(f"record_f0_khz_{index} = {resonance(run, f'other{index}')[0] / 1e3:.4f}")
+
+    sense, gain, trip, sigma = comparator
+    print(f"f0_error_pct = {fit.error_pct(f0_fixed, f0_transistor):.4f}")
+    print(f"f0_model_khz = {f0_fixed / 1e3:.4f}")
+    print(f"f0_transistor_khz = {f0_transistor / 1e3:.4f}")
+    print(f"q_model = {q_fixed:.4f}")
+    print(f"search_f0_khz = {f0_found / 1e3:.4f}")
+    print(f"search_q = {q_found:.4f}")
+    print(f"search_ctrim = {ctrim}")
+    print(f"search_ftrim = {ftrim}")
+    print(f"search_code = {ctrim * 64 + ftrim}")
+    print(f"search_done_ms = {done * 1e3:.4f}")
+    print(f"dr_db = {fit.dynamic_range_db(largest / 2, noise):.3f}")
+    print(f"thd_1pct_vpp = {largest:.4f}")
+    print(f"noise_uvrms = {noise * 1e6:.3f}")
+    print(f"buffer_noise_uvrms = {buffer_noise * 1e6:.3f}")
+    for level, figure in zip(levels, thd):
+        print(f"thd_db_{round(level * 1e3)}mvpp = {figure:.3f}")
+    print(f"comparator_sense = {sense}")
+    print(f"comparator_gain = {gain:.4f}")
+    print(f"comparator_trip_mv = {trip * 1e3:.4f}")
+    print(f"comparator_noise_uv = {sigma * 1e6:.3f}")
+    for name, (gm_fixed, worst) in report.items():
+        print(f"gm_{name}_us = {gm_fixed * 1e6:.5f}")
+        print(f"gm_fit_{name}_pct = {100 * worst:.4f}")
+    for name, value in parameters.items():
+        print(f"model_{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        raise SystemExit(f"model: {error}")
