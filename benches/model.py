@@ -25,8 +25,6 @@ DR_LEVELS_VPP = (0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.6)
 RECORD_LEVELS_VPP = (0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4)
 FINE_LINES = ["f0", "f1", "f2", "f3", "f4", "f5"]
 TRIM_LINES = ["t0", "t1", "t2"]
-
-
 SIMULATION_SECONDS = 300
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|aborted|timestep too small|no such (variable|command)|"
                      r"can't evaluate|unable to find|failed!", re.IGNORECASE | re.MULTILINE)
@@ -111,8 +109,8 @@ def bits(code, count):
     return [(code >> bit) & 1 for bit in range(count)]
 
 
-def code_sources(run, names, prefix="v"):
-    return [f"{prefix}{name} {name}s 0 0\nr{name} {name}s {name} 1k" for name in names]
+def code_sources(names):
+    return [f"v{name} {name}s 0 0\nr{name} {name}s {name} 1k" for name in names]
 
 
 def alter_code(run, names, code):
@@ -136,7 +134,7 @@ def ota_deck(run, otas):
         f".include {run.netlist}",
         f".include {ROOT}/analog/tail_bias.spice",
         supplies(run),
-        *code_sources(run, FINE_LINES),
+        *code_sources(FINE_LINES),
         "xgmb vdd 0 iref igm gm_bias",
         "xdac vdd 0 iref igm f0 f1 f2 f3 f4 f5 itune_dac ibuf icmp dac",
         f"vibuf ibuf 0 {run.vdd - 1.2}",
@@ -217,8 +215,8 @@ def node_deck(run):
         f".include {run.netlist}",
         f".include {ROOT}/analog/tail_bias.spice",
         supplies(run),
-        *code_sources(run, FINE_LINES),
-        *code_sources(run, TRIM_LINES),
+        *code_sources(FINE_LINES),
+        *code_sources(TRIM_LINES),
         "xgmb vdd 0 iref igm gm_bias",
         "xdac vdd 0 iref igm f0 f1 f2 f3 f4 f5 itune ibuf icmp dac",
         "xcore vdd 0 vcm vcm pn zn itune t0 t1 t2 en vdta_core",
@@ -283,7 +281,7 @@ def filter_deck(run):
         "rclock clks clk 100",
         "ven ens 0 0",
         "ren ens en 1k",
-        *code_sources(run, FINE_LINES + TRIM_LINES),
+        *code_sources(FINE_LINES + TRIM_LINES),
         "xdut vdd 0 vcm iref in out clk en dec f0 f1 f2 f3 f4 f5 t0 t1 t2 sokel_tune",
         "cload out 0 5p",
         f".nodeset v(xdut.p)={run.vdd / 2} v(xdut.z)={run.vdd / 2}",
@@ -301,7 +299,7 @@ def filter_deck(run):
 
 # comparator: decisions over a staircase, preamplifier gain and noise
 
-def staircase(run):
+def staircase():
     """Input about vcm that steps at the far half of each period, so the rising edge sees each level."""
     points = [(0.0, 0.0)]
     for index, level in enumerate(STAIRCASE_MV * 1e-3):
@@ -322,7 +320,7 @@ def comparator_deck(run):
         f"ven ens 0 pwl(0 0 22u 0 22.01u {run.vdd})",
 
         # decisions
-        f"vstep step 0 pwl({staircase(run)})",
+        f"vstep step 0 pwl({staircase()})",
         "bin inps 0 v = v(vcm) + v(step)",
         "rinp inps inp 1k",
         "rinn vcm inn 1k",

@@ -26,6 +26,93 @@ Restoring otas short of current
    1.66. Their gm' rises by about 9 % at tt, which moved the bandpass bench's f0 at the fixed code
    from 100.41 to 100.39 kHz and its gain from 0.02 to 0.07 dB.
 
+Verilog-A model
+---------------
+
+The model (model/sokel_filter.va, compiled by ``make model``) writes the core's node equations with
+gm' = gm/(1 + gm*RA) for each of the seven otas, gm proportional to the tail current
+(1 + the weights of the fine bits that are set), the node capacitances with their trim steps, each
+output's conductance as a fraction of its gm', and white current noise of 4kT*nf*gm' at each output.
+Its third-order term is -v^3/(12*vn^2*(1 + k)^3), the degenerated pair's, with vn fitted. The bench
+(benches/model.py) takes every parameter from runs at the corner and sample: the ota replicas' DC sweeps
+and .noise, the core's node admittances with the C1 bank, buffer and comparator on P, and the comparator's
+decisions over a staircase, preamplifier gain and .noise. The comparator is a limiter on P that an
+adc_bridge and a d_dff sample at the rising edge. Entries below are runs of
+``signoff sim signoff/sokel_tune.toml model`` at the corner named, made on the working tree between
+commit b73b030 and the commit that adds this section. The comparison and the records were run on the
+bench as that commit holds it.
+
+Cubic term ran away
+   At slow, at the found code, the transient with a 0.8 Vpp tone stopped with "Timestep too small"
+   at node p. A bare cubic i = gm'*(v - v^3/(12*vn^2*(1 + k)^3)) reaches its peak and then falls, and
+   gm2p and the restoring otas, which feed back positively, then run away. Fix: the term is
+   gm'*vl*tanh(v/vl) with vl = 2*vn*(1 + k)^1.5, which has the same cubic coefficient and saturates.
+
+Benign warning read as a failure
+   The transistor filter's operating point at slow printed "Dynamic gmin stepping failed" before
+   converging, and the bench's scan for the word failed refused the run. Fix: the scan looks for
+   ngspice's errors, aborts and failed measures only, and the filter's deck gives a nodeset of P and Z
+   at mid-rail, as the search deck does.
+
+Search transient stalled
+   In 1 of 20 samples at tt (sample 17) the search on the model took over four minutes instead of
+   about one second, held near 0.915 ms, where the trrandom source's step fell on the clock's falling
+   edge. Fix: the noise changes 2.5 us after each rising edge, and every ngspice run of the bench has
+   a 300 s limit. The same sample then ran through in under a second.
+
+Comparator trip quantised
+   With a staircase of 0.5 mV steps the trip read 0.25 mV at tt and in each of 20 samples, so mismatch
+   did not reach the limiter. Fix: 0.1 mV steps between -1.5 and 1.5 mV, coarse beyond. The trip then
+   reads 0.05 mV at tt and -0.65 to 0.25 mV over the 20 samples.
+
+Slow transfer sweeps
+   A DC point of the seven replicas with the dac costs about 0.22 s, so sweeps of 61 points at eight
+   codes took 100 s. Fix: sweeps of +-0.1 V in 10 mV steps at fine codes 0, 32 and 63, and the bit
+   weights from the tail current at an operating point of each single-bit code. gm' of the fit lies
+   within 0.1 % of the swept gm' at those codes at every corner.
+
+Model against the transistors
+   At the fixed code (ctrim 3, ftrim 32) the model's f0 lies 0.147 % above the transistor filter's
+   .ac at tt (96.54 against 96.40 kHz), 0.014 % below at slow and 0.115 % above at fast. Over 20
+   mismatch samples at tt the gap grows to 1.06 % at most, because the replicas draw their own
+   mismatch and not the core's, and the search on the model ends between 99.68 and 100.28 kHz.
+   Output noise at the found code is 91.9 uVrms at tt against 91.95 from the search bench on
+   transistors, the buffer's 57.5 uVrms included.
+
+Distortion missing from the model
+   At 200 mVpp the model gives -66.7 dB at tt at its found code, where the bandpass bench gives
+   -54.9 dB on transistors at the fixed code and the buffer bench -54.1 dB for the buffer alone. The
+   buffer's distortion is not in the model, which ends at P, and the third-order term is fitted over
+   +-0.1 V while the model reaches 1 % only at 0.92 to 1.46 Vpp. dr_db (71.2 to 74.6 dB) is therefore
+   an upper bound. This stays open.
+
+Records
+   ``make model-thd`` runs the bench once at each corner with more tone levels. Distortion of the
+   model at P at its found code, in dB:
+
+   ======== ====== ====== ====== ====== ====== ====== ======
+   Corner   10 mV  20 mV  50 mV  100 mV 200 mV 300 mV 400 mV
+   ======== ====== ====== ====== ====== ====== ====== ======
+   tt       -118.6 -106.6 -90.7  -78.6  -66.7  -59.7  -54.9
+   slow     -114.1 -102.0 -86.1  -74.1  -62.2  -55.4  -50.7
+   fast     -122.0 -110.0 -94.1  -82.0  -70.0  -63.1  -58.2
+   ======== ====== ====== ====== ====== ====== ====== ======
+
+   ``make model-search`` runs the bench at each corner on its nominal run and 10 mismatch samples,
+   each searched with 20 comparator noise seeds, 220 searches a corner:
+
+   ======== ================ ========================== ================= ============ =======
+   Corner   ctrim (count)    ftrim at each ctrim        f0 (kHz)          f0 sigma     outside
+   ======== ================ ========================== ================= ============ =======
+   tt       2 (87), 3 (133)  26 to 28, 42 to 48         99.68 to 100.17   0.115 %      0
+   slow     0 (220)          36 to 44                   99.69 to 100.08   0.073 %      0
+   fast     6 (100), 7 (120) 30 to 32, 45 to 48         99.75 to 100.21   0.123 %      0
+   ======== ================ ========================== ================= ============ =======
+
+   The comparator's noise in these runs is the preamplifier's, from .noise, sampled twice a period
+   (315 to 437 uV rms referred to the comparator's input, as the difference of the two samples). The
+   latch's and the reset switches' sampled noise is not in it.
+
 Second circuit: common tail, constant-gm bias
 ---------------------------------------------
 

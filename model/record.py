@@ -38,13 +38,13 @@ def searches(figures):
 def spread(codes, frequencies):
     codes = np.asarray(codes, int)
     frequencies = np.asarray(frequencies, float)
-    fine = codes % 64
+    coarse, fine = codes // 64, codes % 64
     outside = int(np.count_nonzero((frequencies < F0_LOW_KHZ) | (frequencies > F0_HIGH_KHZ)))
     return {
         "searches": codes.size,
-        "ctrim": ", ".join(f"{trim}: {count}" for trim, count in zip(*np.unique(codes // 64, return_counts=True))),
-        "ftrim": f"{fine.min()} to {fine.max()}",
-        "code_sigma": float(np.std(codes)),
+        "ctrim": ", ".join(f"{trim}: {count}" for trim, count in zip(*np.unique(coarse, return_counts=True))),
+        "ftrim": ", ".join(f"{trim}: {fine[coarse == trim].min()} to {fine[coarse == trim].max()}"
+                           for trim in np.unique(coarse)),
         "f0_khz": f"{frequencies.min():.2f} to {frequencies.max():.2f}",
         "f0_sigma_pct": float(100 * np.std(frequencies) / np.mean(frequencies)),
         "outside": outside,
@@ -53,8 +53,8 @@ def spread(codes, frequencies):
 
 def search_record(folders):
     failed = 0
-    print("| corner | searches | ctrim: count | ftrim | code sigma (LSB) | f0 (kHz) | f0 sigma (%) | outside 97 to 103 kHz |")
-    print("|---|---|---|---|---|---|---|---|")
+    print("| run | searches | ctrim: count | ctrim: ftrim | f0 (kHz) | f0 sigma (%) | outside 97 to 103 kHz |")
+    print("|---|---|---|---|---|---|---|")
     for folder in folders:
         codes, frequencies, missing = [], [], []
         for path in logs(folder):
@@ -67,11 +67,11 @@ def search_record(folders):
             frequencies += found[1]
         corner = os.path.basename(folder.rstrip("/"))
         if not codes:
-            print(f"| {corner} | no run gave a code | | | | | | |")
+            print(f"| {corner} | no run gave a code | | | | | |")
             failed += 1
             continue
         row = spread(codes, frequencies)
-        print(f"| {corner} | {row['searches']} | {row['ctrim']} | {row['ftrim']} | {row['code_sigma']:.2f} "
+        print(f"| {corner} | {row['searches']} | {row['ctrim']} | {row['ftrim']} "
               f"| {row['f0_khz']} | {row['f0_sigma_pct']:.3f} | {row['outside']} |")
         for line in missing:
             print(f"missing at {corner}, {line}")

@@ -174,3 +174,24 @@ def test_error_pct_is_a_size_in_both_orders():
     assert fit.error_pct(100.0, 98.0) == pytest.approx(100 * (100 / 98 - 1))
     with pytest.raises(MeasureError):
         fit.error_pct(0.0, 100.0)
+
+
+def test_record_searches_and_spread():
+    from model import record
+
+    figures = {"search_code": 237, "search_f0_khz": 100.01, "record_code_1": 236, "record_f0_khz_1": 99.7,
+               "record_code_2": 173, "record_f0_khz_2": 103.2}
+    codes, frequencies = record.searches(figures)
+    assert codes == [237, 236, 173]
+    row = record.spread(codes, frequencies)
+    assert row["searches"] == 3
+    assert row["ctrim"] == "2: 1, 3: 2"
+    assert row["ftrim"] == "2: 45 to 45, 3: 44 to 45"
+    assert row["outside"] == 1
+
+
+def test_record_search_without_f0_fails():
+    from model import record
+
+    with pytest.raises(MeasureError):
+        record.searches({"search_code": 237, "record_code_1": 236, "record_f0_khz_1": 99.7})
