@@ -25,7 +25,6 @@ DR_LEVELS_VPP = (0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.6)
 RECORD_LEVELS_VPP = (0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4)
 FINE_LINES = ["f0", "f1", "f2", "f3", "f4", "f5"]
 TRIM_LINES = ["t0", "t1", "t2"]
-SIMULATION_SECONDS = 300
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|aborted|timestep too small|no such (variable|command)|"
                      r"can't evaluate|unable to find|failed!", re.IGNORECASE | re.MULTILINE)
 
@@ -48,11 +47,7 @@ class Run:
         deck = os.path.join(self.folder, f"{name}.sp")
         with open(deck, "w") as handle:
             handle.write(text)
-        try:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, capture_output=True, text=True,
-                                    timeout=SIMULATION_SECONDS)
-        except subprocess.TimeoutExpired:
-            raise SystemExit(f"model: ngspice ran over {SIMULATION_SECONDS} s on {name}, see {deck}")
+        result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, capture_output=True, text=True)
         log = result.stdout + result.stderr
         with open(os.path.join(self.folder, f"{name}.log"), "w") as handle:
             handle.write(log)
