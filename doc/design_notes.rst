@@ -90,8 +90,9 @@ Benign warning read as a failure
 Search transient stalled
    In 1 of 20 samples at tt (sample 17) the search on the model took over four minutes instead of
    about one second, held near 0.915 ms, where the trrandom source's step fell on the clock's falling
-   edge. Fix: the noise changes 2.5 us after each rising edge, and every ngspice run of the bench has
-   a 300 s limit. The same sample then ran through in under a second.
+   edge. Fix: the noise changes 2.5 us after each rising edge. The same sample then ran through in
+   under a second. A 300 s limit on each ngspice run, added with the fix, was taken out again: the
+   bench's own time limit in signoff stands, and no figure may depend on wall-clock time.
 
 Comparator trip quantised
    With a staircase of 0.5 mV steps the trip read 0.25 mV at tt and in each of 20 samples, so mismatch
