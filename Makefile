@@ -31,6 +31,9 @@ MODEL_CORNERS := tt slow fast
 MODEL_RECORD_SAMPLES := 10
 MODEL_RECORD_SEEDS := 20
 
+# stock OpenROAD flow on the search logic
+FLOW_CORES ?= 2
+
 # smoke expectation
 # first clock edge after release at 55 us, done on the 172nd edge, and the
 # noise-free code of the stand-in filter (011_100011)
@@ -38,7 +41,7 @@ SMOKE_DONE_MIN := 1.764e-3
 SMOKE_DONE_MAX := 1.766e-3
 SMOKE_CODE := 227
 
-.PHONY: test model model-thd model-search layout calibrate amplitude-gap crossings venv pytest pending cosim cosim-smoke logic-bench logic-reset clean
+.PHONY: test model model-thd model-search layout calibrate amplitude-gap crossings venv pytest pending cosim cosim-smoke logic-bench logic-reset flow clean
 
 test: pytest cosim-smoke pending layout model
 	signoff run signoff/sokel_tune.toml
@@ -159,5 +162,8 @@ logic-reset:
 	@cat $(RESET_DIR)/logic_reset.log
 	@grep -q "^unknown_outputs = [0-9]" $(RESET_DIR)/logic_reset.log
 
+flow:
+	NUM_CORES=$(FLOW_CORES) flow/run
+
 clean:
-	rm -rf $(COSIM_DIR) $(BENCH_DIR) $(RESET_DIR)
+	rm -rf $(COSIM_DIR) $(BENCH_DIR) $(RESET_DIR) $(BUILD)/flow

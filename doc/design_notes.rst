@@ -146,6 +146,34 @@ Records
    (315 to 437 uV rms referred to the comparator's input, as the difference of the two samples). The
    latch's and the reset switches' sampled noise is not in it.
 
+Search logic through the stock flow
+-----------------------------------
+
+flow/run takes rtl/sokel_search.sv through the stock OpenROAD flow on sky130hd (config.mk and
+sokel_search.sdc beside it) with the flow's slow and fast libraries, ss at 1.60 V and ff at 1.95 V,
+both at -40 C, and then times the routed block in openroad at each of them with flow/report.tcl. The
+flow bench (benches/flow.py) counts as violations the detailed router's markers (5_route_drc.rpt),
+the nets that check_antennas finds on 6_final.odb, and the markers of the flow's own KLayout deck
+(sky130hd.lydrc, ``make drc``). Magic's DRC and the kit's full KLayout deck are not run on it. Entries
+are runs of flow/run on the working tree before the commit that adds this section.
+
+Trim override timed against the output delay
+   The first run gave a worst setup slack of -9401.65 ns, on rst_n to code[0] in the path delay group
+   of the flow's 6_finish.rpt. OpenSTA subtracts the output delay of code (9500 ns) from a
+   set_max_delay that ends on it, so the 100 ns bound on the combinational override became -9400 ns.
+   Fix: a max delay from the asynchronous inputs to code of the output delay plus 100 ns. Timed again
+   in openroad on the same routed block, the path has 98.35 ns of slack at slow.
+
+Asynchronous inputs left unconstrained
+   check_setup on the routed block listed the eleven asynchronous inputs as missing set_input_delay,
+   and hold_sync[0]/D, behind trim_load, as an unconstrained endpoint, although set_max_delay named
+   them. Fix: a zero input delay on clk for those inputs, with the max delay and no hold check;
+   check_setup is then empty, and the bench fails when it is not.
+
+No corner option on the worst slack
+   report_worst_slack of this OpenROAD takes no -corner (STA-0562). Fix: each corner's figure is the
+   worst group of report_checks -scenes CORNER -format slack_only.
+
 Second circuit: common tail, constant-gm bias
 ---------------------------------------------
 
