@@ -41,11 +41,16 @@ SMOKE_DONE_MIN := 1.764e-3
 SMOKE_DONE_MAX := 1.766e-3
 SMOKE_CODE := 227
 
-.PHONY: test model model-thd model-search layout calibrate amplitude-gap crossings venv pytest pending cosim cosim-smoke logic-bench logic-reset flow clean
+.PHONY: plots test model model-thd model-search layout calibrate amplitude-gap crossings venv pytest pending cosim cosim-smoke logic-bench logic-reset flow clean
 
 test: pytest cosim-smoke pending layout model
 	signoff run signoff/sokel_tune.toml
 	signoff run signoff/vdta_core.toml
+
+# datasheet plots from the bench outputs of a finished sign-off run (outside CI)
+plots: venv
+	$(VENV)/bin/pip install -q matplotlib
+	$(VENV)/bin/python doc/plots.py $(BUILD)/signoff/sokel_tune doc
 
 layout:
 	rm -f $(CORE_GDS)

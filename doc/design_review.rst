@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, by reading and hand calculation against the
 specification. Each finding below names a concrete failing case, its fix in the design, and the bench,
 row or test that now covers it. A second reading of the plan added three cases (13 to 15), and the review of its second revision, the common-tail transconductor, added four (16 to 19). The results
-are those of the sign-off run named in the README (commit b73b030, with the drawn core extracted),
+are those of the sign-off run named in the README (commit b913376, with the drawn core extracted),
 except where a row names another run.
 
 .. list-table::
@@ -123,9 +123,11 @@ except where a row names another run.
        majority would pass every row.
      - hides a logic fault
      - A search bench on the model with injected noise and mismatch over many seeds, f0 within 3 %.
-     - not built yet (model stage); listed in signoff/pending. The logic bench flips one vote in
-       eight, and the planted fault search_last_vote (a decision on the last vote alone) fails it.
-     - open; the planted last-vote fault is caught by the logic bench
+     - f0_calibrated_model (the search on the Verilog-A model with seeded comparator noise over 20
+       mismatch samples); ``make model-search`` (220 searches a corner, outside CI). The logic bench
+       flips one vote in eight, and the planted fault search_last_vote fails it.
+     - met: 99.68 to 100.28 kHz over 20 samples (sign-off run of commit b913376); 99.68 to 100.21 kHz
+       over 220 searches at each corner, none outside 97 to 103 (design notes, model records)
    * - 16
      - With a current ratio of 9 and k scaled by x0.76 at fast, the fine window of k = 3.5 to 5 becomes
        2.85 to 3.8, where one fine step is 1.15 to 1.9 % of f0, and a search a step off sums to 3.7 %

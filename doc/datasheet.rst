@@ -1,0 +1,365 @@
+sokel-tune
+==========
+
+100 kHz self-tuning bandpass filter for SKY130
+----------------------------------------------
+
+sokel-tune selects the injected 100 kHz carrier from the electrode signal in the bio-impedance
+channel of a wearable chip, ahead of demodulation. At power-up it tunes its own centre frequency to
+the excitation clock and then holds the code. The filter is a voltage-mode bandpass whose inductor is
+a single-VDTA grounded active inductor, L = C0/(gm1*gm2), resonating with C1. Its series resistor is
+a half-scaled transconductor gR, so Q = (gm'/gR)*sqrt(C1/C0) = 2 at every code and corner.
+
+Each transconductor is an lvt NMOS pair with split resistor degeneration RA and a common tail, the
+body of each pair device on its own source in an isolated p-well, so gm' = gm/(1 + k) with
+k = gm*RA. A constant-gm reference built on the same resistor unit makes k a function of the code
+alone. A 3-bit capacitance trim and a 6-bit current DAC set f0, decided by a successive-approximation
+search that compares the output with mid-rail at each rising clock edge.
+
+::
+
+              +------------------------------- vdta_core (drawn) ---------------------------+
+    in ------>| gR, two halves: (in - P) -> P, (in or vcm - P) -> P  (vcm while en is high)   |
+              | gm1: (P - Z) -> Z    gm2p: (Z - vcm) -> Z    gm2n: (vcm - Z) -> P            |--- P --+--> buffer --> out
+              | loss restore on Z and on P, C0 bank on Z, clamps on Z and P, tail bias       |        |
+              +-------------^-----------------------------------^--------------------------+        +--> comparator --> dec
+                            | itune                             | ctrim[2:0]   C1 bank on P              (P, vcm)  ^ clk, en
+    iref --> gm_bias --> dac: 22-unit base + 6-bit fine         |                                                  |
+                         ^ ftrim[5:0]                           |                                                  |
+                         +----------- search logic <------------------------- dec, clk, rst_n ---------------------+
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, 0 to 70 C
+   * - vcm
+     - input
+     - mid-rail, vdd/2, from the chip's reference
+   * - iref
+     - input
+     - 1 uA reference current, sourced into the IP
+   * - in
+     - input
+     - filter input; carries the excitation tone, 200 mV peak-to-peak about vcm, during calibration
+   * - out
+     - output
+     - bandpass output, up to 5 pF load
+   * - clk
+     - input
+     - excitation clock, 100 kHz, 50 +- 0.5 % duty, rising edge at the rising zero crossing of the tone
+   * - rst_n
+     - input
+     - low holds the search in reset; its release starts the calibration
+   * - trim_load, trim_in[8:0]
+     - input
+     - with trim_load high the applied code is trim_in in place of the searched one
+   * - code[8:0]
+     - output
+     - applied code: ctrim in code[8:6], ftrim in code[5:0]
+   * - done
+     - output
+     - calibration complete; the comparator is off from then on
+
+Operation
+---------
+
+Power-up
+   The supply ramps, gm_bias leaves its zero-current state through its start-up from the iref diode,
+   and the resonator nodes settle at mid-rail, helped by the clamps on Z and P. The search is held
+   while rst_n is low.
+
+Calibration
+   After rst_n is released and synchronised, the logic raises en, which turns the comparator on and
+   puts one half of gR on vcm, so that the tone at P and Z is halved during the search. It decides the
+   three capacitance bits at fine code 48 and then the six fine bits, each by a majority of 9 out of
+   16 comparator decisions, two settling cycles ahead of the votes. A search takes 172 clock cycles and
+   ends about 1.76 ms after the supply ramp starts.
+
+Trim override
+   While trim_load is high the applied code is trim_in, combinationally. Raised before done, it also
+   holds the search at its start, and the search runs from the beginning once trim_load falls. Raised
+   after done, it only replaces the code, and the searched code returns when it falls. The override
+   is ignored while rst_n is low, so the reset code is defined.
+
+Done
+   done rises with the last decision, en falls, the comparator stops and both gR halves take the
+   input. The code is held until the next reset.
+
+Electrical characteristics
+--------------------------
+
+The figures come from the sign-off run that ``.ci/run`` made on a clean clone of commit b913376 on
+2026-12-25 (``signoff run signoff/sokel_tune.toml`` and ``signoff run signoff/vdta_core.toml``).
+The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and capacitors high)
+and fast (ff, 1.98 V, 70 C, resistors and capacitors low). Minimum and maximum are taken over the
+three corners, or over the 10 (transistors) and 20 (model) fixed-seed mismatch samples at tt where the
+condition says so. Source gives what was simulated: the extracted core (drawn core, capacitance-only
+extraction, with the other blocks as schematics), schematic, the Verilog-A model, register-level logic,
+or the routed logic. A row judged at tt alone gives its typical figure only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 8 8 8 7 11 10
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Centre frequency, calibrated
+     - found code, 200 mVpp tone
+     - 99.95
+     - 100.03
+     - 100.08
+     - kHz
+     - 97 to 103
+     - extracted core
+   * - Centre frequency, calibrated, mismatch
+     - 10 samples at tt
+     - 99.74
+     -
+     - 100.31
+     - kHz
+     - 97 to 103
+     - extracted core
+   * - Centre frequency, calibrated, model
+     - 20 samples at tt, comparator noise
+     - 99.68
+     -
+     - 100.28
+     - kHz
+     - 97 to 103
+     - model
+   * - Centre frequency, uncalibrated
+     - first trial code (ctrim 4, ftrim 48)
+     - 77.75
+     - 94.70
+     - 118.20
+     - kHz
+     - none
+     - extracted core
+   * - Centre frequency, fixed mid code
+     - ctrim 3, ftrim 32, tt
+     -
+     - 96.36
+     -
+     - kHz
+     - 90 to 110
+     - extracted core
+   * - Model against transistors
+     - f0 at the fixed mid code, tt
+     -
+     - 0.15
+     -
+     - %
+     - at most 1.5
+     - model
+   * - Quality factor
+     - found code
+     - 1.929
+     - 1.981
+     - 1.988
+     -
+     - 1.6 to 2.4
+     - extracted core
+   * - Largest Q over the code ends
+     - fine codes 0 and 63
+     - 2.024
+     - 2.096
+     - 2.096
+     -
+     - at most 3
+     - extracted core
+   * - Peak gain, in to out
+     - fixed mid code
+     - -0.15
+     - 0.09
+     - 0.09
+     - dB
+     - -1 to 1
+     - extracted core
+   * - Total harmonic distortion
+     - 200 mVpp at the found code
+     - -56.1
+     - -55.2
+     - -51.7
+     - dB
+     - at most -40
+     - extracted core
+   * - Output noise
+     - 10 kHz to 1 MHz, found code, tt
+     -
+     - 91.2
+     -
+     - uVrms
+     - at most 100
+     - extracted core
+   * - Dynamic range
+     - input at 1 % THD over the output noise
+     - 71.2
+     - 73.1
+     - 74.6
+     - dB
+     - at least 60 (stretch)
+     - model
+   * - Supply current
+     - after done, found code, tt
+     -
+     - 30.9
+     -
+     - uA
+     - at most 40
+     - extracted core
+   * - Calibration time
+     - supply ramp start to done
+     - 1.760
+     - 1.760
+     - 1.760
+     - ms
+     - at most 2
+     - extracted core
+   * - Start-up
+     - nodes within 20 mV of vcm after the ramp and after an overload
+     - 28.1
+     - 36.8
+     - 73.1
+     - us
+     - at most 100
+     - extracted core
+   * - Start-up, mismatch
+     - 10 samples at tt
+     - 36.0
+     -
+     - 46.8
+     - us
+     - at most 100
+     - extracted core
+   * - gm*RA, smallest over every code
+     - ota replicas
+     - 1.70
+     - 1.73
+     - 1.75
+     -
+     - at least 1.6
+     - schematic
+   * - gm*RA of the drawn core
+     - all seven otas, fine codes 0 and 63
+     - 1.68
+     - 1.72
+     - 1.75
+     -
+     - at least 1.6
+     - extracted core
+   * - Tuning span
+     - f0 at fine code 63 over code 0, tt
+     -
+     - 1.363
+     -
+     -
+     - at least 1.353
+     - extracted core
+   * - DAC smallest step
+     - every code to the next
+     - 0.999
+     - 0.999
+     - 1.000
+     - LSB
+     - at least 0.1
+     - schematic
+   * - Logic bench failures, unknown outputs after reset
+     - register level, Icarus
+     -
+     - 0, 0
+     -
+     -
+     - 0
+     - logic
+   * - Setup slack, routed logic
+     - slow and fast libraries, 5 % derate
+     - 97.1
+     -
+     -
+     - ns
+     - at least 0
+     - routed logic
+   * - Hold slack, routed logic
+     - slow and fast libraries, 5 % derate
+     - 0.145
+     -
+     -
+     - ns
+     - at least 0
+     - routed logic
+   * - Routing, DRC and antenna violations
+     - routed logic
+     -
+     - 0
+     -
+     -
+     - 0
+     - routed logic
+
+Typical performance
+-------------------
+
+The plots are written by doc/plots.py (``make plots``) from the bench outputs of the same run.
+
+.. figure:: datasheet_response.png
+
+   Response from in to out at the calibrated code, search bench with the extracted core.
+
+.. figure:: datasheet_thd.png
+
+   Distortion against input level at the calibrated code. The lines are the model at P, which leaves
+   out the buffer; the squares are the transistors at out, at 200 mV peak-to-peak.
+
+.. figure:: datasheet_calibration.png
+
+   Code against time during calibration, the search on the model at tt.
+
+.. figure:: datasheet_noise.png
+
+   Output noise density at the calibrated code, tt, from .noise with the extracted core.
+
+Layout
+------
+
+.. figure:: vdta_core_layout.png
+
+   The drawn core, written by layout/vdta_core.py.
+
+The core is drawn in SKY130 with klayout.db and measures 680.85 by 195.90 um (0.133 mm2). It holds the
+C0 bank, the seven transconductors in five groups with their pair devices in isolated p-wells of one
+deep n-well per group and common-centroid order, the clamps, the half-swing select and the bias
+diode. KLayout's deck and Magic's full rules find no violation and netgen matches it to its schematic.
+gm_bias, the dac, the C1 bank, the buffer and the comparator are not drawn. The search logic is placed
+and routed by the stock OpenROAD flow on sky130hd (236 cells, 50 of them taps, with 2,227 um2 of cell area on a 4,609 um2 die).
+
+Limits of what was verified
+---------------------------
+
+- Only the core is drawn. gm_bias, the dac, the C1 bank, the buffer, the comparator and the analog top
+  level are simulated from schematics with estimated wire loads. C0 carries about 6 % more
+  capacitance than C1 after extraction, which the calibration absorbs and which lowers Q by about 3 %.
+- Mismatch is simulated at tt only, over 10 fixed seeds on transistors and 20 on the model; the
+  model's own search records (``make model-search``) cover 220 searches at each corner.
+- ngspice has no periodic noise analysis: output noise is from .noise at the calibrated code with the
+  clock stopped, and the comparator's sampled noise in the model is the preamplifier's alone.
+- The model leaves out the buffer's distortion, and its third-order term is fitted over +-0.1 V, so
+  its distortion above about 400 mV peak-to-peak and the dynamic range are upper bounds.
+- Antenna rules, density and LEF are not checked on the core. The routed logic's Magic DRC and LVS
+  were not run; the flow's fast corner uses the kit's 1.95 V library for the 1.98 V corner.
+- The crossings (ff at 70 C and 1.62 V, ss with low passives, ff with high passives, sf and fs for the
+  comparator) were run once outside CI on the schematic core before it was drawn.

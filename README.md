@@ -64,7 +64,7 @@ Verilator model built by `make cosim`.
 ## Results
 
 From the runs of `signoff run signoff/sokel_tune.toml` and `signoff run signoff/vdta_core.toml` made
-by `.ci/run` on a clean clone of commit b73b030 on 2026-12-25. The core (vdta_core) is simulated from
+by `.ci/run` on a clean clone of commit b913376 on 2026-12-25. The core (vdta_core) is simulated from
 its drawn layout, extracted with capacitance only, in every bench that holds the whole filter (search,
 bandpass, tuning, startup). gm_bias, the dac, the C1 bank, the buffer and the comparator are simulated
 from their schematics, and so are the ota replicas of the vdta and bandpass benches that measure gm'
@@ -93,15 +93,21 @@ found code in the same ngspice run); mismatch rows are over 10 fixed-seed sample
 | startup (us) | at most 100 | 36.8 | 73.1 | 28.1 | extracted core | met |
 | startup_mismatch (us) | at most 100 | 36.0 to 46.8 | | | extracted core | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | RTL | met |
-| model_f0, f0_calibrated_model, dynamic_range | | | | | model | not built yet (pending) |
-| flow_setup_slack, flow_hold_slack, flow_violations | | | | | flow | not built yet (pending) |
+| model_f0 (model against transistors at the fixed mid code, %) | at most 1.5 | 0.15 | | | model | met |
+| f0_calibrated_model (kHz, 20 samples with comparator noise) | 97 to 103 | 99.68 to 100.28 | | | model | met |
+| search on the model, one run a corner (kHz) | | 100.01 | 99.88 | 99.98 | model | measured |
+| dynamic_range (dB, stretch) | at least 60 | 73.1 | 71.2 | 74.6 | model | met, an upper bound (see below) |
+| flow_setup_slack, flow_hold_slack (ns, slow and fast libraries, 5 % derate) | at least 0 | 97.1, 0.145 | | | routed logic | met |
+| flow_violations (routing, antenna, KLayout markers) | 0 | 0 | | | routed logic | met |
 
-The sokel_tune run ends SIGNOFF OPEN: every failing row is on the pending list, and the three planted
-faults (gm2p's output on P in the schematic and the drawn core alike, aimed at main_f0_typical; swapped
-vote sense and a decision on the last vote alone, both aimed at logic_bench) were caught. The
-vdta_core run ends SIGNOFF PASS: DRC, LVS, extraction, its gm_ra row at every corner, and the layout
-fault (the pair devices' p-well taps on vss, caught by LVS). The whole CI run took about 40 minutes,
-of which the sokel_tune rows took 21, over the 30 that the specification aims at.
+Both runs end SIGNOFF PASS. In the sokel_tune run every row is met and the four planted faults were
+caught: gm2p's output on P in the schematic and the drawn core alike (aimed at main_f0_typical), the
+comparator's inputs swapped in its schematic (aimed at f0_calibrated_model, whose search on the model
+then runs to a code end), and in the logic swapped vote sense and a decision on the last vote alone
+(both aimed at logic_bench). The vdta_core run passed DRC, LVS, extraction, its gm_ra row at every
+corner, and the layout fault (the pair devices' p-well taps on vss, caught by LVS). The whole CI run
+took 44 minutes, of which the sokel_tune rows took 27 and its faults 13, over the 30 minutes that the
+specification aims at.
 
 Block figures of the same run:
 
@@ -138,6 +144,20 @@ The extraction puts 1,323 fF on Z (1,012 fF of it in the C0 bank, the fringe of 
 own bottom plate, which the kit's area-only MIM model leaves out), 359 fF on P and 176 fF on itune.
 With it the uncalibrated f0 is 4 % lower than on the schematic and the search lands 14 fine codes
 higher; the design notes give the comparison.
+
+### Model
+
+model/sokel_filter.va is the filter in Verilog-A, compiled by OpenVAF and loaded through osdi: the
+core's node equations with gm' = gm/(1 + gm*RA) for each of the seven transconductors against the code,
+the output conductances that set Q, a third-order term that saturates, white current noise at each
+output, and the comparator as a limiter that an adc_bridge and a flip-flop sample into the same
+search logic as on the transistors. The model bench (benches/model.py) takes every parameter from
+block runs at the corner and sample: the ota replicas' DC sweeps and .noise, the extracted core's node
+capacitances with C1, buffer and comparator on P, and the comparator's trip point, gain and noise.
+The model leaves out the buffer's distortion, and its third-order term is fitted over +-0.1 V, so its
+distortion above about 400 mV peak-to-peak and dynamic_range are upper bounds; the comparator noise is
+the preamplifier's alone. The records of `make model-thd` and `make model-search` are in the design
+notes.
 
 ### Crossings
 
@@ -179,6 +199,11 @@ The gap is under the plan's 0.5 % at both corners.
 ## Commands
 
     make layout          # draws the core into build/gds/vdta_core.gds and doc/vdta_core_layout.png
+    make model           # compiles the Verilog-A model with OpenVAF into build/model
+    make model-thd       # model distortion against input level at each corner (outside CI)
+    make model-search    # the search on the model over 220 noise and mismatch seeds a corner (outside CI)
+    make flow            # the search logic through the stock OpenROAD flow (sky130hd) into build/flow
+    make plots           # the datasheet's plots from the bench outputs of the last signoff run
     make calibrate       # runs the search from power-up at the typical corner and prints its figures
     make test            # the project's tests: pytest, the d_cosim smoke run, the layout, then both signoff runs
     make amplitude-gap   # the search at 100 and 200 mV peak-to-peak at tt and fast (outside CI)
@@ -186,8 +211,8 @@ The gap is under the plan's 0.5 % at both corners.
 
 `make test` is what CI runs (`.ci/run`, which installs the system packages first). The sign-off command
 `signoff` is a tool that this project needs; it is installed on the design machines and is not part of
-the project. Only a run whose last line is SIGNOFF PASS is signed off. Until every row is met the run ends
-SIGNOFF OPEN, and the open items are listed in `signoff/pending`, which `make test` prints.
+the project. Only a run whose last line is SIGNOFF PASS is signed off. A row or part not yet met is
+listed in `signoff/pending`, which `make test` prints. The list is empty now that the datasheet is written.
 
 The Makefile builds its own Python environment in build/venv with numpy, scipy and pytest, and puts it
 first on the PATH of every command it runs. The logic needs Verilator and Icarus Verilog, and the analog
@@ -197,4 +222,5 @@ benches ngspice 45 with the SKY130 kit under `$PDK_ROOT`.
 
 - doc/design_review.rst: faults found in the plan before design, and what covers each
 - doc/design_notes.rst: design failures met on the way, with cause and fix
+- doc/datasheet.rst: the reference manual, with its plots written by doc/plots.py
 - doc/vdta_core_layout.png: the drawn core, written by layout/vdta_core.py
