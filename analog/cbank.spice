@@ -1,5 +1,5 @@
 * cbank: base capacitor plus 3-bit binary trim, nmos switches on the bottom plates
-.subckt cbank vss top t0 t1 t2
+.subckt cbank vss top ctrim0 ctrim1 ctrim2
 
 * base, 12 units
 xcb1 top vss sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75
@@ -18,23 +18,23 @@ xcb12 top vss sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75
 
 * trim bit 0
 xc0a top b0 sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75
-xs0a b0 t0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs0a b0 ctrim0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * a few kohm on, far below the unit's reactance at 100 kHz
 
 * trim bit 1
 xc1a top b1 sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75
 xc1b top b1 sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75
-xs1a b1 t1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1a b1 ctrim1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * one switch per unit keeps the bits' time constants equal
-xs1b b1 t1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1b b1 ctrim1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trim bit 2
 xc2a top b2 sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75
 xc2b top b2 sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75
 xc2c top b2 sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75
 xc2d top b2 sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75
-xs2a b2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2b b2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2c b2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2d b2 t2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2a b2 ctrim2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2b b2 ctrim2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2c b2 ctrim2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2d b2 ctrim2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cbank

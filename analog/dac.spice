@@ -49,7 +49,7 @@ xoff dump codebuf cell vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.5
 * the idle cell keeps flowing into vss, so its cascode stays on
 .ends
 
-.subckt dac vdd vss iref igm f0 f1 f2 f3 f4 f5 itune ibuf icmp
+.subckt dac vdd vss iref igm ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 itune ibuf icmp
 
 * reference mirror
 xref0 iref iref vss dac_sink
@@ -99,12 +99,12 @@ xcell4 vdd igm vcasc cell4 dac_unit16
 xcell5 vdd igm vcasc cell5 dac_unit32
 
 * code drivers and steering
-xsteer0 vdd vss f0 cell0 itune vss dac_steer
-xsteer1 vdd vss f1 cell1 itune vss dac_steer
-xsteer2 vdd vss f2 cell2 itune vss dac_steer
-xsteer3 vdd vss f3 cell3 itune vss dac_steer
-xsteer4 vdd vss f4 cell4 itune vss dac_steer
-xsteer5 vdd vss f5 cell5 itune vss dac_steer
+xsteer0 vdd vss ftrim0 cell0 itune vss dac_steer
+xsteer1 vdd vss ftrim1 cell1 itune vss dac_steer
+xsteer2 vdd vss ftrim2 cell2 itune vss dac_steer
+xsteer3 vdd vss ftrim3 cell3 itune vss dac_steer
+xsteer4 vdd vss ftrim4 cell4 itune vss dac_steer
+xsteer5 vdd vss ftrim5 cell5 itune vss dac_steer
 
 * estimated wire loads
 cwiref iref vss 10f $ reference diodes to the bias sinks

@@ -1,15 +1,15 @@
 * sokel_tune: bandpass filter with tuning dac, output buffer and comparator
 .include vdta_core.spice
 
-.subckt sokel_tune vdd vss vcm iref in out clk en dec f0 f1 f2 f3 f4 f5 t0 t1 t2
+.subckt sokel_tune vdd vss vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2
 
 * tuning current and bias
 xgmb vdd vss iref igm gm_bias
-xdac vdd vss iref igm f0 f1 f2 f3 f4 f5 itune ibuf icmp dac
+xdac vdd vss iref igm ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 itune ibuf icmp dac
 
 * resonator
-xcore vdd vss vcm in p z itune t0 t1 t2 en vdta_core
-xc1 vss p t0 t1 t2 cbank
+xcore vdd vss vcm in p z itune ctrim0 ctrim1 ctrim2 en vdta_core
+xc1 vss p ctrim0 ctrim1 ctrim2 cbank
 
 * output buffer
 xbuf vdd vss p out ibuf buffer

@@ -1,6 +1,6 @@
 * vdta_core: grounded active inductor, gR input and C0 bank
 .include tail_bias.spice
-.subckt vdta_core vdd vss vcm in p z itune t0 t1 t2 en
+.subckt vdta_core vdd vss vcm in p z itune ctrim0 ctrim1 ctrim2 en
 
 * tail bias
 xbias itune vss tail_bias
@@ -38,7 +38,7 @@ xgqp vdd vss p vcm p itune ota scale=0.0263 tail_widen=4 tail_l=12.5
 * 19 % less current than its share, and the lengths bring k back to that of gm1
 
 * c0 bank
-xc0 vss z t0 t1 t2 cbank
+xc0 vss z ctrim0 ctrim1 ctrim2 cbank
 
 * anti-latch clamps
 xkz1 vcm vcm z z sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

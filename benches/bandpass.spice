@@ -21,24 +21,24 @@ ren ens en 1k
 
 * fixed code: ctrim 3, ftrim 32
 vhigh high 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-rf0 f0 0 1k
-rf1 f1 0 1k
-rf2 f2 0 1k
-rf3 f3 0 1k
-rf4 f4 0 1k
-rf5 high f5 1k
-rt0 high t0 1k
-rt1 high t1 1k
-rt2 t2 0 1k
+rftrim0 ftrim0 0 1k
+rftrim1 ftrim1 0 1k
+rftrim2 ftrim2 0 1k
+rftrim3 ftrim3 0 1k
+rftrim4 ftrim4 0 1k
+rftrim5 high ftrim5 1k
+rctrim0 high ctrim0 1k
+rctrim1 high ctrim1 1k
+rctrim2 ctrim2 0 1k
 
-xdut vdd 0 vcm iref in out clk en dec f0 f1 f2 f3 f4 f5 t0 t1 t2 sokel_tune
+xdut vdd 0 vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 sokel_tune
 cload out 0 5p
 
 * replicas at the same code for the formulas
 irefr vdd irefr 1u
 rirefr vdd irefr 100meg
 xgmbr vdd 0 irefr igmr gm_bias
-xdacr vdd 0 irefr igmr f0 f1 f2 f3 f4 f5 itr ibr icr dac
+xdacr vdd 0 irefr igmr ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 itr ibr icr dac
 vibr ibr 0 {vdd-1.2}
 vicr icr 0 {vdd-1.2}
 xdiode itr 0 tail_bias
@@ -48,7 +48,7 @@ vgout gout vcm 0
 xgra vdd 0 gin vcm rout itr ota scale=0.25
 xgrb vdd 0 gin vcm rout itr ota scale=0.25
 vrout rout vcm 0
-xcap 0 ctop t0 t1 t2 cbank
+xcap 0 ctop ctrim0 ctrim1 ctrim2 cbank
 vcap ctop vcm dc 0 ac 1
 
 .control

@@ -6,18 +6,18 @@ iref vdd iref 1u
 riref iref vdd 100meg
 
 * code inputs
-vf0 f0s 0 0
-vf1 f1s 0 0
-vf2 f2s 0 0
-vf3 f3s 0 0
-vf4 f4s 0 0
-vf5 f5s 0 0
-rf0 f0s f0 1k
-rf1 f1s f1 1k
-rf2 f2s f2 1k
-rf3 f3s f3 1k
-rf4 f4s f4 1k
-rf5 f5s f5 1k
+vf0 ftrim0s 0 0
+vf1 ftrim1s 0 0
+vf2 ftrim2s 0 0
+vf3 ftrim3s 0 0
+vf4 ftrim4s 0 0
+vf5 ftrim5s 0 0
+rftrim0 ftrim0s ftrim0 1k
+rftrim1 ftrim1s ftrim1 1k
+rftrim2 ftrim2s ftrim2 1k
+rftrim3 ftrim3s ftrim3 1k
+rftrim4 ftrim4s ftrim4 1k
+rftrim5 ftrim5s ftrim5 1k
 
 * loads
 vbuf ibuf 0 {vdd-0.6}
@@ -27,7 +27,7 @@ xload tuneload 0 tail_bias
 
 * tuning current from the constant-gm reference
 xgmb vdac 0 iref igm gm_bias
-xdac vdac 0 iref igm f0 f1 f2 f3 f4 f5 itune ibuf icmp dac
+xdac vdac 0 iref igm ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 itune ibuf icmp dac
 
 .control
 

@@ -23,8 +23,8 @@ STAIRCASE_MV = np.round(np.r_[-6.0, -4.0, -3.0, -2.0, np.arange(-1.5, 1.5001, 0.
 STAIRCASE_START = 50e-6
 DR_LEVELS_VPP = (0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.6)
 RECORD_LEVELS_VPP = (0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4)
-FINE_LINES = ["f0", "f1", "f2", "f3", "f4", "f5"]
-TRIM_LINES = ["t0", "t1", "t2"]
+FINE_LINES = ["ftrim0", "ftrim1", "ftrim2", "ftrim3", "ftrim4", "ftrim5"]
+TRIM_LINES = ["ctrim0", "ctrim1", "ctrim2"]
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|aborted|timestep too small|no such (variable|command)|"
                      r"can't evaluate|unable to find|failed!", re.IGNORECASE | re.MULTILINE)
 
@@ -131,7 +131,7 @@ def ota_deck(run, otas):
         supplies(run),
         *code_sources(FINE_LINES),
         "xgmb vdd 0 iref igm gm_bias",
-        "xdac vdd 0 iref igm f0 f1 f2 f3 f4 f5 itune_dac ibuf icmp dac",
+        "xdac vdd 0 iref igm ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 itune_dac ibuf icmp dac",
         f"vibuf ibuf 0 {run.vdd - 1.2}",
         f"vicmp icmp 0 {run.vdd - 1.2}",
         "vtail itune_dac itune 0",
@@ -213,13 +213,13 @@ def node_deck(run):
         *code_sources(FINE_LINES),
         *code_sources(TRIM_LINES),
         "xgmb vdd 0 iref igm gm_bias",
-        "xdac vdd 0 iref igm f0 f1 f2 f3 f4 f5 itune ibuf icmp dac",
-        "xcore vdd 0 vcm vcm pn zn itune t0 t1 t2 en vdta_core",
+        "xdac vdd 0 iref igm ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 itune ibuf icmp dac",
+        "xcore vdd 0 vcm vcm pn zn itune ctrim0 ctrim1 ctrim2 en vdta_core",
         "ven en 0 0",
         "vclk clk 0 0",
         "vzn zn vcm dc 0 ac 0",
         "vpn pn vcm dc 0 ac 0",
-        "xc1 0 pn t0 t1 t2 cbank",
+        "xc1 0 pn ctrim0 ctrim1 ctrim2 cbank",
         "xbuf vdd 0 pn out ibuf buffer",
         "cout out 0 5p",
         "xcmp vdd 0 pn vcm clk en icmp dec comparator",
@@ -277,7 +277,7 @@ def filter_deck(run):
         "ven ens 0 0",
         "ren ens en 1k",
         *code_sources(FINE_LINES + TRIM_LINES),
-        "xdut vdd 0 vcm iref in out clk en dec f0 f1 f2 f3 f4 f5 t0 t1 t2 sokel_tune",
+        "xdut vdd 0 vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 sokel_tune",
         "cload out 0 5p",
         f".nodeset v(xdut.p)={run.vdd / 2} v(xdut.z)={run.vdd / 2}",
         ".control",
@@ -385,7 +385,7 @@ def model_head(run, title, parameters, seed=None):
         ".endc",
         model_card(run, parameters),
         f"vmid vcm 0 {run.vdd / 2}",
-        "nfilter in p z vcm en f0 f1 f2 f3 f4 f5 t0 t1 t2 filter",
+        "nfilter in p z vcm en ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 filter",
     ]
 
 
@@ -448,14 +448,14 @@ def search_deck(run, parameters, comparator, seed, name):
         "+ [d_clk d_rst_n d_load d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0] adc",
         f".model adc adc_bridge in_low = {0.35 * run.vdd} in_high = {0.65 * run.vdd} rise_delay = 1n fall_delay = 1n",
         "alogic [d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_load d_dec d_rst_n d_clk]",
-        "+ [d_en d_done d_t2 d_t1 d_t0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0] search",
-        "aoutputs [d_en d_done d_t2 d_t1 d_t0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0]",
-        "+ [en done t2 t1 t0 f5 f4 f3 f2 f1 f0] dac",
+        "+ [d_en d_done d_ctrim2 d_ctrim1 d_ctrim0 d_ftrim5 d_ftrim4 d_ftrim3 d_ftrim2 d_ftrim1 d_ftrim0] search",
+        "aoutputs [d_en d_done d_ctrim2 d_ctrim1 d_ctrim0 d_ftrim5 d_ftrim4 d_ftrim3 d_ftrim2 d_ftrim1 d_ftrim0]",
+        "+ [en done ctrim2 ctrim1 ctrim0 ftrim5 ftrim4 ftrim3 ftrim2 ftrim1 ftrim0] dac",
         f".model dac dac_bridge out_low = 0 out_high = {run.vdd} t_rise = 5n t_fall = 5n",
         ".control",
-        "save v(done) v(en) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(t0) v(t1) v(t2)",
+        "save v(done) v(en) v(ftrim0) v(ftrim1) v(ftrim2) v(ftrim3) v(ftrim4) v(ftrim5) v(ctrim0) v(ctrim1) v(ctrim2)",
         "tran 100n 1.9m 0 100n",
-        f"wrdata {name}_tran.txt v(done) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(t0) v(t1) v(t2)",
+        f"wrdata {name}_tran.txt v(done) v(ftrim0) v(ftrim1) v(ftrim2) v(ftrim3) v(ftrim4) v(ftrim5) v(ctrim0) v(ctrim1) v(ctrim2)",
         ".endc",
         ".end",
     ]

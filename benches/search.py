@@ -14,7 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CLOCK_HZ = 100e3
 RELEASE = 50e-6
 PERIODS = 10
-CODE_LINES = ["f0", "f1", "f2", "f3", "f4", "f5", "t0", "t1", "t2"]
+CODE_LINES = ["ftrim0", "ftrim1", "ftrim2", "ftrim3", "ftrim4", "ftrim5", "ctrim0", "ctrim1", "ctrim2"]
 TONE_DEFAULT_MVPP = 200
 
 
@@ -111,8 +111,8 @@ def found_code(time, columns, vdd):
         if 0.1 * vdd < level < 0.9 * vdd:
             raise measure.MeasureError(f"code line {line} sits at {level:.3f} V, neither low nor high")
     bit = {line: int(level > vdd / 2) for line, level in levels.items()}
-    ftrim = sum(bit[f"f{i}"] << i for i in range(6))
-    ctrim = sum(bit[f"t{i}"] << i for i in range(3))
+    ftrim = sum(bit[f"ftrim{i}"] << i for i in range(6))
+    ctrim = sum(bit[f"ctrim{i}"] << i for i in range(3))
     return ctrim, ftrim
 
 

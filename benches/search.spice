@@ -1,5 +1,5 @@
 * benches/search.py includes this after the corner header, the cells, the top level, tone_vpp, the d_cosim model and the probe names of the core
-.param from_sources=0 bit_f0=0 bit_f1=0 bit_f2=0 bit_f3=0 bit_f4=0 bit_f5=0 bit_t0=0 bit_t1=0 bit_t2=0
+.param from_sources=0 bit_ftrim0=0 bit_ftrim1=0 bit_ftrim2=0 bit_ftrim3=0 bit_ftrim4=0 bit_ftrim5=0 bit_ctrim0=0 bit_ctrim1=0 bit_ctrim2=0
 
 * supply, mid-rail and reference
 vsupply vdd 0 dc {vdd} pwl(0 0 20u {vdd})
@@ -25,43 +25,43 @@ ainputs [clk rst_n dec trim_load trim_load trim_load trim_load trim_load trim_lo
 + [d_clk d_rst_n d_dec d_load d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0] adc
 .model adc adc_bridge in_low = {0.35*vdd} in_high = {0.65*vdd} rise_delay = 1n fall_delay = 1n
 alogic [d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_load d_dec d_rst_n d_clk]
-+ [d_en d_done d_t2 d_t1 d_t0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0] search
-aoutputs [d_en d_done d_t2 d_t1 d_t0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0]
-+ [l_en done l_t2 l_t1 l_t0 l_f5 l_f4 l_f3 l_f2 l_f1 l_f0] dac
++ [d_en d_done d_ctrim2 d_ctrim1 d_ctrim0 d_ftrim5 d_ftrim4 d_ftrim3 d_ftrim2 d_ftrim1 d_ftrim0] search
+aoutputs [d_en d_done d_ctrim2 d_ctrim1 d_ctrim0 d_ftrim5 d_ftrim4 d_ftrim3 d_ftrim2 d_ftrim1 d_ftrim0]
++ [l_en done l_ctrim2 l_ctrim1 l_ctrim0 l_ftrim5 l_ftrim4 l_ftrim3 l_ftrim2 l_ftrim1 l_ftrim0] dac
 .model dac dac_bridge out_low = 0 out_high = {vdd} t_rise = 5n t_fall = 5n
 
 * code lines: the logic's bridges, or sources at a fixed code
 rl_en l_en en {1k + 1e12*from_sources}
-rl_f0 l_f0 f0 {1k + 1e12*from_sources}
-rl_f1 l_f1 f1 {1k + 1e12*from_sources}
-rl_f2 l_f2 f2 {1k + 1e12*from_sources}
-rl_f3 l_f3 f3 {1k + 1e12*from_sources}
-rl_f4 l_f4 f4 {1k + 1e12*from_sources}
-rl_f5 l_f5 f5 {1k + 1e12*from_sources}
-rl_t0 l_t0 t0 {1k + 1e12*from_sources}
-rl_t1 l_t1 t1 {1k + 1e12*from_sources}
-rl_t2 l_t2 t2 {1k + 1e12*from_sources}
-vs_f0 s_f0 0 {vdd*bit_f0}
-rs_f0 s_f0 f0 {1e12 - (1e12 - 1k)*from_sources}
-vs_f1 s_f1 0 {vdd*bit_f1}
-rs_f1 s_f1 f1 {1e12 - (1e12 - 1k)*from_sources}
-vs_f2 s_f2 0 {vdd*bit_f2}
-rs_f2 s_f2 f2 {1e12 - (1e12 - 1k)*from_sources}
-vs_f3 s_f3 0 {vdd*bit_f3}
-rs_f3 s_f3 f3 {1e12 - (1e12 - 1k)*from_sources}
-vs_f4 s_f4 0 {vdd*bit_f4}
-rs_f4 s_f4 f4 {1e12 - (1e12 - 1k)*from_sources}
-vs_f5 s_f5 0 {vdd*bit_f5}
-rs_f5 s_f5 f5 {1e12 - (1e12 - 1k)*from_sources}
-vs_t0 s_t0 0 {vdd*bit_t0}
-rs_t0 s_t0 t0 {1e12 - (1e12 - 1k)*from_sources}
-vs_t1 s_t1 0 {vdd*bit_t1}
-rs_t1 s_t1 t1 {1e12 - (1e12 - 1k)*from_sources}
-vs_t2 s_t2 0 {vdd*bit_t2}
-rs_t2 s_t2 t2 {1e12 - (1e12 - 1k)*from_sources}
+rl_ftrim0 l_ftrim0 ftrim0 {1k + 1e12*from_sources}
+rl_ftrim1 l_ftrim1 ftrim1 {1k + 1e12*from_sources}
+rl_ftrim2 l_ftrim2 ftrim2 {1k + 1e12*from_sources}
+rl_ftrim3 l_ftrim3 ftrim3 {1k + 1e12*from_sources}
+rl_ftrim4 l_ftrim4 ftrim4 {1k + 1e12*from_sources}
+rl_ftrim5 l_ftrim5 ftrim5 {1k + 1e12*from_sources}
+rl_ctrim0 l_ctrim0 ctrim0 {1k + 1e12*from_sources}
+rl_ctrim1 l_ctrim1 ctrim1 {1k + 1e12*from_sources}
+rl_ctrim2 l_ctrim2 ctrim2 {1k + 1e12*from_sources}
+vs_ftrim0 s_ftrim0 0 {vdd*bit_ftrim0}
+rs_ftrim0 s_ftrim0 ftrim0 {1e12 - (1e12 - 1k)*from_sources}
+vs_ftrim1 s_ftrim1 0 {vdd*bit_ftrim1}
+rs_ftrim1 s_ftrim1 ftrim1 {1e12 - (1e12 - 1k)*from_sources}
+vs_ftrim2 s_ftrim2 0 {vdd*bit_ftrim2}
+rs_ftrim2 s_ftrim2 ftrim2 {1e12 - (1e12 - 1k)*from_sources}
+vs_ftrim3 s_ftrim3 0 {vdd*bit_ftrim3}
+rs_ftrim3 s_ftrim3 ftrim3 {1e12 - (1e12 - 1k)*from_sources}
+vs_ftrim4 s_ftrim4 0 {vdd*bit_ftrim4}
+rs_ftrim4 s_ftrim4 ftrim4 {1e12 - (1e12 - 1k)*from_sources}
+vs_ftrim5 s_ftrim5 0 {vdd*bit_ftrim5}
+rs_ftrim5 s_ftrim5 ftrim5 {1e12 - (1e12 - 1k)*from_sources}
+vs_ctrim0 s_ctrim0 0 {vdd*bit_ctrim0}
+rs_ctrim0 s_ctrim0 ctrim0 {1e12 - (1e12 - 1k)*from_sources}
+vs_ctrim1 s_ctrim1 0 {vdd*bit_ctrim1}
+rs_ctrim1 s_ctrim1 ctrim1 {1e12 - (1e12 - 1k)*from_sources}
+vs_ctrim2 s_ctrim2 0 {vdd*bit_ctrim2}
+rs_ctrim2 s_ctrim2 ctrim2 {1e12 - (1e12 - 1k)*from_sources}
 rs_en en 0 {1e12 - (1e12 - 1k)*from_sources}
 
-xdut vdd 0 vcm iref in out clk en dec f0 f1 f2 f3 f4 f5 t0 t1 t2 sokel_tune
+xdut vdd 0 vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 sokel_tune
 cout out 0 5p
 
 * newton's start for the operating points after the transient
@@ -77,57 +77,57 @@ vra ra 0 0.05
 
 * power-up and search
 save i(vra) v(vdd) v(out) v(done) v(xdut.p) v(vcm) i(vsupply) $diode_saves
-save v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(t0) v(t1) v(t2) v($gm2p_tail) v($gm2n_tail)
+save v(ftrim0) v(ftrim1) v(ftrim2) v(ftrim3) v(ftrim4) v(ftrim5) v(ctrim0) v(ctrim1) v(ctrim2) v($gm2p_tail) v($gm2n_tail)
 tran 50n 1.95m 1.6m 50n
 let vdd_level = v(vdd)[length(time) - 1]
-let bit_f0 = v(f0)[length(time) - 1] gt vdd_level/2
-set level_f0 = "$&bit_f0"
-let bit_f1 = v(f1)[length(time) - 1] gt vdd_level/2
-set level_f1 = "$&bit_f1"
-let bit_f2 = v(f2)[length(time) - 1] gt vdd_level/2
-set level_f2 = "$&bit_f2"
-let bit_f3 = v(f3)[length(time) - 1] gt vdd_level/2
-set level_f3 = "$&bit_f3"
-let bit_f4 = v(f4)[length(time) - 1] gt vdd_level/2
-set level_f4 = "$&bit_f4"
-let bit_f5 = v(f5)[length(time) - 1] gt vdd_level/2
-set level_f5 = "$&bit_f5"
-let bit_t0 = v(t0)[length(time) - 1] gt vdd_level/2
-set level_t0 = "$&bit_t0"
-let bit_t1 = v(t1)[length(time) - 1] gt vdd_level/2
-set level_t1 = "$&bit_t1"
-let bit_t2 = v(t2)[length(time) - 1] gt vdd_level/2
-set level_t2 = "$&bit_t2"
+let bit_ftrim0 = v(ftrim0)[length(time) - 1] gt vdd_level/2
+set level_ftrim0 = "$&bit_ftrim0"
+let bit_ftrim1 = v(ftrim1)[length(time) - 1] gt vdd_level/2
+set level_ftrim1 = "$&bit_ftrim1"
+let bit_ftrim2 = v(ftrim2)[length(time) - 1] gt vdd_level/2
+set level_ftrim2 = "$&bit_ftrim2"
+let bit_ftrim3 = v(ftrim3)[length(time) - 1] gt vdd_level/2
+set level_ftrim3 = "$&bit_ftrim3"
+let bit_ftrim4 = v(ftrim4)[length(time) - 1] gt vdd_level/2
+set level_ftrim4 = "$&bit_ftrim4"
+let bit_ftrim5 = v(ftrim5)[length(time) - 1] gt vdd_level/2
+set level_ftrim5 = "$&bit_ftrim5"
+let bit_ctrim0 = v(ctrim0)[length(time) - 1] gt vdd_level/2
+set level_ctrim0 = "$&bit_ctrim0"
+let bit_ctrim1 = v(ctrim1)[length(time) - 1] gt vdd_level/2
+set level_ctrim1 = "$&bit_ctrim1"
+let bit_ctrim2 = v(ctrim2)[length(time) - 1] gt vdd_level/2
+set level_ctrim2 = "$&bit_ctrim2"
 let diode = $diode_current
-wrdata search_tran.txt v(out) v(done) v(xdut.p) v(vcm) i(vsupply) diode v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(t0) v(t1) v(t2)
+wrdata search_tran.txt v(out) v(done) v(xdut.p) v(vcm) i(vsupply) diode v(ftrim0) v(ftrim1) v(ftrim2) v(ftrim3) v(ftrim4) v(ftrim5) v(ctrim0) v(ctrim1) v(ctrim2)
 wrdata search_tail.txt v($gm2p_tail) v($gm2n_tail)
 
 * first trial code, ctrim 4 and ftrim 48, from sources
 alterparam from_sources = 1
-alterparam bit_f0 = 0
-alterparam bit_f1 = 0
-alterparam bit_f2 = 0
-alterparam bit_f3 = 0
-alterparam bit_f4 = 1
-alterparam bit_f5 = 1
-alterparam bit_t0 = 0
-alterparam bit_t1 = 0
-alterparam bit_t2 = 1
+alterparam bit_ftrim0 = 0
+alterparam bit_ftrim1 = 0
+alterparam bit_ftrim2 = 0
+alterparam bit_ftrim3 = 0
+alterparam bit_ftrim4 = 1
+alterparam bit_ftrim5 = 1
+alterparam bit_ctrim0 = 0
+alterparam bit_ctrim1 = 0
+alterparam bit_ctrim2 = 1
 reset
 op
 ac dec 100 10k 1meg
 wrdata search_ac_first.txt mag(v(out))
 
 * found code, from sources
-alterparam bit_f0 = $level_f0
-alterparam bit_f1 = $level_f1
-alterparam bit_f2 = $level_f2
-alterparam bit_f3 = $level_f3
-alterparam bit_f4 = $level_f4
-alterparam bit_f5 = $level_f5
-alterparam bit_t0 = $level_t0
-alterparam bit_t1 = $level_t1
-alterparam bit_t2 = $level_t2
+alterparam bit_ftrim0 = $level_ftrim0
+alterparam bit_ftrim1 = $level_ftrim1
+alterparam bit_ftrim2 = $level_ftrim2
+alterparam bit_ftrim3 = $level_ftrim3
+alterparam bit_ftrim4 = $level_ftrim4
+alterparam bit_ftrim5 = $level_ftrim5
+alterparam bit_ctrim0 = $level_ctrim0
+alterparam bit_ctrim1 = $level_ctrim1
+alterparam bit_ctrim2 = $level_ctrim2
 reset
 option sparse
 op
@@ -146,27 +146,27 @@ wrdata search_noise.txt onoise_spectrum
 
 * next fine code up, for the fine step
 * ftrim 63 has none above, so the step is taken from 62 below
-let ftrim_found = $level_f0 + 2*$level_f1 + 4*$level_f2 + 8*$level_f3 + 16*$level_f4 + 32*$level_f5
+let ftrim_found = $level_ftrim0 + 2*$level_ftrim1 + 4*$level_ftrim2 + 8*$level_ftrim3 + 16*$level_ftrim4 + 32*$level_ftrim5
 let ftrim_next = ftrim_found + 1 - 2*(ftrim_found eq 63)
 echo "ftrim_next = $&ftrim_next"
-let next_f0 = ftrim_next - 2*floor(ftrim_next/2)
-let next_f1 = floor(ftrim_next/2) - 2*floor(ftrim_next/4)
-let next_f2 = floor(ftrim_next/4) - 2*floor(ftrim_next/8)
-let next_f3 = floor(ftrim_next/8) - 2*floor(ftrim_next/16)
-let next_f4 = floor(ftrim_next/16) - 2*floor(ftrim_next/32)
-let next_f5 = floor(ftrim_next/32)
-set next_f0 = "$&next_f0"
-set next_f1 = "$&next_f1"
-set next_f2 = "$&next_f2"
-set next_f3 = "$&next_f3"
-set next_f4 = "$&next_f4"
-set next_f5 = "$&next_f5"
-alterparam bit_f0 = $next_f0
-alterparam bit_f1 = $next_f1
-alterparam bit_f2 = $next_f2
-alterparam bit_f3 = $next_f3
-alterparam bit_f4 = $next_f4
-alterparam bit_f5 = $next_f5
+let next_ftrim0 = ftrim_next - 2*floor(ftrim_next/2)
+let next_ftrim1 = floor(ftrim_next/2) - 2*floor(ftrim_next/4)
+let next_ftrim2 = floor(ftrim_next/4) - 2*floor(ftrim_next/8)
+let next_ftrim3 = floor(ftrim_next/8) - 2*floor(ftrim_next/16)
+let next_ftrim4 = floor(ftrim_next/16) - 2*floor(ftrim_next/32)
+let next_ftrim5 = floor(ftrim_next/32)
+set next_ftrim0 = "$&next_ftrim0"
+set next_ftrim1 = "$&next_ftrim1"
+set next_ftrim2 = "$&next_ftrim2"
+set next_ftrim3 = "$&next_ftrim3"
+set next_ftrim4 = "$&next_ftrim4"
+set next_ftrim5 = "$&next_ftrim5"
+alterparam bit_ftrim0 = $next_ftrim0
+alterparam bit_ftrim1 = $next_ftrim1
+alterparam bit_ftrim2 = $next_ftrim2
+alterparam bit_ftrim3 = $next_ftrim3
+alterparam bit_ftrim4 = $next_ftrim4
+alterparam bit_ftrim5 = $next_ftrim5
 reset
 op
 let itune_next = $diode_current

@@ -24,17 +24,17 @@ ren ens en 1k
 
 * fixed code: ctrim 3, ftrim 32
 vhigh high 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-rf0 f0 0 1k
-rf1 f1 0 1k
-rf2 f2 0 1k
-rf3 f3 0 1k
-rf4 f4 0 1k
-rf5 high f5 1k
-rt0 high t0 1k
-rt1 high t1 1k
-rt2 t2 0 1k
+rftrim0 ftrim0 0 1k
+rftrim1 ftrim1 0 1k
+rftrim2 ftrim2 0 1k
+rftrim3 ftrim3 0 1k
+rftrim4 ftrim4 0 1k
+rftrim5 high ftrim5 1k
+rctrim0 high ctrim0 1k
+rctrim1 high ctrim1 1k
+rctrim2 ctrim2 0 1k
 
-xdut vdd 0 vcm iref in out clk en dec f0 f1 f2 f3 f4 f5 t0 t1 t2 sokel_tune
+xdut vdd 0 vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 sokel_tune
 cload out 0 5p
 
 .save v(xdut.z) v(xdut.p) v(vcm) v(in) @m.xdut.xgmb.xoc.msky130_fd_pr__nfet_01v8_lvt[id]

@@ -19,26 +19,26 @@ ven ens 0 0
 ren ens en 1k
 
 * code inputs
-vf0 f0s 0 0
-vf1 f1s 0 0
-vf2 f2s 0 0
-vf3 f3s 0 0
-vf4 f4s 0 0
-vf5 f5s 0 0
-vt0 t0s 0 0
-vt1 t1s 0 0
-vt2 t2s 0 0
-rf0 f0s f0 1k
-rf1 f1s f1 1k
-rf2 f2s f2 1k
-rf3 f3s f3 1k
-rf4 f4s f4 1k
-rf5 f5s f5 1k
-rt0 t0s t0 1k
-rt1 t1s t1 1k
-rt2 t2s t2 1k
+vf0 ftrim0s 0 0
+vf1 ftrim1s 0 0
+vf2 ftrim2s 0 0
+vf3 ftrim3s 0 0
+vf4 ftrim4s 0 0
+vf5 ftrim5s 0 0
+vt0 ctrim0s 0 0
+vt1 ctrim1s 0 0
+vt2 ctrim2s 0 0
+rftrim0 ftrim0s ftrim0 1k
+rftrim1 ftrim1s ftrim1 1k
+rftrim2 ftrim2s ftrim2 1k
+rftrim3 ftrim3s ftrim3 1k
+rftrim4 ftrim4s ftrim4 1k
+rftrim5 ftrim5s ftrim5 1k
+rctrim0 ctrim0s ctrim0 1k
+rctrim1 ctrim1s ctrim1 1k
+rctrim2 ctrim2s ctrim2 1k
 
-xdut vdd 0 vcm iref in out clk en dec f0 f1 f2 f3 f4 f5 t0 t1 t2 sokel_tune
+xdut vdd 0 vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 sokel_tune
 cload out 0 5p
 
 .control

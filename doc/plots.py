@@ -19,7 +19,7 @@ from sokel import measure  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
-CODE_LINES = ["f0", "f1", "f2", "f3", "f4", "f5", "t0", "t1", "t2"]
+CODE_LINES = ["ftrim0", "ftrim1", "ftrim2", "ftrim3", "ftrim4", "ftrim5", "ctrim0", "ctrim1", "ctrim2"]
 
 
 def bench(run, name, corner, file):

@@ -786,13 +786,13 @@ def cbank(layout):
             via1(pen, x, y, 0.5, 0.32)
 
     # switches, each beside its line, drains fed from a met2 spread
-    t_tracks = {"t0": -7.0, "t1": -7.6, "t2": -8.2}
+    t_tracks = {"ctrim0": -7.0, "ctrim1": -7.6, "ctrim2": -8.2}
     places = []
     for (gap, net), x in sorted(lines.items(), key=lambda item: item[1]):
         offsets = (-2.0, 0.5) if net == "b2" else (0.5,) if (gap, net) == (3, "b1") else (-2.0,)
         places += [(x + offset, x, net) for offset in offsets]
     for origin, line_x, net in places:
-        drain_x = switch(pen, origin, "t" + net[1], t_tracks)
+        drain_x = switch(pen, origin, "ctrim" + net[1], t_tracks)
         pen.box("met2", min(drain_x, line_x) - 0.16, -3.36, max(drain_x, line_x) + 0.16, -3.04)
         pen.box("met2", drain_x - 0.13, -5.0, drain_x + 0.13, -3.04)
 
@@ -899,7 +899,7 @@ class Core:
         self.pen.box("met3", x - 0.5, ROW_TOP - 0.5, x + 0.5, bus + 0.3)
         via2(self.pen, x - 0.3, bus - 0.3, x + 0.3, bus + 0.3)
         self.drops.append(("vss", x, False))
-        for net in ("t0", "t1", "t2"):
+        for net in ("ctrim0", "ctrim1", "ctrim2"):
             point = trans * db.DPoint(*ports[net])
             self.pen.label("met1", net, point.x, point.y)
 

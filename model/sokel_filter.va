@@ -3,9 +3,9 @@
 
 // sokel_filter: gyrator node equations of the vdta core with gR and C1
 // every current is taken from ground, so vcm, in, en and the code lines only sense
-module sokel_filter(in, p, z, vcm, en, f0, f1, f2, f3, f4, f5, t0, t1, t2);
-    inout in, p, z, vcm, en, f0, f1, f2, f3, f4, f5, t0, t1, t2;
-    electrical in, p, z, vcm, en, f0, f1, f2, f3, f4, f5, t0, t1, t2;
+module sokel_filter(in, p, z, vcm, en, ftrim0, ftrim1, ftrim2, ftrim3, ftrim4, ftrim5, ctrim0, ctrim1, ctrim2);
+    inout in, p, z, vcm, en, ftrim0, ftrim1, ftrim2, ftrim3, ftrim4, ftrim5, ctrim0, ctrim1, ctrim2;
+    electrical in, p, z, vcm, en, ftrim0, ftrim1, ftrim2, ftrim3, ftrim4, ftrim5, ctrim0, ctrim1, ctrim2;
 
     // logic levels
     parameter real vdd = 1.8 from (0:inf);
@@ -61,10 +61,10 @@ module sokel_filter(in, p, z, vcm, en, f0, f1, f2, f3, f4, f5, t0, t1, t2);
 
     analog begin
         // code
-        tail = 1.0 + w0 * level(V(f0), vdd, width) + w1 * level(V(f1), vdd, width) + w2 * level(V(f2), vdd, width)
-             + w3 * level(V(f3), vdd, width) + w4 * level(V(f4), vdd, width) + w5 * level(V(f5), vdd, width);
-        c_z = cz + cz0 * level(V(t0), vdd, width) + cz1 * level(V(t1), vdd, width) + cz2 * level(V(t2), vdd, width);
-        c_p = cp + cp0 * level(V(t0), vdd, width) + cp1 * level(V(t1), vdd, width) + cp2 * level(V(t2), vdd, width);
+        tail = 1.0 + w0 * level(V(ftrim0), vdd, width) + w1 * level(V(ftrim1), vdd, width) + w2 * level(V(ftrim2), vdd, width)
+             + w3 * level(V(ftrim3), vdd, width) + w4 * level(V(ftrim4), vdd, width) + w5 * level(V(ftrim5), vdd, width);
+        c_z = cz + cz0 * level(V(ctrim0), vdd, width) + cz1 * level(V(ctrim1), vdd, width) + cz2 * level(V(ctrim2), vdd, width);
+        c_p = cp + cp0 * level(V(ctrim0), vdd, width) + cp1 * level(V(ctrim1), vdd, width) + cp2 * level(V(ctrim2), vdd, width);
         select = level(V(en), vdd, width);
 
         // gm' against code

@@ -1,5 +1,5 @@
 * written for the probe test: the schematic form of the core, cut down
-.subckt vdta_core vdd vss vcm in p z itune t0 t1 t2 en
+.subckt vdta_core vdd vss vcm in p z itune ctrim0 ctrim1 ctrim2 en
 xbias itune vss tail_bias
 xgm1 vdd vss p z z itune ota
 xgm2p vdd vss z vcm z itune ota
