@@ -21,9 +21,23 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CORE_GDS := $(BUILD)/gds/vdta_core.gds
 
 # runs outside CI
+# minutes of one search run on one idle core
+CALIBRATE_MINUTES ?= 7
+CALIBRATE_DIR := $(BUILD)/calibrate
+SIGNOFF_RUN := $(BUILD)/signoff/sokel_tune
+PLOTS_DIR := $(BUILD)/plots-run
+PLOTS_JOBS ?= 4
+PLOTS_FILES := spec/search/tt/search_noise.txt spec/model/tt/search_tran.txt \
+	$(foreach corner,tt slow fast,spec/search/$(corner)/search_ac.txt spec/search/$(corner)/command.log \
+	spec/model/$(corner)/command.log)
 AMPLITUDE_DIR := $(BUILD)/amplitude-gap
 AMPLITUDE_CORNERS := tt fast
 AMPLITUDE_LEVELS_MVPP := 100 200
+AMPLITUDE_JOBS ?= 4
+CROSSINGS_JOBS ?= 4
+empty :=
+space := $(empty) $(empty)
+comma := ,
 
 # model records, outside CI
 MODEL_RECORD_DIR := $(BUILD)/model-records
@@ -41,16 +55,50 @@ SMOKE_DONE_MIN := 1.764e-3
 SMOKE_DONE_MAX := 1.766e-3
 SMOKE_CODE := 227
 
-.PHONY: plots test model model-thd model-search layout calibrate amplitude-gap crossings venv pytest pending cosim cosim-smoke logic-bench logic-reset flow clean
+.PHONY: plots test test-unit test-build test-sokel-tune test-vdta-core model model-thd model-search layout \
+	calibrate amplitude-gap crossings venv pytest pending cosim cosim-smoke logic-bench logic-reset flow clean
 
-test: pytest cosim-smoke pending layout model
+# stages in order, each with its time
+TEST_STAGES := test-unit test-build test-sokel-tune test-vdta-core
+
+test:
+	@for stage in $(TEST_STAGES); do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory $$stage \
+			|| { echo "test: stage $$stage failed after $$(($$(date +%s) - start)) s"; exit 1; }; \
+		echo "test: stage $$stage $$(($$(date +%s) - start)) s"; \
+	done
+
+test-unit: pytest cosim-smoke pending
+
+test-build: layout model
+
+test-sokel-tune: venv cosim layout model
 	signoff run signoff/sokel_tune.toml
+
+test-vdta-core: layout
 	signoff run signoff/vdta_core.toml
 
-# datasheet plots from the bench outputs of a finished sign-off run (outside CI)
-plots: venv
+# datasheet plots from the search and model benches at tt, slow and fast (outside CI)
+# a finished sign-off run is used when its folder holds report.json and every file that the plots read;
+# otherwise both benches are run into PLOTS_DIR. signoff sim exits non-zero on any missed row, so
+# doc/plots.py judges the files and stops on a missing one
+plots: venv cosim layout model
 	$(VENV)/bin/pip install -q matplotlib
-	$(VENV)/bin/python doc/plots.py $(BUILD)/signoff/sokel_tune doc
+	@if [ -f $(SIGNOFF_RUN)/report.json ] && (cd $(SIGNOFF_RUN) && ls $(PLOTS_FILES) > /dev/null 2>&1); then \
+		run=$(SIGNOFF_RUN); \
+		echo "plots: from the sign-off run in $$run"; \
+	else \
+		run=$(PLOTS_DIR); \
+		echo "plots: no sign-off run holds every file that the plots read, so search and model run"; \
+		echo "plots: at tt, slow and fast into $$run, $(PLOTS_JOBS) at a time"; \
+		echo "plots: each search run takes about $(CALIBRATE_MINUTES) minutes on one core"; \
+		mkdir -p $(dir $(PLOTS_DIR)); \
+		signoff sim signoff/sokel_tune.toml search model --corner tt,slow,fast --samples 0 -j $(PLOTS_JOBS) \
+			--out $$run > $$run.log 2>&1 \
+			|| echo "plots: signoff sim exited $$? (see $$run.log), the bench outputs decide"; \
+	fi; \
+	$(VENV)/bin/python doc/plots.py $$run doc
 
 layout:
 	rm -f $(CORE_GDS)
@@ -58,33 +106,43 @@ layout:
 	$(PYTHON_EXE) layout/vdta_core.py
 	@test -f $(CORE_GDS) || { echo "layout/vdta_core.py wrote no $(CORE_GDS)"; exit 1; }
 
-calibrate: venv cosim
-	signoff sim signoff/sokel_tune.toml search --corner tt --samples 0
+# its own run folder, because signoff sim's default is the sign-off run's folder, which it would empty
+calibrate: venv cosim layout model
+	@echo "calibrate: the search from power-up at the typical corner on the whole filter with the extracted core"
+	@echo "calibrate: about $(CALIBRATE_MINUTES) minutes on one core, figures at the end, runs in $(CALIBRATE_DIR)"
+	signoff sim signoff/sokel_tune.toml search --corner tt --samples 0 -j 1 --out $(CALIBRATE_DIR)
 
 # search at two tone levels: found code and f0 of each
-# signoff sim exits non-zero on any missed row (noise is open), so the bench's own figures decide
-amplitude-gap: venv cosim
-	mkdir -p $(AMPLITUDE_DIR)
-	@for corner in $(AMPLITUDE_CORNERS); do for level in $(AMPLITUDE_LEVELS_MVPP); do \
-		run=$(AMPLITUDE_DIR)/$$corner-$$level-mvpp; \
-		echo "search at $$corner, $$level mVpp: $$run.log"; \
-		SEARCH_TONE_MVPP=$$level signoff sim signoff/sokel_tune.toml search --corner $$corner \
-			--samples 0 -j 1 --out $$run > $$run.log 2>&1; \
-		awk -v corner=$$corner -v level=$$level -v record=$$run.log \
+# no row judges these runs, so the bench's own figures decide, and a missing one fails the target
+amplitude-gap: venv cosim layout
+	@mkdir -p $(dir $(AMPLITUDE_DIR))
+	@echo "amplitude-gap: search at $(AMPLITUDE_LEVELS_MVPP) mVpp at $(AMPLITUDE_CORNERS), $(AMPLITUDE_JOBS) runs at a time,"
+	@echo "amplitude-gap: each about $(CALIBRATE_MINUTES) minutes on one core, log in $(AMPLITUDE_DIR).log"
+	@signoff sim amplitude/sokel_tune.toml $(foreach level,$(AMPLITUDE_LEVELS_MVPP),search_$(level)mvpp) \
+		--corner $(subst $(space),$(comma),$(AMPLITUDE_CORNERS)) --samples 0 -j $(AMPLITUDE_JOBS) \
+		--out $(AMPLITUDE_DIR) > $(AMPLITUDE_DIR).log 2>&1 \
+		|| echo "amplitude-gap: signoff sim exited $$?, see $(AMPLITUDE_DIR).log"
+	@missing=0; \
+	for corner in $(AMPLITUDE_CORNERS); do for level in $(AMPLITUDE_LEVELS_MVPP); do \
+		record=$(AMPLITUDE_DIR)/spec/search_$${level}mvpp/$$corner/command.log; \
+		if [ -f $$record ] && awk -v corner=$$corner -v level=$$level \
 			'$$2 == "=" { value[$$1] = $$3 } \
 			END { ok = ("ctrim" in value) && ("ftrim" in value) && ("f0_khz" in value) && value["tone_mvpp"] == level; \
 			if (ok) printf "%s %s mVpp: ctrim %s, ftrim %s, f0 %s kHz\n", corner, level, value["ctrim"], value["ftrim"], value["f0_khz"]; \
-			else print corner " " level " mVpp: figures missing, see " record; exit !ok }' \
-			$$run/spec/search/$$corner/command.log || exit 1; \
-	done; done
+			exit !ok }' $$record; then :; else \
+			echo "$$corner $$level mVpp: figures missing or at another tone level, see $$record"; \
+			missing=$$((missing + 1)); \
+		fi; \
+	done; done; \
+	[ $$missing -eq 0 ]
 
 # each block's bench once at the crossings of crossings/sokel_tune.toml, as listed in crossings/plan
 crossings: venv cosim
-	crossings/run $(CROSSINGS_ONLY)
+	CROSSINGS_JOBS=$(CROSSINGS_JOBS) crossings/run $(CROSSINGS_ONLY)
 
 # distortion of the model against tone level at the code its search finds, each corner
 # signoff sim exits non-zero on any missed row, so the record script judges the figures
-model-thd: venv cosim model
+model-thd: venv cosim layout model
 	mkdir -p $(MODEL_RECORD_DIR)
 	@for corner in $(MODEL_CORNERS); do \
 		echo "model distortion at $$corner: $(MODEL_RECORD_DIR)/thd-$$corner.log"; \
@@ -94,7 +152,7 @@ model-thd: venv cosim model
 	python3 -m model.record thd $(foreach corner,$(MODEL_CORNERS),$(MODEL_RECORD_DIR)/thd-$(corner))
 
 # searches on the model: mismatch samples, each searched with its own comparator noise seeds
-model-search: venv cosim model
+model-search: venv cosim layout model
 	mkdir -p $(MODEL_RECORD_DIR)
 	@for corner in $(MODEL_CORNERS); do \
 		echo "model searches at $$corner: $(MODEL_RECORD_DIR)/search-$$corner.log"; \

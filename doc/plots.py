@@ -1,7 +1,8 @@
-"""Datasheet plots from the bench outputs of one sign-off run.
+"""Datasheet plots from the bench outputs of the search and model benches.
 
 Usage: python doc/plots.py RUN_FOLDER [OUT_FOLDER]
-RUN_FOLDER is the folder that `signoff run signoff/sokel_tune.toml` leaves (build/signoff/sokel_tune).
+RUN_FOLDER holds the search and model benches at tt, slow and fast: the folder that
+`signoff run signoff/sokel_tune.toml` leaves (build/signoff/sokel_tune), or build/plots-run from `make plots`.
 """
 
 import os
