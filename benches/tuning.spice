@@ -69,7 +69,7 @@ foreach ctrim 0 4 7
     alter vt2 dc = $&m2
     op
     ac dec 100 20k 500k
-    wrdata tuning_c{$ctrim}_f{$ftrim}.txt mag(v(out))
+    wrdata tuning_c{$ctrim}_f{$ftrim}.txt mag(v(out)) real(v(out)) imag(v(out))
   end
 end
 .endc

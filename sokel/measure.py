@@ -67,8 +67,8 @@ def peak(frequency, magnitude):
     return frequency[index], db[index], 0 < index < db.size - 1
 
 
-def resonance(frequency, magnitude):
-    """Peak frequency, peak gain in dB and -3 dB quality factor of a bandpass response."""
+def _band(frequency, magnitude):
+    """Peak frequency, peak gain in dB and the -3 dB frequencies of a bandpass response."""
     frequency, db = _response(frequency, magnitude)
     peak = int(np.argmax(db))
     if peak == 0 or peak == db.size - 1:
@@ -87,7 +87,36 @@ def resonance(frequency, magnitude):
     low = 10 ** np.interp(level, [db[i], db[i + 1]], [logf[i], logf[i + 1]])
     j = peak + above[0]
     high = 10 ** np.interp(level, [db[j], db[j - 1]], [logf[j], logf[j - 1]])
+    return f0, gain, low, high
+
+
+def resonance(frequency, magnitude):
+    """Peak frequency, peak gain in dB and -3 dB quality factor of a bandpass response."""
+    f0, gain, low, high = _band(frequency, magnitude)
     return f0, gain, f0 / (high - low)
+
+
+def phase_turn(frequency, magnitude, real, imaginary):
+    """Change of phase in degrees from the lower to the upper -3 dB frequency of a resonance.
+
+    A pole pair in the left half plane turns the phase back by about 90 degrees, a pair in the right
+    half plane forward by as much, and the magnitude alone cannot tell them apart.
+    """
+    frequency = np.asarray(frequency, float)
+    real = np.asarray(real, float)
+    imaginary = np.asarray(imaginary, float)
+    if real.shape != frequency.shape or imaginary.shape != frequency.shape:
+        raise MeasureError("the phase record does not match the magnitude record")
+    if not (np.all(np.isfinite(real)) and np.all(np.isfinite(imaginary))) or np.any(np.hypot(real, imaginary) <= 0):
+        raise MeasureError("the phase record holds a zero or a value that is not finite")
+    _, _, low, high = _band(frequency, magnitude)
+    phase = np.unwrap(np.arctan2(imaginary, real))
+    step = np.max(np.abs(np.diff(phase)))
+    if step > math.pi / 4:
+        raise MeasureError(f"the phase moves by {math.degrees(step):.0f} degrees between two points")
+    logf = np.log10(frequency)
+    ends = np.interp(np.log10([low, high]), logf, phase)
+    return math.degrees(ends[1] - ends[0])
 
 
 def whole_periods(time, frequency, periods, end=None):

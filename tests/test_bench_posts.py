@@ -72,3 +72,92 @@ def test_bandpass_missing_record_fails(tmp_path):
     (tmp_path / "run.log").write_text("gm_us = 11.31\ngr_us = 5.655\nc_pf = 18.0\n")
     with pytest.raises(measure.MeasureError):
         post("bandpass_post").main(str(tmp_path))
+
+
+# tuning
+
+def write_tuning(folder, ctrim, ftrim, f0, q, right_half_plane=False):
+    frequency = np.logspace(np.log10(20e3), np.log10(500e3), 141)
+    value = response(frequency, f0, q, 0.9, right_half_plane)
+    columns = [frequency, np.abs(value), frequency, value.real, frequency, value.imag]
+    np.savetxt(folder / f"tuning_c{ctrim}_f{ftrim}.txt", np.column_stack(columns))
+
+
+def test_phase_turn_tells_the_half_planes_apart():
+    frequency = np.logspace(4, 6, 201)
+    stable = response(frequency, 100e3, 2.0)
+    unstable = response(frequency, 100e3, 2.0, right_half_plane=True)
+    assert np.allclose(np.abs(stable), np.abs(unstable))
+    assert measure.phase_turn(frequency, np.abs(stable), stable.real, stable.imag) == pytest.approx(-90, abs=1)
+    assert measure.phase_turn(frequency, np.abs(unstable), unstable.real, unstable.imag) == pytest.approx(90, abs=1)
+
+
+def test_phase_turn_garbled_fails():
+    frequency = np.logspace(4, 6, 201)
+    value = response(frequency, 100e3, 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_turn(frequency, np.abs(value), value.real[:-1], value.imag[:-1])
+    imaginary = value.imag.copy()
+    imaginary[50] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.phase_turn(frequency, np.abs(value), value.real, imaginary)
+
+    # ten points a decade cannot follow a Q of 20
+    frequency = np.logspace(4, 6, 21)
+    value = response(frequency, 100e3, 20.0)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_turn(frequency, np.abs(value), value.real, value.imag)
+
+
+def test_tuning_stable_code_passes(tmp_path):
+    write_tuning(tmp_path, 0, 0, 100e3, 2.0)
+    f0, gain, q, turn = post("tuning_post").read_code(str(tmp_path), 0, 0)
+    assert f0 == pytest.approx(100e3, rel=2e-3)
+    assert gain == pytest.approx(20 * math.log10(0.9), abs=0.01)
+    assert q == pytest.approx(2.0, rel=5e-3)
+    assert turn == pytest.approx(-90, abs=1)
+
+
+def test_tuning_right_half_plane_pair_fails(tmp_path):
+    write_tuning(tmp_path, 0, 0, 100e3, 2.0, right_half_plane=True)
+    with pytest.raises(measure.MeasureError, match="right half plane"):
+        post("tuning_post").read_code(str(tmp_path), 0, 0)
+
+
+def test_tuning_record_without_phase_fails(tmp_path):
+    frequency = np.logspace(np.log10(20e3), np.log10(500e3), 141)
+    magnitude = np.abs(response(frequency, 100e3, 2.0))
+    np.savetxt(tmp_path / "tuning_c0_f0.txt", np.column_stack([frequency, magnitude]))
+    with pytest.raises(measure.MeasureError):
+        post("tuning_post").read_code(str(tmp_path), 0, 0)
+
+
+CODES = [(ctrim, ftrim) for ctrim in (0, 4, 7) for ftrim in (0, 63)]
+
+
+@pytest.mark.parametrize("highest, lowest", [((0, 0), (7, 63)), ((7, 63), (0, 0)), ((0, 63), (7, 0))])
+def test_tuning_q_picks_in_both_orders(tmp_path, highest, lowest):
+    # ctrim 4 carries the most extreme Q of all, and no extreme-code figure may take it
+    f0s = {(0, 0): 90e3, (0, 63): 124e3, (4, 0): 80e3, (4, 63): 108e3, (7, 0): 70e3, (7, 63): 95e3}
+    qs = {code: 2.0 for code in CODES}
+    qs[4, 0], qs[4, 63] = 1.2, 2.9
+    qs[highest], qs[lowest] = 2.4, 1.7
+    for ctrim, ftrim in CODES:
+        write_tuning(tmp_path, ctrim, ftrim, f0s[ctrim, ftrim], qs[ctrim, ftrim])
+    module = post("tuning_post")
+    result = {code: module.read_code(str(tmp_path), *code) for code in CODES}
+    figures = figures_of(module.figures(result))
+    assert figures["q_max"] == pytest.approx(2.4, rel=5e-3)
+    assert figures["q_min"] == pytest.approx(1.7, rel=5e-3)
+    assert figures["span_ratio"] == pytest.approx(108 / 80, rel=3e-3)
+    assert figures["f0_lowest_khz"] == pytest.approx(70.0, rel=2e-3)
+    assert figures["f0_highest_khz"] == pytest.approx(124.0, rel=2e-3)
+    assert figures["phase_turn_max_deg"] == pytest.approx(-90, abs=1)
+
+
+def test_tuning_main_refuses_one_unstable_code(tmp_path, capsys):
+    for ctrim, ftrim in CODES:
+        write_tuning(tmp_path, ctrim, ftrim, 100e3, 2.0, right_half_plane=(ctrim, ftrim) == (7, 0))
+    with pytest.raises(measure.MeasureError, match="ctrim 7, ftrim 0"):
+        post("tuning_post").main(str(tmp_path))
+    assert "q_max" not in capsys.readouterr().out
