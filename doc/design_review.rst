@@ -125,7 +125,9 @@ except where a row names another run.
      - A search bench on the model with injected noise and mismatch over many seeds, f0 within 3 %.
      - f0_calibrated_model (the search on the Verilog-A model with seeded comparator noise over 20
        mismatch samples); ``make model-search`` (220 searches a corner, outside CI). The logic bench
-       flips one vote in eight, and the planted fault search_last_vote fails it.
+       flips one vote in eight, and logic that decides on the last vote alone gave 26 failures in it
+       (the logic bench of commit 4afe0e9 on a patched copy). The planted fault search_majority_high,
+       which asks 10 votes of 16, fails its directed votes.
      - met: 99.68 to 100.28 kHz over 20 samples (sign-off run of commit b913376); 99.68 to 100.21 kHz
        over 220 searches at each corner, none outside 97 to 103 (design notes, model records)
    * - 16
