@@ -112,9 +112,14 @@ def alter_code(run, names, code):
     return [f"alter v{name} dc = {run.vdd * level}" for name, level in zip(names, bits(code, len(names)))]
 
 
-def supplies(run):
+def supplies(run, mid_rail_resistance=None):
+    """Supply, reference and mid-rail, the last through the resistance when one is given."""
+    if mid_rail_resistance is None:
+        mid_rail = f"vmid vcm 0 {run.vdd / 2}"
+    else:
+        mid_rail = f"vmid vmid 0 {run.vdd / 2}\nrvcm vmid vcm {mid_rail_resistance}"
     return f"""vsupply vdd 0 {run.vdd}
-vmid vcm 0 {run.vdd / 2}
+{mid_rail}
 iref vdd iref 1u
 riref iref vdd 100meg
 """
@@ -269,8 +274,8 @@ def filter_deck(run):
         f".include {run.netlist}",
         f".include {ROOT}/analog/tail_bias.spice",
         top_level_text(),
-        supplies(run),
-        "vtone tone vcm dc 0 ac 1",
+        supplies(run, "2k"),
+        "vtone tone vmid dc 0 ac 1",
         "rtone tone in 1k",
         f"vclock clks 0 pulse(0 {run.vdd} 0 5n 5n {5e-6 - 5e-9} 10u)",
         "rclock clks clk 100",

@@ -113,6 +113,14 @@ Model against the transistors
    Output noise at the found code is 91.9 uVrms at tt against 91.95 from the search bench on
    transistors, the buffer's 57.5 uVrms included.
 
+Ideal mid-rail under the transistor filter
+   The transistor filter that the model is compared with took mid-rail from an ideal source, while
+   every other whole-filter bench feeds it through 2 kohm. Fix: the model bench's filter deck takes
+   mid-rail through 2 kohm, with the tone on the source side. Its f0 at tt moved from 96.396 to
+   96.387 kHz and model_f0 from 0.147 to 0.156 %. At slow the model then lies 0.007 % below the
+   transistors and at fast 0.137 % above (model bench, one run a corner, commit 4afe0e9 with the
+   change).
+
 Distortion missing from the model
    At 200 mVpp the model gives -66.7 dB at tt at its found code, where the bandpass bench gives
    -54.9 dB on transistors at the fixed code and the buffer bench -54.1 dB for the buffer alone. The
