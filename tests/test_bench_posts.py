@@ -161,3 +161,50 @@ def test_tuning_main_refuses_one_unstable_code(tmp_path, capsys):
     with pytest.raises(measure.MeasureError, match="ctrim 7, ftrim 0"):
         post("tuning_post").main(str(tmp_path))
     assert "q_max" not in capsys.readouterr().out
+
+
+# startup
+
+def startup_record(power_up_tau, overload_tau, slow_node):
+    module = post("startup_post")
+    time = np.linspace(0, 500e-6, 10001)
+    vcm = np.full_like(time, 0.9)
+    after_ramp = np.exp(-np.clip(time - module.RAMP_END, 0, None) / power_up_tau)
+    after_burst = np.exp(-np.clip(time - module.BURST_END, 0, None) / overload_tau)
+    quick = np.exp(-np.clip(time - module.RAMP_END, 0, None) / 1e-6)
+    burst = (time >= module.BURST_END - 5.25 / 100e3) & (time < module.BURST_END)
+    slow = np.where(time < module.BURST_END, 0.9 + 0.3 * after_ramp, 0.9 - 0.3 * after_burst)
+    slow[burst] = 1.6
+    fast = np.where(time < module.BURST_END, 0.9 - 0.3 * quick, 0.9 + 0.3 * after_burst ** 4)
+    fast[burst] = 0.2
+    z, p = (slow, fast) if slow_node == "z" else (fast, slow)
+    bias_current = 1e-6 * (1 - np.exp(-time / 2e-6))
+    return module.figures(time, z, p, vcm, bias_current)
+
+
+# 0.3 exp(-t/tau) falls within 20 mV after tau ln 15
+@pytest.mark.parametrize("power_up_tau, overload_tau, slow_node", [
+    (20e-6, 10e-6, "z"), (5e-6, 30e-6, "z"), (20e-6, 10e-6, "p"), (5e-6, 30e-6, "p")])
+def test_startup_settle_is_the_later_of_both(power_up_tau, overload_tau, slow_node):
+    figures = figures_of(startup_record(power_up_tau, overload_tau, slow_node))
+    power_up, overload = power_up_tau * math.log(15) * 1e6, overload_tau * math.log(15) * 1e6
+    assert figures["settle_power_up_us"] == pytest.approx(power_up, rel=0.01)
+    assert figures["settle_overload_us"] == pytest.approx(overload, rel=0.01)
+    assert figures["settle_us"] == pytest.approx(max(power_up, overload), rel=0.01)
+    assert figures["bias_settle_us"] == pytest.approx(2 * math.log(20), rel=0.01)
+
+
+def test_startup_dead_bias_fails():
+    module = post("startup_post")
+    time = np.linspace(0, 500e-6, 10001)
+    level = np.full_like(time, 0.9)
+    with pytest.raises(measure.MeasureError, match="gm_bias"):
+        module.figures(time, level, level, level, np.zeros_like(time))
+
+
+def test_startup_short_record_fails():
+    module = post("startup_post")
+    time = np.linspace(0, 200e-6, 4001)
+    level = np.full_like(time, 0.9)
+    with pytest.raises(measure.MeasureError):
+        module.figures(time, level, level, level, np.full_like(time, 1e-6))

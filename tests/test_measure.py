@@ -193,7 +193,7 @@ def test_fine_step_garbled_fails(f0_found, f0_neighbour, found, neighbour):
 
 def tail_records(periods=20):
     time = np.linspace(0, periods / 100e3, 400 * periods + 1)
-    # the second record dips lowest, and only in the last ten periods
+    # the second record dips lowest, but only before the last ten periods
     first = 0.40 + 0.05 * np.sin(2 * np.pi * 100e3 * time)
     second = 0.42 + 0.02 * np.sin(2 * np.pi * 200e3 * time)
     second[time < 10 / 100e3] = 0.1
@@ -205,6 +205,16 @@ def test_lowest_over_periods_known_answer():
     assert measure.lowest_over_periods(time, records, 100e3, 10) == pytest.approx(0.35, abs=1e-4)
     assert measure.lowest_over_periods(time, records[1], 100e3, 10) == pytest.approx(0.40, abs=1e-4)
     assert measure.lowest_over_periods(time, records[1], 100e3, 15) == pytest.approx(0.1)
+
+
+def test_lowest_over_periods_either_record():
+    time, (first, second) = tail_records()
+    assert measure.lowest_over_periods(time, [second, first], 100e3, 10) == pytest.approx(0.35, abs=1e-4)
+
+    # the lowest in the second record, then in the first
+    deeper = second - 0.1
+    assert measure.lowest_over_periods(time, [first, deeper], 100e3, 10) == pytest.approx(0.30, abs=1e-4)
+    assert measure.lowest_over_periods(time, [deeper, first], 100e3, 10) == pytest.approx(0.30, abs=1e-4)
 
 
 def test_lowest_over_periods_garbled_fails():
