@@ -47,17 +47,51 @@ Restoring otas' degeneration from 70 um units
    at 1.93 to 1.99 with the extracted core, and the design is judged on the extraction.
 
 Capacitance on Z from the C0 bank and the buses
-   The extraction puts 1,323 fF on Z. The C0 bank holds 1,012 fF of it, about 53 fF per unit between
-   the top plate and its own bottom plate (4.8 % of a unit), the fringe at the plate edges that the
-   kit's MIM model, an area term alone, leaves out. The met2 buses add 311 fF, of which 60 fF to vcm
-   and 32 fF to P. With the extracted core the bandpass bench's f0 at the fixed code fell from 100.39
-   to 96.36 kHz at tt (schematic core on the working tree before commit a389266, against the sign-off
-   run of commit b73b030), the search's first trial from 98.47 to 94.70 kHz, the found fine code rose
-   from 31 to 45 (k 3.73 to 4.68), and q at the found code from 2.035 to 1.981 (search bench, tt,
-   commit a389266 on the schematic core against the same sign-off run). The fringe belongs to the
-   unit and cannot be drawn away. The C1 bank at the top level is still a schematic, so C0 is now about
-   6 % above C1, which lowers Q by about 3 %. Drawing C1 the same way restores the balance. The fast
-   corner already needs the top capacitance trim (ctrim 7), as before the layout.
+   The extraction of commit b73b030 put 1,323 fF on Z. The C0 bank held 1,012 fF of it, about 53 fF
+   per unit between the top plate and its own bottom plate (4.8 % of a unit), and the met2 buses
+   311 fF, of which 60 fF to vcm and 32 fF to P. With the extracted core the bandpass bench's f0 at the
+   fixed code fell from 100.39 to 96.36 kHz at tt (schematic core on the working tree before commit
+   a389266, against the sign-off run of commit b73b030), the search's first trial from 98.47 to
+   94.70 kHz, the found fine code rose from 31 to 45 (k 3.73 to 4.68), and q at the found code from
+   2.035 to 1.981 (search bench, tt, commit a389266 on the schematic core against the same sign-off
+   run). The capacitance per unit was first read as a fringe at the plate edges that the kit's MIM
+   model leaves out. It is an artefact of the extraction. Each unit had met4 over its whole top plate,
+   and Magic counts met4-to-met3 overlap (84.03 aF/um2) straight through the plate, because capm lies
+   outside its plane order. In silicon the field of that met4 ends on the top plate, which is on the
+   same net. The kit's model already holds the edge of the plate. The combined models that the
+   sign-off simulates add 0.15 um to the plate's width and length at typical, and the older models
+   carry a perimeter term (cpmimc, 0.19 fF/um at typical). Fix: the top plate strapped in one row (next entry).
+
+Top plate strapped in one row
+   Each MIM unit's top plate is now tied by one met4 strap 0.5 um wide over a row of via3 across its
+   middle. The straps run on along each row of the bank, and a met4 line in each outer column gap joins
+   the rows. The capm, the bottom plates and the via3 pitch are unchanged. The transconductors'
+   compensation capacitors are drawn by the same function and got the same strap. A lone unit drawn as
+   the bank draws it (layout/mim_unit.py, extracted with ``signoff extract layout/mim_unit.toml
+   mim_unit``) and the core (``signoff extract signoff/vdta_core.toml vdta_core``) give the following,
+   on commit 4afe0e9 before and on the commit that adds this entry after. The kit's figures are for
+   one 23.75 um unit at typical.
+
+   ==========================================================  ===========  ==========
+   Capacitance                                                 Before (fF)  After (fF)
+   ==========================================================  ===========  ==========
+   lone unit, top to bottom plate beside the device (Magic)    50.9         4.2
+   kit model, area term (2.00 fF/um2)                          1,128.1      1,128.1
+   kit model, edge in the combined models (w, l + 0.15 um)     14.3         14.3
+   older kit model, perimeter term (0.19 fF/um)                18.1         18.1
+   core, on Z                                                  1,323        457
+   core, on P                                                  359          359
+   core, on itune                                              176          176
+   ==========================================================  ===========  ==========
+
+   What Magic still counts beside a unit is the strap's own overlap and edge through the plate, which
+   silicon does not have either. The C0 bank's share of Z fell from about 1,012 to 146 fF. The
+   bandpass bench at the fixed code gave f0 98.17 kHz, gain 0.087 dB and q 2.039 at tt, against
+   96.36 kHz, 0.086 dB and 1.998 before (commit 4afe0e9 against the working tree of the commit that
+   adds this entry). Its gain was 0.068 dB at slow and -0.153 dB at fast, with q 2.030 and 1.990. The
+   core bench gives gm_ra_min of 1.722 at tt, 1.681 at slow and 1.745 at fast, as before, each at fine
+   code 0 (sign-off run of the commit that adds this entry). The search bench was not rerun, so the
+   found code and q in the entry above are still those of the extracted core before the strap.
 
 Verilog-A model
 ---------------

@@ -32,6 +32,7 @@ RA_UNIT = 70.0
 DIODE_W = 5.0
 DIODE_L = 2.0
 MIM_INSET = 0.195
+TOP_STRAP = 0.5
 
 # ota group routing
 TRACK_PITCH = 0.6
@@ -139,11 +140,15 @@ def contact_column(pen, x, y1, y2, strap=0.26):
     return x - strap / 2, bottom, x + strap / 2, top
 
 
+# returns the height of the top plate's strap
 def mim(pen, x, y, width, length):
     pen.box("capm", x, y, x + width, y + length)
-    pen.box("met4", x + MIM_INSET, y + MIM_INSET, x + width - MIM_INSET, y + length - MIM_INSET)
-    # top plate vias on a 0.8 pitch, a quarter of the kit generator's count, to keep the file and the checks small
-    pen.cuts("via3", x + 0.4, y + 0.4, x + width - 0.4, y + length - 0.4, space=0.6)
+    # the top plate is tied by one met4 strap over a row of via3 across its middle. Magic does not let the plate
+    # shield met4 from the met3 below, so met4 over the whole plate would extract as 84 aF/um2 beside the device.
+    middle = snap(y + length / 2)
+    pen.box("met4", x + MIM_INSET, middle - TOP_STRAP / 2, x + width - MIM_INSET, middle + TOP_STRAP / 2)
+    pen.cuts("via3", x + 0.4, middle - 0.1, x + width - 0.4, middle + 0.1, space=0.6)
+    return middle
 
 
 # devices
@@ -534,11 +539,11 @@ def draw_group(layout, name, members, folded):
     plate_left = mim_right - len(members) * (mim_width + 1.0) + 1.0
     for index, member in enumerate(members):
         x = plate_left + index * (mim_width + 1.0)
-        mim(top_cell, x, plate_y, mim_width, mim_length)
+        middle = mim(top_cell, x, plate_y, mim_width, mim_length)
         # the leftmost plate's arm runs highest, so no arm crosses another plate's riser
         arm_y = plate_y + mim_length + 2.0 + (len(members) - 1 - index) * 2.0
         x_track = track_x[member.net("ps2")]
-        top_cell.box("met4", x + 0.1, plate_y + 1.0, x + 0.9, arm_y + 0.3)
+        top_cell.box("met4", x + 0.1, middle - TOP_STRAP / 2, x + 0.9, arm_y + 0.3)
         top_cell.box("met4", x + 0.1, arm_y - 0.3, x_track + 0.3, arm_y + 0.3)
         riser(top_cell, x_track, arm_y)
     top_cell.box("met3", plate_left - 0.2, plate_y - 0.2, mim_right + 0.2, plate_y + mim_length + 0.2)
@@ -695,7 +700,7 @@ SPARE = (2, 2)
 
 # side adds a via3 strap that ties the top plate to the met3 below
 def mim_plates(pen, x, y, side=None):
-    mim(pen, x, y, UNIT, UNIT)
+    middle = mim(pen, x, y, UNIT, UNIT)
     inner, outer = 0.3, 1.1
     strap = {
         "left": (x - outer, y + MIM_INSET, x - inner, y + UNIT - MIM_INSET),
@@ -703,10 +708,14 @@ def mim_plates(pen, x, y, side=None):
         "bottom": (x + MIM_INSET, y - outer, x + UNIT - MIM_INSET, y - inner),
         "top": (x + MIM_INSET, y + UNIT + inner, x + UNIT - MIM_INSET, y + UNIT + outer),
     }.get(side)
+    if side in ("left", "right"):
+        pen.box("met4", min(strap[0], x + MIM_INSET), middle - TOP_STRAP / 2,
+                max(strap[2], x + UNIT - MIM_INSET), middle + TOP_STRAP / 2)
+    elif side:
+        centre = x + UNIT / 2
+        pen.box("met4", centre - TOP_STRAP / 2, min(strap[1], middle), centre + TOP_STRAP / 2, max(strap[3], middle))
     if strap:
         via3(pen, *strap)
-        pen.box("met4", min(strap[0], x + MIM_INSET), min(strap[1], y + MIM_INSET),
-                max(strap[2], x + UNIT - MIM_INSET), max(strap[3], y + UNIT - MIM_INSET))
 
 
 def switch(pen, x, gate_net, t_tracks):
@@ -751,15 +760,22 @@ def cbank(layout):
     pen.region("met3", plane)
     pen.region("met3", islands)
 
-    # top plates joined
+    # top plates joined along the rows, and the rows by a met4 line in each outer column gap
     for c, r in active:
-        x, y = c * STEP, r * STEP
+        x, middle = c * STEP, snap(r * STEP + UNIT / 2)
         if (c + 1, r) in active:
-            pen.box("met4", x + UNIT - 0.5, y + UNIT / 2 - 1, x + STEP + 0.5, y + UNIT / 2 + 1)
-        if (c, r + 1) in active:
-            pen.box("met4", x + UNIT / 2 - 1, y + UNIT - 0.5, x + UNIT / 2 + 1, y + STEP + 0.5)
+            pen.box("met4", x + UNIT - MIM_INSET, middle - TOP_STRAP / 2, x + STEP + MIM_INSET, middle + TOP_STRAP / 2)
+    spines = [UNIT + GAP / 2, (columns - 2) * STEP + UNIT + GAP / 2]
+    first, last = snap(STEP + UNIT / 2), snap((rows - 2) * STEP + UNIT / 2)
+    for spine_x in spines:
+        pen.box("met4", spine_x - 0.5, first - TOP_STRAP / 2, spine_x + 0.5, last + TOP_STRAP / 2)
+    for r in range(1, rows - 1):
+        middle = snap(r * STEP + UNIT / 2)
+        pen.box("met4", spines[0], middle - TOP_STRAP / 2, STEP + MIM_INSET, middle + TOP_STRAP / 2)
+        pen.box("met4", (columns - 2) * STEP + UNIT - MIM_INSET, middle - TOP_STRAP / 2, spines[1],
+                middle + TOP_STRAP / 2)
     exit_y = 2 * STEP + UNIT + GAP / 2
-    pen.box("met4", -MARGIN, exit_y - 0.5, STEP + UNIT / 2 + 1, exit_y + 0.5)
+    pen.box("met4", -MARGIN, exit_y - 0.5, spines[0] + 0.5, exit_y + 0.5)
 
     # trim bottom plates down to met2 lines in the column gaps
     lines = {}
