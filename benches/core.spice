@@ -1,4 +1,4 @@
-vdta core transconductors at the ends of the fine code
+vdta core transconductors over every fine code
 .include analog/dac.spice
 .include analog/gm_bias.spice
 vsupply vdd 0 {vdd}
@@ -31,13 +31,22 @@ vz z 0 dc {vdd/2} ac 0
 vp p 0 dc {vdd/2} ac 0
 
 .control
+* klu: with the sparse solver nearly every operating point of the extracted core fell back to gmin
+* stepping at tt and fast, and the run at tt took three times as long
+option klu
 op
 let supply = v(vdd)
 set high = "$&supply"
 setplot const
-let kall = vector(14) * 0
+let k_gm1 = vector(64) * 0
+let k_gm2p = vector(64) * 0
+let k_gm2n = vector(64) * 0
+let k_gra = vector(64) * 0
+let k_grb = vector(64) * 0
+let k_gqz = vector(64) * 0
+let k_gqp = vector(64) * 0
 let done = 0
-let slot = 0
+let code = 0
 
 * gm*RA of a pair device from two ac runs a and b
 * each run gives vs - vtail = RA*(gm*vgs + gds*vds), and two runs are solved for gm*RA because the
@@ -46,13 +55,13 @@ let slot = 0
 * device parameters.
 define pair_k(ga, da, sa, ta, gb, db, sb, tb) real(((sa - ta) * (db - sb) - (sb - tb) * (da - sa)) / ((ga - sa) * (db - sb) - (gb - sb) * (da - sa)))
 
-foreach code 0 63
-  let level0 = $high * (floor($code / 1) % 2)
-  let level1 = $high * (floor($code / 2) % 2)
-  let level2 = $high * (floor($code / 4) % 2)
-  let level3 = $high * (floor($code / 8) % 2)
-  let level4 = $high * (floor($code / 16) % 2)
-  let level5 = $high * (floor($code / 32) % 2)
+while code < 64
+  let level0 = $high * (floor(code / 1) % 2)
+  let level1 = $high * (floor(code / 2) % 2)
+  let level2 = $high * (floor(code / 4) % 2)
+  let level3 = $high * (floor(code / 8) % 2)
+  let level4 = $high * (floor(code / 16) % 2)
+  let level5 = $high * (floor(code / 32) % 2)
   alter vf0 dc = $&level0
   alter vf1 dc = $&level1
   alter vf2 dc = $&level2
@@ -92,26 +101,70 @@ foreach code 0 63
 + {$crun}.v(p), {$crun}.v(xcore.xgqp.d1), {$crun}.v(xcore.xgqp.s1), {$crun}.v(xcore.xgqp.tail))
   destroy $zrun $prun $crun
 
-  echo "k_code{$code}_gm1 = $&kgm1"
-  echo "k_code{$code}_gm2p = $&kgm2p"
-  echo "k_code{$code}_gm2n = $&kgm2n"
-  echo "k_code{$code}_gra = $&kgra"
-  echo "k_code{$code}_grb = $&kgrb"
-  echo "k_code{$code}_gqz = $&kgqz"
-  echo "k_code{$code}_gqp = $&kgqp"
-  let kall[slot] = kgm1
-  let kall[slot + 1] = kgm2p
-  let kall[slot + 2] = kgm2n
-  let kall[slot + 3] = kgra
-  let kall[slot + 4] = kgrb
-  let kall[slot + 5] = kgqz
-  let kall[slot + 6] = kgqp
-  let slot = slot + 7
+  let k_gm1[code] = kgm1
+  let k_gm2p[code] = kgm2p
+  let k_gm2n[code] = kgm2n
+  let k_gra[code] = kgra
+  let k_grb[code] = kgrb
+  let k_gqz[code] = kgqz
+  let k_gqp[code] = kgqp
   let done = done + 1
+  let code = code + 1
 end
 
-if done = 2
-  let gm_ra_min = vecmin(kall)
+* smallest over the codes for each ota, and the ends of the code
+if done = 64
+  let smallest = vector(7) * 0
+  let smallest[0] = vecmin(k_gm1)
+  let first = k_gm1[0]
+  let last = k_gm1[63]
+  let least = smallest[0]
+  echo "k_min_gm1 = $&least"
+  echo "k_code0_gm1 = $&first"
+  echo "k_code63_gm1 = $&last"
+  let smallest[1] = vecmin(k_gm2p)
+  let first = k_gm2p[0]
+  let last = k_gm2p[63]
+  let least = smallest[1]
+  echo "k_min_gm2p = $&least"
+  echo "k_code0_gm2p = $&first"
+  echo "k_code63_gm2p = $&last"
+  let smallest[2] = vecmin(k_gm2n)
+  let first = k_gm2n[0]
+  let last = k_gm2n[63]
+  let least = smallest[2]
+  echo "k_min_gm2n = $&least"
+  echo "k_code0_gm2n = $&first"
+  echo "k_code63_gm2n = $&last"
+  let smallest[3] = vecmin(k_gra)
+  let first = k_gra[0]
+  let last = k_gra[63]
+  let least = smallest[3]
+  echo "k_min_gra = $&least"
+  echo "k_code0_gra = $&first"
+  echo "k_code63_gra = $&last"
+  let smallest[4] = vecmin(k_grb)
+  let first = k_grb[0]
+  let last = k_grb[63]
+  let least = smallest[4]
+  echo "k_min_grb = $&least"
+  echo "k_code0_grb = $&first"
+  echo "k_code63_grb = $&last"
+  let smallest[5] = vecmin(k_gqz)
+  let first = k_gqz[0]
+  let last = k_gqz[63]
+  let least = smallest[5]
+  echo "k_min_gqz = $&least"
+  echo "k_code0_gqz = $&first"
+  echo "k_code63_gqz = $&last"
+  let smallest[6] = vecmin(k_gqp)
+  let first = k_gqp[0]
+  let last = k_gqp[63]
+  let least = smallest[6]
+  echo "k_min_gqp = $&least"
+  echo "k_code0_gqp = $&first"
+  echo "k_code63_gqp = $&last"
+  let gm_ra_min = vecmin(smallest)
   echo "gm_ra_min = $&gm_ra_min"
 else
   echo "core sweep incomplete, no figures"

@@ -11,8 +11,8 @@ Drawn core
 ----------
 
 The core was drawn by layout/vdta_core.py and checked with signoff/vdta_core.toml, whose bench
-(benches/core.spice) takes gm*RA of every ota in the core from node voltages alone, so that it runs
-on the extracted netlist as well as on the schematic.
+(benches/core.spice) takes gm*RA of every ota in the core at each of the 64 fine codes from node
+voltages alone, so that it runs on the extracted netlist as well as on the schematic.
 
 Restoring otas short of current
    The core bench on the schematic gave gm*RA at fine code 0 of 1.406 at tt, 1.236 at slow and 1.571
