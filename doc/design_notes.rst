@@ -204,7 +204,8 @@ Mirror lag at low current
    At 0.8 uA the ota lagged 0.52 degree at tt and 0.59 at slow. Fix: an 8 x 8 um MIM capacitor across
    the output-side mirror resistor, a zero that cancels the mirror pole at 100 kHz. The vdta bench
    gave 0.13 degree at tt, 0.11 at slow and 0.15 at fast (commit 4bfa593), against 1.25 degrees in
-   the first cut. The final ota lags 0.45 degree at tt (see the offset entry below).
+   the first cut. The final ota lags 0.43 degree at tt in the vdta bench of the CI sign-off run of
+   commit b913376 (see the offset entry below).
 
 gR's degeneration from units
    ``.if`` on the scale parameter inside the ota left the kit's model parameters undefined, so gR's
@@ -217,7 +218,7 @@ Pair slope factor above the plan
    70 kohm unit as RA. k at code 0 is 1.68 at tt, 1.65 at slow and 1.70 at fast (vdta bench, commit
    4bfa593).
 
-Capacitor unit under the plan's 18 pF
+Capacitor unit under the design target of 18 pF
    With 1.2 pF units (18 pF at trim 3) the fixed code (ctrim 4, ftrim 20) sat at 84.7 kHz, and even
    the top fine code at trim 4 stayed under 100 kHz (bandpass and tuning benches, tt, commit ab4595e
    with the dac change). The ota's gm' at k near 4 is about 4 % under gm/(1 + k), and gm' runs from
@@ -234,7 +235,7 @@ Tuning span short at the top codes
 
 Output resistance under the budget
    Each output is 3.1 to 4.1 Mohm (vdta bench: 3.66 at tt, 4.13 at slow, 3.08 at fast) against the
-   plan's 20 Mohm. The pair device's own output resistance is about 1.2 Mohm at l = 0.5, the
+   design target of 20 Mohm. The pair device's own output resistance is about 1.2 Mohm at l = 0.5, the
    degeneration multiplies it by about 8.6, and the mirror returns the change through the other side,
    which halves it. The PMOS side gives about 10 Mohm. A cascode has no headroom at 1.62 V with the
    outputs at vcm minus 100 mV. A 160/1 pair with 16/2 mirror devices gave 5.2 Mohm and 0.62 degree of
@@ -265,8 +266,8 @@ Magnitude peak above the zero-phase point (the first cut's calibrated f0 above t
 Amplitude gap (design review, case 17)
    At tt, before the half-swing select, the search landed at ftrim 37, 36 and 35 for tones of 200,
    100 and 20 mV peak-to-peak (101.75, 101.44 and 101.13 kHz, before d609b3f). The gap of the 200 mV
-   tone against the small-signal result is two fine steps, 0.61 %, above the 0.5 % that the plan
-   allows. Fix: gR in two halves, one half's input held at vcm while en is high. The search then
+   tone against the small-signal result is two fine steps, 0.61 %, above the budget of 0.5 % for the
+   amplitude gap. Fix: gR in two halves, one half's input held at vcm while en is high. The search then
    lands at 100.01 kHz at tt, 100.06 at slow and 100.18 at fast (commit d609b3f, one run each). On
    the final design ``make amplitude-gap`` (commit a167f7d) gives ftrim 30 and 31 at tt for 100 and
    200 mV, one step or 0.36 %, and ftrim 33 for both at fast; the README's Results hold the table.
@@ -279,11 +280,11 @@ Centring within half a fine step
    step.
 
 Common node at code 63 at slow
-   The plan asks for the common node at 0.15 V or more on the negative peak of a 100 mV tone at every
+   The design target for the common node is 0.15 V or more on the negative peak of a 100 mV tone at every
    code that the search can reach at slow. At code 63 it falls to 0.138 V, with the tail's saturation
    voltage at 0.057 V, so the tail keeps 81 mV of margin (vdta bench, slow, sign-off run of commit
-   a167f7d). At the code found at slow the node stays at 0.243 V (search bench, same run). The plan's
-   0.15 V is missed at code 63; no row reads it, and thd at slow is met with 12 dB to spare.
+   a167f7d). At the code found at slow the node stays at 0.243 V (search bench, same run). The design
+   target of 0.15 V is missed at code 63; no row reads it, and thd at slow is met with 12 dB to spare.
 
 Latch at the top codes at slow
    With 140 kohm mirror resistors, ``make crossings`` found no resonance in the tuning bench at ss,
@@ -366,7 +367,7 @@ PMOS mirror out of headroom
 Body effect lowers gm'
    The pair's sources move with the signal and their body is the substrate, so
    gm' = gm/(1 + (gm + gmb)*RA) rather than gm/(1 + gm*RA), and gm'*RA stays below 1/n (about 0.87).
-   At the planned currents gm' came out about 12 % under the plan's 11.3 uS. Fix: the capacitor unit
+   At the planned currents gm' came out about 12 % under the design target of 11.3 uS. Fix: the capacitor unit
    (cap_mim_m3_1, 21 x 21 um, about 0.92 pF) and the reference fine code (20) are chosen for the measured
    gm', so the fixed mid code (ctrim 4, ftrim 20) sits near 100 kHz at tt. The vdta bench prints k as the
    device gm times RA, which is the quantity of the gm_ra row.
@@ -376,7 +377,7 @@ Output resistance sets Q
    With a w=8, l=4 PMOS mirror each ota output was about 3 MOhm, and the loss on Z and P took Q to 1.84
    against 2.02 from the formula, and the peak gain to -1.05 dB. Fix: w=16, l=8 mirror devices; Q is
    then within 1.2 % of the formula at tt. Each ota output is still 5.6 MOhm (vdta.rout_gm_mohm), under
-   the 20 MOhm of the plan's budget; a cascoded mirror is the next step.
+   the design target of 20 MOhm; a cascoded mirror is the next step.
 
 Tail noise over budget (noise row, attempts 1 to 3)
    Split tails inject their noise at the sources, and k/(1 + k) of it reaches the output, so each tail
@@ -399,7 +400,7 @@ Tail noise over budget (noise row, attempts 1 to 3)
    10/20 (kept)  13.9            +0.01 V
    ============  ==============  ===============
 
-   The plan's budget is 5. The tails that reach it leave the slow corner in triode, so the first cut keeps
+   The design target is a noise factor of 5. The tails that reach it leave the slow corner in triode, so the first cut keeps
    w=10, l=20, and the noise row stays open. The ways left are a pair whose body is tied to its source
    in a deep n-well (about 0.1 V more for the tail, and no gmb), or a lower calibrated k. With the tails
    widened for distortion (next entry) the noise factor is 15.4 and the search bench gives 162 uVrms at
@@ -415,9 +416,9 @@ Tail in triode under the signal at ss (thd row)
    the wider tails alone and -45.5 dB with the wider pair alone. The cost is noise: the noise factor at
    tt rose from 14.0 to 15.4 and the search bench's noise from 157 to 162 uVrms.
 
-Calibrated k under the plan's budget (first cut)
-   The plan asks for a calibrated k = gm*RA of 5 to 8 at typical. The search bench of the sign-off runs
-   of 2026-12-24 (commit c183279) and of the README (commit a88f962), both on the schematic, ends at ctrim 3, ftrim 11 at tt, where k is 4.59; at slow
+Calibrated k under its design target (first cut)
+   The first cut's design target is a calibrated k = gm*RA of 5 to 8 at typical. The search bench of the sign-off runs
+   of 2026-12-24 (commit c183279) and of commit a88f962 (CI), both on the schematic, ends at ctrim 3, ftrim 11 at tt, where k is 4.59; at slow
    it is 5.09 (ctrim 0, ftrim 10) and at fast 4.07 (ctrim 7, ftrim 13). Cause: the capacitance search
    keeps the largest capacitance whose f0 is above the clock at the reference fine code 20. At tt the
    mid code (ctrim 4, ftrim 20) lies at 100.40 kHz in .ac (bandpass bench), which the transient votes judge below the
@@ -427,7 +428,7 @@ Calibrated k under the plan's budget (first cut)
    step of relative size r in the current moves f0 by about r/(1 + k): at k = 4.59 that is 1/5.59 of r
    against 1/6 at k = 5, and the f0 rows are met, so the first cut keeps the reference at 20 and the
    budget is missed by 0.4 at tt.
-   The revised plan asks for k of 3.1 to 5 at every corner. With the reference fine code at 48 the
+   The second circuit's design target is k of 3.1 to 5 at every corner. With the reference fine code at 48 the
    search ends at k = 3.73 at tt, 3.47 at slow and 3.76 at fast (sign-off run of commit a167f7d).
 
 Clamps
@@ -470,7 +471,7 @@ Comparator
 
 Preamplifier bandwidth under the wire loads
    With the estimated wire loads added (5 fF on each preamplifier output), the comparator bench's
-   preamplifier bandwidth fell from 21.0 to 19.0 MHz at slow, under the plan's 20 MHz; the first stage's
+   preamplifier bandwidth fell from 21.0 to 19.0 MHz at slow, under the design target of 20 MHz; the first stage's
    150 kohm load set the pole. Fix: a fourth tail unit (2 uA a side) and 112 kohm loads, the same
    gain (25.3 dB at slow) with the pole 1.33 times higher: 21.2 MHz at slow, 27.9 at tt and 35.0 at
    fast (signoff sim of the comparator bench at each corner). The comparator draws 1 uA more while
@@ -512,7 +513,7 @@ Shared time stamps
    are merged, and a backward step still fails (test in tests/test_measure.py).
 
 Calibrated f0 above the clock (first cut)
-   In the sign-off run named in the README, the search bench's .ac at the found code gives 100.92 kHz
+   In the CI sign-off runs of commits edcb0a4, 9e728c3 and a88f962 (schematic, the same figures in each), the search bench's .ac at the found code gives 100.92 kHz
    at tt, 100.82 at slow and 101.70 at fast, each above the clock, although one fine step near the found codes moves f0 by about 0.5 %. In the
    transient at tt the phase of P against the tone at the clock's rising edge lags the .ac phase at the
    same frequency by about 3.7 degrees, so the votes say "f0 above" for codes whose .ac centre is
