@@ -279,7 +279,7 @@ or the routed logic. A row judged at tt alone gives its typical figure only.
      - at least 0.1
      - schematic
    * - Logic bench failures, unknown outputs after reset
-     - register level, Icarus
+     - register level, Verilator (reset test on Icarus)
      -
      - 0, 0
      -
