@@ -22,7 +22,7 @@ CORE_GDS := $(BUILD)/gds/vdta_core.gds
 
 # runs outside CI
 # minutes of one search run on one idle core
-CALIBRATE_MINUTES ?= 7
+CALIBRATE_MINUTES ?= 8
 CALIBRATE_DIR := $(BUILD)/calibrate
 SIGNOFF_RUN := $(BUILD)/signoff/sokel_tune
 PLOTS_DIR := $(BUILD)/plots-run
@@ -34,6 +34,8 @@ AMPLITUDE_DIR := $(BUILD)/amplitude-gap
 AMPLITUDE_CORNERS := tt fast
 AMPLITUDE_LEVELS_MVPP := 100 200
 AMPLITUDE_JOBS ?= 4
+CONDITIONS_DIR := $(BUILD)/conditions
+CONDITIONS_BENCHES := search_phase_lead search_phase_lag search_iref_low search_iref_high
 CROSSINGS_JOBS ?= 4
 empty :=
 space := $(empty) $(empty)
@@ -44,6 +46,7 @@ MODEL_RECORD_DIR := $(BUILD)/model-records
 MODEL_CORNERS := tt slow fast
 MODEL_RECORD_SAMPLES := 10
 MODEL_RECORD_SEEDS := 20
+MODEL_JOBS ?= 4
 
 # stock OpenROAD flow on the search logic
 FLOW_CORES ?= 2
@@ -56,7 +59,7 @@ SMOKE_DONE_MAX := 1.766e-3
 SMOKE_CODE := 227
 
 .PHONY: plots test test-unit test-build test-sokel-tune test-vdta-core model model-thd model-search layout \
-	calibrate amplitude-gap crossings venv pytest pending cosim cosim-smoke logic-bench logic-reset flow clean
+	calibrate amplitude-gap conditions crossings venv pytest pending cosim cosim-smoke logic-bench logic-reset flow clean
 
 # stages in order, each with its time
 TEST_STAGES := test-unit test-build test-sokel-tune test-vdta-core
@@ -118,7 +121,7 @@ amplitude-gap: venv cosim layout
 	@mkdir -p $(dir $(AMPLITUDE_DIR))
 	@echo "amplitude-gap: search at $(AMPLITUDE_LEVELS_MVPP) mVpp at $(AMPLITUDE_CORNERS), $(AMPLITUDE_JOBS) runs at a time,"
 	@echo "amplitude-gap: each about $(CALIBRATE_MINUTES) minutes on one core, log in $(AMPLITUDE_DIR).log"
-	@signoff sim amplitude/sokel_tune.toml $(foreach level,$(AMPLITUDE_LEVELS_MVPP),search_$(level)mvpp) \
+	@signoff sim conditions/sokel_tune.toml $(foreach level,$(AMPLITUDE_LEVELS_MVPP),search_$(level)mvpp) \
 		--corner $(subst $(space),$(comma),$(AMPLITUDE_CORNERS)) --samples 0 -j $(AMPLITUDE_JOBS) \
 		--out $(AMPLITUDE_DIR) > $(AMPLITUDE_DIR).log 2>&1 \
 		|| echo "amplitude-gap: signoff sim exited $$?, see $(AMPLITUDE_DIR).log"
@@ -136,8 +139,24 @@ amplitude-gap: venv cosim layout
 	done; done; \
 	[ $$missing -eq 0 ]
 
+# the search at tt with the tone 1 degree ahead of and behind the clock, and with iref at 0.8 and 1.2 uA
+# no row judges these runs; a bench that prints no figure fails the target
+conditions: venv cosim layout
+	@mkdir -p $(dir $(CONDITIONS_DIR))
+	@echo "conditions: $(CONDITIONS_BENCHES) at tt, each about $(CALIBRATE_MINUTES) minutes on one core, log in $(CONDITIONS_DIR).log"
+	@signoff sim conditions/sokel_tune.toml $(CONDITIONS_BENCHES) --corner tt --samples 0 -j $(AMPLITUDE_JOBS) \
+		--out $(CONDITIONS_DIR) > $(CONDITIONS_DIR).log 2>&1 \
+		|| echo "conditions: signoff sim exited $$?, see $(CONDITIONS_DIR).log"
+	@missing=0; \
+	for bench in $(CONDITIONS_BENCHES); do \
+		figures=$$(sed -n "s/^$$bench tt: //p" $(CONDITIONS_DIR).log); \
+		if [ -n "$$figures" ]; then echo "$$bench: $$figures"; \
+		else echo "$$bench: no figures, see $(CONDITIONS_DIR)/spec/$$bench/tt/command.log"; missing=$$((missing + 1)); fi; \
+	done; \
+	[ $$missing -eq 0 ]
+
 # each block's bench once at the crossings of crossings/sokel_tune.toml, as listed in crossings/plan
-crossings: venv cosim
+crossings: venv cosim layout
 	CROSSINGS_JOBS=$(CROSSINGS_JOBS) crossings/run $(CROSSINGS_ONLY)
 
 # distortion of the model against tone level at the code its search finds, each corner
@@ -157,7 +176,7 @@ model-search: venv cosim layout model
 	@for corner in $(MODEL_CORNERS); do \
 		echo "model searches at $$corner: $(MODEL_RECORD_DIR)/search-$$corner.log"; \
 		MODEL_SEARCH_SEEDS=$(MODEL_RECORD_SEEDS) signoff sim signoff/sokel_tune.toml model --corner $$corner \
-			--samples $(MODEL_RECORD_SAMPLES) -j 2 --out $(MODEL_RECORD_DIR)/search-$$corner \
+			--samples $(MODEL_RECORD_SAMPLES) -j $(MODEL_JOBS) --out $(MODEL_RECORD_DIR)/search-$$corner \
 			> $(MODEL_RECORD_DIR)/search-$$corner.log 2>&1 || true; \
 	done
 	python3 -m model.record search $(foreach corner,$(MODEL_CORNERS),$(MODEL_RECORD_DIR)/search-$(corner))

@@ -1,5 +1,6 @@
 """Search bench: power-up, calibration through the logic, then .ac and .noise at the found code."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -12,22 +13,43 @@ from sokel import measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CLOCK_HZ = 100e3
-RELEASE = 50e-6
-PERIODS = 10
+PERIOD = 1 / CLOCK_HZ
+RELEASE = 47.5e-6
 CODE_LINES = ["ftrim0", "ftrim1", "ftrim2", "ftrim3", "ftrim4", "ftrim5", "ctrim0", "ctrim1", "ctrim2"]
-TONE_DEFAULT_MVPP = 200
+
+# search record: step capped at a two-hundredth of the period, kept from 16 periods before done
+# (172 clock cycles after the release) to a few periods after it
+SEARCH_STEP = PERIOD / 200
+SEARCH_KEEP = 1.55e-3
+SEARCH_STOP = 1.80e-3
+AFTER_DONE_PERIODS = 3
+CALIBRATION_PERIODS = 16
+
+# tone record at the found code: settled for 6 periods, then 5 periods at a hundredth of the period
+TONE_STEP = PERIOD / 100
+TONE_KEEP = 55e-6
+TONE_STOP = 110e-6
+PERIODS = 5
+
+# the calibrated k that the fine search is planned to end in
+FINE_WINDOW = (3.1, 5.0)
 
 
-def tone_vpp():
-    """Tone level in volts peak-to-peak, from SEARCH_TONE_MVPP."""
-    text = os.environ.get("SEARCH_TONE_MVPP", str(TONE_DEFAULT_MVPP))
-    try:
-        level = float(text)
-    except ValueError:
-        raise SystemExit(f"search: SEARCH_TONE_MVPP is {text!r}, not a number of millivolts")
-    if not 0 < level <= 1000:
-        raise SystemExit(f"search: SEARCH_TONE_MVPP is {text}, outside 0 to 1000 mV")
-    return level / 1e3
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(description="search from power-up, then .ac, .noise and distortion at the found code")
+    parser.add_argument("--tone-mvpp", type=float, default=200.0,
+                        help="tone level at in during the search and the distortion run (default 200, the rows' level)")
+    parser.add_argument("--tone-phase-deg", type=float, default=0.0,
+                        help="phase of the tone's rising zero crossing ahead of the rising clock edge (default 0)")
+    parser.add_argument("--iref-ua", type=float, default=1.0, help="reference current into iref (default 1)")
+    options = parser.parse_args(argv)
+    if not 0 < options.tone_mvpp <= 1000:
+        parser.error(f"--tone-mvpp {options.tone_mvpp:g} lies outside 0 to 1000 mV")
+    if not -90 <= options.tone_phase_deg <= 90:
+        parser.error(f"--tone-phase-deg {options.tone_phase_deg:g} lies outside -90 to 90 degrees")
+    if not 0 < options.iref_ua <= 2:
+        parser.error(f"--iref-ua {options.iref_ua:g} lies outside 0 to 2 uA")
+    return options
 
 
 def subcircuit(netlist, name):
@@ -84,17 +106,25 @@ def core_probes(netlist):
     }
 
 
-def deck(header, netlist, library, tone):
+def steps():
+    return {
+        "search_step": SEARCH_STEP, "search_keep": SEARCH_KEEP, "search_stop": SEARCH_STOP,
+        "tone_step": TONE_STEP, "tone_keep": TONE_KEEP, "tone_stop": TONE_STOP,
+    }
+
+
+def deck(header, netlist, library, options):
     probes = core_probes(open(netlist).read())
     lines = [
         "search from power-up",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/analog/sokel_tune.spice",
-        f".param tone_vpp = {tone!r}",
+        f".param tone_vpp = {options.tone_mvpp / 1e3!r} tone_phase = {options.tone_phase_deg!r} iref_a = {options.iref_ua * 1e-6!r}",
         f'.model search d_cosim simulation = "{library}" delay = 2n',
         ".control",
         *(f'set {name} = "{value}"' for name, value in probes.items()),
+        *(f"set {name} = {value!r}" for name, value in steps().items()),
         ".endc",
         f".include {ROOT}/benches/search.spice",
         ".end",
@@ -106,7 +136,7 @@ def deck(header, netlist, library, tone):
 
 def found_code(time, columns, vdd):
     """Code lines after done, read at the end of the transient."""
-    levels = {line: columns[6 + k][-1] for k, line in enumerate(CODE_LINES)}
+    levels = {line: columns[3 + k][-1] for k, line in enumerate(CODE_LINES)}
     for line, level in levels.items():
         if 0.1 * vdd < level < 0.9 * vdd:
             raise measure.MeasureError(f"code line {line} sits at {level:.3f} V, neither low nor high")
@@ -125,10 +155,10 @@ def main():
     if not os.path.isfile(library):
         raise SystemExit(f"search: {library} is missing; run 'make cosim' first")
 
-    tone = tone_vpp()
+    options = arguments()
 
     with open(os.path.join(run, "search.sp"), "w") as handle:
-        handle.write(deck(header, netlist, library, tone))
+        handle.write(deck(header, netlist, library, options))
     with open(os.path.join(run, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=run, capture_output=True, text=True)
@@ -136,24 +166,37 @@ def main():
     open(os.path.join(run, "search.log"), "w").write(log)
     if result.returncode != 0 or re.search(r"\berror\b", log, re.IGNORECASE):
         raise SystemExit(f"search: ngspice exited with {result.returncode}, see {run}/search.log")
-    evaluate(run, vdd, tone)
+    evaluate(run, vdd, options)
 
 
-def evaluate(run, vdd, tone):
-    figures = measure.read_figures(os.path.join(run, "search.log"))
+def accepted_points(log):
+    """Accepted time points of the search record and of the tone record, from ngspice's rusage."""
+    counts = [int(count) for count in re.findall(r"^Accepted timepoints = (\d+)\s*$", log, re.MULTILINE)]
+    if len(counts) != 2:
+        raise measure.MeasureError(f"expected the accepted time points of two transients, found {len(counts)}")
+    return counts
 
-    # transient: calibration time, code, distortion, supply current
-    time, columns = measure.read_columns(os.path.join(run, "search_tran.txt"), 6 + len(CODE_LINES))
-    out, done, p, vcm, supply, diode = columns[:6]
+
+def evaluate(run, vdd, options):
+    log_path = os.path.join(run, "search.log")
+    figures = measure.read_figures(log_path)
+    search_points, tone_points = accepted_points(open(log_path).read())
+
+    # search record: calibration time, code, tuning current after done, supply current while searching
+    time, columns = measure.read_columns(os.path.join(run, "search_tran.txt"), 3 + len(CODE_LINES))
+    done, supply, diode = columns[:3]
     cal = measure.crossing(time, done, vdd / 2, rising=True, after=RELEASE)
-    if time[-1] - cal < PERIODS / CLOCK_HZ:
-        raise measure.MeasureError("fewer than ten periods after done")
+    if time[-1] - cal < AFTER_DONE_PERIODS * PERIOD:
+        raise measure.MeasureError(f"fewer than {AFTER_DONE_PERIODS} periods after done")
     ctrim, ftrim = found_code(time, columns, vdd)
+    itune_after = measure.mean_over_periods(time, diode, CLOCK_HZ, AFTER_DONE_PERIODS - 1)
+    idd_searching = -measure.mean_over_periods(time, supply, CLOCK_HZ, CALIBRATION_PERIODS, end=cal)
+
+    # tone record at the found code: distortion, supply current, offset of P, the tails' margin
+    time, (out, p, vcm, supply) = measure.read_columns(os.path.join(run, "search_tone.txt"), 4)
     thd = measure.thd_db(time, out, CLOCK_HZ, PERIODS)
     idd = -measure.mean_over_periods(time, supply, CLOCK_HZ, PERIODS)
-    itune_after = measure.mean_over_periods(time, diode, CLOCK_HZ, PERIODS)
     offset = measure.mean_over_periods(time, p - vcm, CLOCK_HZ, PERIODS)
-
     tail_time, tails = measure.read_columns(os.path.join(run, "search_tail.txt"), 2)
     tail_min = measure.lowest_over_periods(tail_time, tails, CLOCK_HZ, PERIODS)
 
@@ -176,6 +219,7 @@ def evaluate(run, vdd, tone):
     frequency, (magnitude,) = measure.read_columns(os.path.join(run, "search_ac_next.txt"), 1)
     f0_next, _, _ = measure.resonance(frequency, magnitude)
     step = measure.fine_step_pct(f0, f0_next, ftrim, ftrim_next)
+    k_found = gm_op * rdeg
     frequency, (density,) = measure.read_columns(os.path.join(run, "search_noise.txt"), 1)
     noise = measure.integrated_noise(frequency, density, 10e3, 1e6)
 
@@ -186,15 +230,22 @@ def evaluate(run, vdd, tone):
     print(f"noise_uvrms = {noise * 1e6:.3f}")
     print(f"idd_ua = {idd * 1e6:.4f}")
     print(f"cal_ms = {cal * 1e3:.5f}")
+    print(f"code = {64 * ctrim + ftrim}")
     print(f"ctrim = {ctrim}")
     print(f"ftrim = {ftrim}")
-    print(f"k_found = {gm_op * rdeg:.4f}")
+    print(f"k_found = {k_found:.4f}")
+    print(f"fine_window = {int(FINE_WINDOW[0] <= k_found <= FINE_WINDOW[1])}")
+    print(f"idd_searching_ua = {idd_searching * 1e6:.4f}")
     print(f"vp_offset_mv = {offset * 1e3:.4f}")
     print(f"itune_ua = {itune_after * 1e6:.5f}")
     print(f"itune_match_pct = {100 * deviation:.4f}")
     print(f"fine_step_pct = {step:.4f}")
     print(f"tail_min_v = {tail_min:.4f}")
-    print(f"tone_mvpp = {tone * 1e3:g}")
+    print(f"tone_mvpp = {options.tone_mvpp:g}")
+    print(f"tone_phase_deg = {options.tone_phase_deg:g}")
+    print(f"iref_ua = {options.iref_ua:g}")
+    print(f"search_points = {search_points}")
+    print(f"tone_points = {tone_points}")
 
 
 if __name__ == "__main__":

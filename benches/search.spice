@@ -1,19 +1,23 @@
-* benches/search.py includes this after the corner header, the cells, the top level, tone_vpp, the d_cosim model and the probe names of the core
+* benches/search.py includes this after the corner header, the cells, the top level, the stimulus parameters
+* (tone_vpp, tone_phase in degrees ahead of the clock, iref_a), the d_cosim model, the probe names and the steps
 .param from_sources=0 bit_ftrim0=0 bit_ftrim1=0 bit_ftrim2=0 bit_ftrim3=0 bit_ftrim4=0 bit_ftrim5=0 bit_ctrim0=0 bit_ctrim1=0 bit_ctrim2=0
 
 * supply, mid-rail and reference
-vsupply vdd 0 dc {vdd} pwl(0 0 20u {vdd})
-vmid vmid 0 dc {vdd/2} pwl(0 0 20u {vdd/2})
+* the runs at the found code start from the operating point, so their supply does not ramp
+vsupply vdd 0 dc {vdd} pwl(0 {vdd*from_sources} 20u {vdd})
+vmid vmid 0 dc {vdd/2} pwl(0 {vdd/2*from_sources} 20u {vdd/2})
 rvcm vmid vcm 2k
-iref vdd iref 1u
+iref vdd iref {iref_a}
 riref vdd iref 100meg
 
 * excitation tone and clock
-vtone tone vmid dc 0 ac 1 sin(0 {tone_vpp/2} 100k 0 0 0)
+vtone tone vmid dc 0 ac 1 sin(0 {tone_vpp/2} 100k 0 0 {tone_phase})
 rtone tone in 1k
 vclock clks 0 pulse(0 {vdd} 0 5n 5n {5u-5n} 10u)
 rclock clks clk 100
-vreset resets 0 pwl(0 0 50u 0 50.005u {vdd})
+* released a quarter period before a rising clock edge: a release on the edge races the synchroniser,
+* and the step size then decides whether the search starts a cycle later
+vreset resets 0 pwl(0 0 47.5u 0 47.505u {vdd})
 rreset resets rst_n 1k
 creset rst_n 0 0.1p
 vload loads 0 0
@@ -76,9 +80,15 @@ vra ra 0 0.05
 .control
 
 * power-up and search
-save i(vra) v(vdd) v(out) v(done) v(xdut.p) v(vcm) i(vsupply) $diode_saves
-save v(ftrim0) v(ftrim1) v(ftrim2) v(ftrim3) v(ftrim4) v(ftrim5) v(ctrim0) v(ctrim1) v(ctrim2) v($gm2p_tail) v($gm2n_tail)
-tran 50n 1.95m 1.6m 50n
+* the step is capped at 50 ns, and the record ends a few periods after done
+* a coarser step or a clock without corners moved the votes' marginal decisions (design notes)
+* the transients solve with KLU, which takes about half the time of SPARSE on the extracted core;
+* .ac and .noise keep SPARSE, because KLU breaks .noise
+option klu
+save i(vra) v(vdd) v(done) i(vsupply) $diode_saves
+save v(ftrim0) v(ftrim1) v(ftrim2) v(ftrim3) v(ftrim4) v(ftrim5) v(ctrim0) v(ctrim1) v(ctrim2)
+tran $search_step $search_stop $search_keep $search_step
+rusage accept rejected traniter trantime
 let vdd_level = v(vdd)[length(time) - 1]
 let bit_ftrim0 = v(ftrim0)[length(time) - 1] gt vdd_level/2
 set level_ftrim0 = "$&bit_ftrim0"
@@ -99,8 +109,7 @@ set level_ctrim1 = "$&bit_ctrim1"
 let bit_ctrim2 = v(ctrim2)[length(time) - 1] gt vdd_level/2
 set level_ctrim2 = "$&bit_ctrim2"
 let diode = $diode_current
-wrdata search_tran.txt v(out) v(done) v(xdut.p) v(vcm) i(vsupply) diode v(ftrim0) v(ftrim1) v(ftrim2) v(ftrim3) v(ftrim4) v(ftrim5) v(ctrim0) v(ctrim1) v(ctrim2)
-wrdata search_tail.txt v($gm2p_tail) v($gm2n_tail)
+wrdata search_tran.txt v(done) i(vsupply) diode v(ftrim0) v(ftrim1) v(ftrim2) v(ftrim3) v(ftrim4) v(ftrim5) v(ctrim0) v(ctrim1) v(ctrim2)
 
 * first trial code, ctrim 4 and ftrim 48, from sources
 alterparam from_sources = 1
@@ -114,6 +123,7 @@ alterparam bit_ctrim0 = 0
 alterparam bit_ctrim1 = 0
 alterparam bit_ctrim2 = 1
 reset
+option sparse
 op
 ac dec 100 10k 1meg
 wrdata search_ac_first.txt mag(v(out))
@@ -128,6 +138,16 @@ alterparam bit_ftrim5 = $level_ftrim5
 alterparam bit_ctrim0 = $level_ctrim0
 alterparam bit_ctrim1 = $level_ctrim1
 alterparam bit_ctrim2 = $level_ctrim2
+
+* distortion, supply current and the tails' margin at the found code, in a run of their own
+reset
+option klu
+save v(out) v(xdut.p) v(vcm) i(vsupply) v($gm2p_tail) v($gm2n_tail)
+tran $tone_step $tone_stop $tone_keep $tone_step
+rusage accept rejected traniter trantime
+wrdata search_tone.txt v(out) v(xdut.p) v(vcm) i(vsupply)
+wrdata search_tail.txt v($gm2p_tail) v($gm2n_tail)
+
 reset
 option sparse
 op
@@ -168,6 +188,7 @@ alterparam bit_ftrim3 = $next_ftrim3
 alterparam bit_ftrim4 = $next_ftrim4
 alterparam bit_ftrim5 = $next_ftrim5
 reset
+option sparse
 op
 let itune_next = $diode_current
 echo "itune_next_op = $&itune_next"

@@ -7,6 +7,66 @@ scratch deck. Scratch decks are not kept in the repository. They are the bench's
 transconductor alone with a current source for the tuning current, run with the corner header that
 ``signoff sim`` wrote.
 
+Simulation cost
+---------------
+
+The search bench is the longest run of the sign-off. Before this work a run at tt had 66,431 accepted
+time points and took about 11 minutes on one idle core. During the search 360 points fall in each clock
+cycle: about 195 set by the 50 ns maximum step and 155 to 165 in the 20 ns after the two clock edges,
+where the comparator's latch, delay chain and SR latch switch. The entries below are runs of
+``signoff sim signoff/sokel_tune.toml search --samples 10`` (13 runs: tt, slow, fast and 10 mismatch
+samples at tt) on the working tree between commits 4afe0e9 and the commit that adds this section, with
+the drawn core as commit 4afe0e9 extracts it. The reference is the same bench on commit 4afe0e9 with
+``rusage`` added after its transient. A lever counts only if every one of the 13 runs finds the same
+code, with f0, q and noise within 0.1 %, thd within 1 dB and idd within 1 %.
+
+Per-point cost of the extracted core
+   The extracted core holds 245 transistor fingers and 424 res_high_po units, each unit a subcircuit
+   with two resistors, two parasitic capacitors and an inner node, and 1,746 coupling capacitors.
+   SPARSE 1.3, ngspice's default solver here, spends most of each point on that matrix. KLU takes half
+   the time for the same points: over the first 0.45 ms of the search deck at tt, 15,395 accepted
+   points took 236 s with SPARSE and 121 s with KLU, with the same accepted and rejected points (scratch
+   copies of the search deck run side by side under a load of about 8 on 8 cores). Fix: both transients
+   of the bench solve with KLU; the .ac and .noise runs keep SPARSE, because KLU breaks .noise.
+
+Step tied to the period moved the fast corner's code (attempt 1)
+   A maximum step of a fiftieth of the period (200 ns) cut the search record at tt to 37,288 points
+   with the same code, and a separate run at the found code gave thd within 0.03 dB. With it the fast
+   corner found (6, 30) at 100.36 kHz against (7, 47) at 100.08 kHz, and the slow corner (0, 38) as
+   before. The capacitance decision at fast lies within about 0.3 % of the clock, and the trapezoidal
+   rule lowers the transient's resonance by up to (omega*h)^2/12, 0.13 % at this step, which is enough
+   to turn it. Not taken.
+
+Reset released on a clock edge
+   In the same runs the search at tt finished one clock cycle later than before (done at 1.770 against
+   1.760 ms). rst_n was released at 50 us, on a rising clock edge, so the step size decided whether the
+   synchroniser saw it at that edge or the next. Fix: rst_n is released at 47.5 us, a quarter period
+   before the edge. Every run then finds done at 1.760 ms, as the reference did.
+
+Clock without corners and a hundredth of the period (attempt 2)
+   Each corner of the pulse clock is a breakpoint, after which ngspice restarts at a tenth of its step
+   and grows it again. A clock of the same slope through mid-rail without corners (a tanh of a sine)
+   and a step of a hundredth of the period, under which the resonance moves by 0.03 %, cut the first
+   0.45 ms of the search to 7,951 points against 15,395 (scratch copies as above), 0.52. Over the full
+   runs tt kept (3, 45), but slow found (0, 37) at 99.66 kHz against (0, 38) at 99.95, fast (6, 29)
+   against (7, 47), and sample 1 (2, 27) against (2, 28). The votes of a transistor search carry no
+   noise, so a decision whose margin at P is a few tens of microvolts turns with any change in the
+   trajectory before it. Not taken. The trtol option (14 against 7) and itl4 (25 against 10) left every
+   point where it was.
+
+Taken: the record ends after done, distortion in its own run, KLU (attempt 3)
+   The search record keeps the 50 ns step and ends 4 periods after done (1.80 ms) instead of 1.95 ms.
+   Distortion, supply current, the offset of P and the tails' margin come from a run of their own at
+   the found code, code lines from sources as for the .ac: 110 us from the operating point with the
+   clock running and en low, a step of a hundredth of the period, the last 5 periods measured. At tt it
+   gave thd -55.20 dB with a 100 ns step against -55.19 dB with 50 ns, and the same over 10 periods
+   after 10 periods of settling (scratch copies of the deck). The tuning current after done is still
+   read from the search record, for the check against the .ac operating point. Over the 13 runs every
+   code and f0, q and noise are the same to the printed digit, thd lies within 0.14 dB (slow) and idd
+   within 0.003 %. The record holds 62,052 to 63,510 points and the distortion run 1,399 to 1,402, so the
+   points are 0.97 of before, not 0.6: the points that the step sets cannot go without moving the
+   codes (attempts 1 and 2). IDLE_TIME
+
 Drawn core
 ----------
 

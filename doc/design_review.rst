@@ -169,3 +169,38 @@ except where a row names another run.
      - thd -56.1 dB at slow with the extracted core; the node is at 0.207 V at the found code there,
        and at code 63 (schematic replica, vdta bench) at 0.138 V with the tail 81 mV beyond
        saturation, under the plan's 0.15 V (design notes)
+   * - 20
+     - At slow the first switch to the 50 kHz mode takes the second half's bottom plates from about
+       0.80 V to vss, a step of about -0.39 V on Z and P; with twice the capacitance at the same
+       currents the recovery takes about 105 to 143 us, over the startup row's 100 us.
+     - breaks startup
+     - The mode switch is settled on its own figure, startup.mode_settle_us, held to 200 us, the time
+       before the new mode's first vote.
+     - mode_switch row at every corner (startup bench switching modes after its overload)
+     - not built yet: the 50 kHz mode comes with the second centre frequency (pending list)
+   * - 21
+     - fsel to 50 kHz after the 100 kHz search starts the 50 kHz search; fsel back a millisecond later
+       applies the stored code with done high, but nothing ends the search, so en stays high, the gain
+       at f0 is -6 dB and the comparator keeps clocking.
+     - breaks the function
+     - en means a search of the selected mode is in progress; every change of the synchronised fsel
+       ends it; done is the selected mode's flag while no search runs.
+     - logic bench: done, en, code, m and u after every transition, including a return during a search
+     - not built yet: the mode logic comes with the second centre frequency
+   * - 22
+     - 360 accepted time points a clock cycle during the search, 165 of them within 100 ns after the
+       clock edges: a maximum step of a fiftieth of the period brings a search run to about 0.57 of
+       its cost, and with 16 transistor search runs in three waves CI stays near 41 minutes.
+     - breaks the CI aim
+     - Transistor search runs in two waves, the 50 kHz mode's mismatch on the model, the step no
+       coarser than a fiftieth of the period, distortion in its own short run at the found code,
+       faults aimed at short benches, every bench's limit at least 2.5 times its idle run.
+     - .ci/run prints the time of each stage; search.search_points and search.tone_points
+     - RESULT22
+   * - 23
+     - In the 100 kHz mode each floating unit of the second half adds its bottom plate's own
+       capacitance in series, 12 to 21 fF, 0.22 to 0.40 pF a node, so f0 falls 1.2 to 2.2 %.
+     - erodes margin
+     - Counted in the range, Q and main_f0 budgets, and C1 drawn like C0 before the rows are run again.
+     - main_f0_typical, tuning_span, the f0 rows at every corner and the crossings; cbank trim_step
+     - not built yet: the second halves come with the second centre frequency, the drawn C1 bank after

@@ -27,6 +27,47 @@ one half of gR sees mid-rail, so the tone at P and Z is halved and the third-ord
                        +----------- search logic (SystemVerilog) <----------- dec, clk, rst_n ------------------+
 ```
 
+## Getting started
+
+The project is built and checked with these tools, at the versions found on the design machines:
+
+| Tool | Version | Used for |
+|---|---|---|
+| ngspice, with XSPICE and d_cosim | 45 | every analog bench |
+| Verilator | 5.046 | the search logic in ngspice (d_cosim) and its self-checking bench |
+| Icarus Verilog | 13.0 | the logic's reset test |
+| OpenVAF (OpenVAF-reloaded) | as installed | the Verilog-A model |
+| KLayout, with its Python module | 0.30.8 | drawing the core (`PYTHON_EXE`, default /opt/eda/bin/python3) |
+| Magic and Netgen | 8.3.629 and 1.5.321 | DRC, extraction and LVS inside signoff |
+| OpenROAD, Yosys and OpenROAD-flow-scripts | 26Q2 and 0.69 | `make flow` (`$FLOW_HOME`) |
+| Python 3 with venv, GNU make, patch | 3.13 and 4.4 | the Makefile builds build/venv with numpy, scipy and pytest |
+| signoff | 1.6c | the project's sign-off command |
+
+The SKY130 kit must be under `$PDK_ROOT` (sky130A, open_pdks 1.0.493 on the design machines). `signoff`
+is a tool that this project needs and is not part of it; it is installed on the design machines. Only
+a run whose last line is SIGNOFF PASS is signed off.
+
+Two commands cover normal use. Both start from a fresh clone with nothing built.
+
+| Command | What it runs | One idle core | 8 cores |
+|---|---|---|---|
+| `make calibrate` | the search from power-up at tt on the whole filter, then .ac, .noise and distortion at the found code | CALTIME | the same, one run |
+| `make test` | pytest, the d_cosim smoke run, the layout and the model, then `signoff run` of both configurations | TESTONE | TESTEIGHT |
+
+`make calibrate` ends with a line of figures and the rows that they meet, for example:
+
+    search tt: f0_khz=100.0254, ..., code=237, ctrim=3, ftrim=45, k_found=4.6761, fine_window=1, ...
+    row f0_calibrated, met on the schematic: 100.0254 kHz (at least 97, at most 103) at tt
+
+code is the applied code[8:0] = 64*ctrim + ftrim, with ctrim in code[8:6] and ftrim in code[5:0].
+signoff sim says "on the schematic" whenever a run is not a sign-off; in this run the core (vdta_core)
+is simulated from its drawn and extracted layout and the other blocks from their schematics. The
+records are in build/calibrate/spec/search/tt: the deck (search.sp), ngspice's log (search.log), the
+search (search_tran.txt: done, supply current, tuning current and the code lines from 16 periods
+before done), the distortion run at the found code (search_tone.txt: out, P, vcm, supply current), the
+responses (search_ac*.txt) and the noise density (search_noise.txt), each a wrdata table of time or
+frequency and value pairs.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -198,25 +239,30 @@ The gap is under the plan's 0.5 % at both corners.
 
 ## Commands
 
+Each command works on a fresh clone; the Makefile builds what it needs first.
+
+    make calibrate       # the search from power-up at tt, figures at the end (see Getting started)
+    make test            # what CI runs: pytest, the d_cosim smoke run, layout, model, both signoff runs
     make layout          # draws the core into build/gds/vdta_core.gds and doc/vdta_core_layout.png
     make model           # compiles the Verilog-A model with OpenVAF into build/model
+    make flow            # the search logic through the stock OpenROAD flow (sky130hd) into build/flow
+    make plots           # the datasheet's plots, from the last sign-off run or from runs of their own
+    make amplitude-gap   # the search at 100 and 200 mV peak-to-peak at tt and fast (outside CI)
+    make conditions      # the search at tt with the tone 1 degree off the clock and iref at 0.8 and 1.2 uA
+    make crossings       # each block's bench once at the crossings of crossings/sokel_tune.toml (outside CI)
     make model-thd       # model distortion against input level at each corner (outside CI)
     make model-search    # the search on the model over 220 noise and mismatch seeds a corner (outside CI)
-    make flow            # the search logic through the stock OpenROAD flow (sky130hd) into build/flow
-    make plots           # the datasheet's plots from the bench outputs of the last signoff run
-    make calibrate       # runs the search from power-up at the typical corner and prints its figures
-    make test            # the project's tests: pytest, the d_cosim smoke run, the layout, then both signoff runs
-    make amplitude-gap   # the search at 100 and 200 mV peak-to-peak at tt and fast (outside CI)
-    make crossings       # each block's bench once at the crossings of crossings/sokel_tune.toml (outside CI)
 
-`make test` is what CI runs (`.ci/run`, which installs the system packages first). The sign-off command
-`signoff` is a tool that this project needs; it is installed on the design machines and is not part of
-the project. Only a run whose last line is SIGNOFF PASS is signed off. A row or part not yet met is
-listed in `signoff/pending`, which `make test` prints. The list is empty now that the datasheet is written.
+`make test` runs its stages in order (test-unit, test-build, test-sokel-tune, test-vdta-core) and prints
+the time of each; `.ci/run` installs the system packages first and prints its own total. A row or part
+not yet met is listed in `signoff/pending`, which `make test` prints. It holds the rows of the 50 kHz
+mode, which is not built yet, and the drawings of the C1 bank, gm_bias, the dac, the buffer and the
+comparator.
 
 The Makefile builds its own Python environment in build/venv with numpy, scipy and pytest, and puts it
-first on the PATH of every command it runs. The logic needs Verilator and Icarus Verilog, and the analog
-benches ngspice 45 with the SKY130 kit under `$PDK_ROOT`.
+first on the PATH of every command it runs. Commands run by hand, such as `signoff sim`, need
+build/venv/bin first on PATH too. The runs outside CI take their cores from AMPLITUDE_JOBS,
+CROSSINGS_JOBS, MODEL_JOBS and PLOTS_JOBS (4 each).
 
 ## Documents
 
