@@ -68,6 +68,8 @@ let c_pf = c_pf*1e12
 echo "gm_us = $&gm_us"
 echo "gr_us = $&gr_us"
 echo "c_pf = $&c_pf"
+* the transient solves with KLU, faster than SPARSE on the extracted core and with the same figures
+option klu
 tran 20n 500u 0 100n
 wrdata bandpass_tran.txt v(out)
 .endc

@@ -7,11 +7,11 @@ from sokel import measure
 def figures(frequency, magnitude, time, out, gm_us, gr_us, c_pf):
     """The bench's figures, in the order printed."""
 
-    # a response whose largest point lies at an edge has no resonance to measure
-    f_largest, gain_largest, inside = measure.peak(frequency, magnitude)
+    # with no peak inside the sweep f0 is the edge where the largest point lies, so main_f0_typical sees a
+    # frequency outside its window; no gain is printed, so main_gain has no value and fails
+    f_largest, _, inside = measure.peak(frequency, magnitude)
     if not inside:
-        raise measure.MeasureError(f"no resonance inside the sweep: the largest point, {gain_largest:.2f} dB, "
-                                   f"lies at its edge, {f_largest / 1e3:.2f} kHz")
+        return [("f0_khz", f"{f_largest / 1e3:.4f}"), ("resonant", "0")]
     f0, gain, q = measure.resonance(frequency, magnitude)
     thd = measure.thd_db(time, out, 100e3, 10)
     f0_formula = gm_us * 1e-6 / (2 * math.pi * c_pf * 1e-12)

@@ -39,6 +39,8 @@ cload out 0 5p
 
 .save v(xdut.z) v(xdut.p) v(vcm) v(in) @m.xdut.xgmb.xoc.msky130_fd_pr__nfet_01v8_lvt[id]
 .control
+* the transient solves with KLU, faster than SPARSE on the extracted core and with the same figures
+option klu
 tran 50n 500u 0 50n
 wrdata startup_tran.txt v(xdut.z) v(xdut.p) v(vcm) v(in) @m.xdut.xgmb.xoc.msky130_fd_pr__nfet_01v8_lvt[id]
 .endc

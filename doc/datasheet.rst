@@ -94,6 +94,48 @@ Done
    done rises with the last decision, en falls, the comparator stops and both gR halves take the
    input. The code is held until the next reset.
 
+Conditions of use
+-----------------
+
+Calibration finds the code that centres the filter on the excitation only under the conditions below.
+Each is the condition that the search bench runs under, with the figure or run that bounds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Condition
+     - Value
+     - Set by
+   * - Signal at in during calibration
+     - the excitation tone alone, 200 mV peak-to-peak about vcm, from 1 kohm
+     - Each vote compares P at the rising clock edge with P at the falling edge. A component at twice
+       the clock is equal at both instants and cancels, but one at half the clock changes sign from
+       vote to vote, splits the 16 votes near 8 to 8, and a tie reads as "not above". A search with
+       50 kHz and 200 kHz tones of the same level beside the 100 kHz tone landed at 104.9 kHz, and so
+       did one with the 50 kHz tone alone beside it; the 200 kHz tone alone left the code unchanged
+       (search bench at tt on commit 7f1faa9).
+   * - Phase of the tone against clk
+     - rising zero crossing at the rising clk edge within 1 degree (28 ns)
+     - PHASE_FIGURES
+   * - Clock duty cycle
+     - 50 +- 0.5 %
+     - Each vote is a difference of P at the two edges; a duty error of 0.5 % moves the falling edge
+       by 1.8 degrees and f0 by about 0.4 %.
+   * - Supply and bias before rst_n is released
+     - vdd within 1.62 to 1.98 V for at least 27.5 us
+     - The benches ramp the supply in 20 us and release rst_n 27.5 us after the ramp ends. gm_bias's
+       output is within 5 % of its final value 15.8, 17.9 and 13.8 us after the ramp starts at tt, slow
+       and fast (startup bench). A release 50 us after the start of a 1 ms ramp decided the capacitance
+       before the circuit was up, and the fine code made up for it: code (0, 5), 100.4 kHz, THD
+       -40.6 dB at the edge of its limit, 20 uA (search bench at tt on commit 7f1faa9).
+   * - iref
+     - 1 uA +- 20 %, sourced into iref
+     - IREF_FIGURES
+   * - Source impedance of vcm
+     - 2 kohm or less
+     - every whole-filter bench feeds vcm through 2 kohm
+
 Electrical characteristics
 --------------------------
 

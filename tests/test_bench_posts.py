@@ -57,15 +57,17 @@ def test_bandpass_known_answer():
     assert figures["q_error_pct"] == pytest.approx(0.0, abs=0.5)
 
 
-@pytest.mark.parametrize("shape", ["lowpass", "highpass"])
-def test_bandpass_without_resonance_fails(shape):
-    # a monotonic response that sits near 0 dB over the sweep, so its largest point would pass main_gain
+@pytest.mark.parametrize("shape, edge_khz", [("lowpass", 10.0), ("highpass", 1000.0)])
+def test_bandpass_without_resonance_gives_no_gain(shape, edge_khz):
+    # a monotonic response that sits near 0 dB over the sweep, so its largest point would pass main_gain;
+    # f0 is the edge, outside main_f0_typical's window, and no gain is printed for main_gain
     frequency = np.logspace(4, 6, 401)
     corner = frequency / 3e6 if shape == "lowpass" else 3e3 / frequency
     magnitude = 1 / np.sqrt(1 + corner ** 2)
     time, out = tone([0.1])
-    with pytest.raises(measure.MeasureError, match="no resonance inside the sweep"):
-        post("bandpass_post").figures(frequency, magnitude, time, out, 11.31, 5.655, 18.0)
+    lines = post("bandpass_post").figures(frequency, magnitude, time, out, 11.31, 5.655, 18.0)
+    assert [name for name, _ in lines] == ["f0_khz", "resonant"]
+    assert figures_of(lines) == {"f0_khz": pytest.approx(edge_khz, rel=1e-4), "resonant": 0.0}
 
 
 def test_bandpass_missing_record_fails(tmp_path):

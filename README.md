@@ -181,10 +181,17 @@ dummies at the ends. The tails are fingers of the bias diode's 5/2 unit, so each
 finger. KLayout's deck and Magic's full rules find no violation, and netgen matches 121 devices and 11
 ports.
 
-The extraction puts 1,323 fF on Z (1,012 fF of it in the C0 bank, the fringe of each MIM unit to its
-own bottom plate, which the kit's area-only MIM model leaves out), 359 fF on P and 176 fF on itune.
-With it the uncalibrated f0 is 4 % lower than on the schematic and the search lands 14 fine codes
-higher; the design notes give the comparison.
+Each MIM unit's top plate is tied by one met4 strap, 0.5 um wide, over a row of via3 across its middle.
+Magic counts met4-to-met3 overlap capacitance straight through a MIM top plate, because capm lies
+outside its plane order, so a unit drawn with met4 over its whole plate extracted with 50.9 fF from top
+to bottom plate beside the device, which silicon does not have: the field of that met4 ends on the top
+plate, which is on its own net. The kit's MIM model is not an area term alone. The combined models that
+signoff simulates widen each side of the plate by 0.15 um at typical (14.3 fF on a 23.75 um unit), and
+the older models carry a perimeter term (cpmimc, 0.19 fF/um at typical). With the strap a lone unit
+extracts with 4.2 fF beside the device (`signoff extract layout/mim_unit.toml mim_unit`), the strap's own
+overlap through the plate, which is still an artefact and is left as a known error of the extraction,
+about 80 fF on Z for the 19 units. The extraction puts 457 fF on Z (1,323 fF before the strap), 359 fF
+on P and 176 fF on itune. The design notes give the runs.
 
 ### Model
 
