@@ -82,7 +82,7 @@ vra ra 0 0.05
 * power-up and search
 * the step is capped at 50 ns, and the record ends a few periods after done
 * a coarser step or a clock without corners moved the votes' marginal decisions (design notes)
-* the transients solve with KLU, which takes about half the time of SPARSE on the extracted core;
+* the transients solve with KLU, which takes a fifth less time a point than SPARSE on the extracted core;
 * .ac and .noise keep SPARSE, because KLU breaks .noise
 option klu
 save i(vra) v(vdd) v(done) i(vsupply) $diode_saves
