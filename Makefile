@@ -59,7 +59,7 @@ SMOKE_DONE_MAX := 1.766e-3
 SMOKE_CODE := 227
 
 .PHONY: plots test test-unit test-build test-sokel-tune test-vdta-core model model-thd model-search layout \
-	calibrate amplitude-gap conditions crossings venv pytest pending cosim cosim-smoke logic-bench logic-reset flow clean
+	calibrate amplitude-gap conditions crossings mim-unit venv pytest pending cosim cosim-smoke logic-bench logic-reset flow clean
 
 # stages in order, each with its time
 TEST_STAGES := test-unit test-build test-sokel-tune test-vdta-core
@@ -108,6 +108,14 @@ layout:
 	mkdir -p $(dir $(CORE_GDS))
 	$(PYTHON_EXE) layout/vdta_core.py
 	@test -f $(CORE_GDS) || { echo "layout/vdta_core.py wrote no $(CORE_GDS)"; exit 1; }
+
+# one c0 unit drawn as the bank draws it, extracted on its own; prints what the extraction puts beside
+# the device from top to bottom plate
+mim-unit:
+	mkdir -p $(dir $(CORE_GDS))
+	$(PYTHON_EXE) layout/mim_unit.py
+	signoff extract layout/mim_unit.toml mim_unit
+	@grep -i "^c" build/extracted/mim_unit.spice || echo "mim-unit: the extraction holds no capacitance beside the device"
 
 # its own run folder, because signoff sim's default is the sign-off run's folder, which it would empty
 calibrate: venv cosim layout model

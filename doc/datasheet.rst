@@ -139,7 +139,7 @@ Each is the condition that the search bench runs under, with the figure or run t
 Electrical characteristics
 --------------------------
 
-The figures come from the sign-off run that ``.ci/run`` made on a clean clone of commit b913376 on
+The figures come from the sign-off run that ``.ci/run`` made on a clean clone of commit CIREF on
 2026-12-25 (``signoff run signoff/sokel_tune.toml`` and ``signoff run signoff/vdta_core.toml``).
 The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and capacitors high)
 and fast (ff, 1.98 V, 70 C, resistors and capacitors low). Minimum and maximum are taken over the
@@ -162,40 +162,48 @@ or the routed logic. A row judged at tt alone gives its typical figure only.
      - Source
    * - Centre frequency, calibrated
      - found code, 200 mVpp tone
-     - 99.95
      - 100.03
      - 100.08
+     - 100.22
      - kHz
      - 97 to 103
      - extracted core
    * - Centre frequency, calibrated, mismatch
      - 10 samples at tt
-     - 99.74
+     - 99.70
      -
-     - 100.31
+     - 100.23
      - kHz
      - 97 to 103
      - extracted core
    * - Centre frequency, calibrated, model
      - 20 samples at tt, comparator noise
-     - 99.68
+     - 99.73
      -
-     - 100.28
+     - 100.14
+     - kHz
+     - 97 to 103
+     - model
+   * - Centre frequency, search on the model
+     - one run a corner
+     - 99.87
+     - 99.87
+     - 100.04
      - kHz
      - 97 to 103
      - model
    * - Centre frequency, uncalibrated
      - first trial code (ctrim 4, ftrim 48)
-     - 77.75
-     - 94.70
-     - 118.20
+     - 79.07
+     - 96.49
+     - 120.71
      - kHz
      - none
      - extracted core
    * - Centre frequency, fixed mid code
      - ctrim 3, ftrim 32, tt
      -
-     - 96.36
+     - 98.17
      -
      - kHz
      - 90 to 110
@@ -203,24 +211,24 @@ or the routed logic. A row judged at tt alone gives its typical figure only.
    * - Model against transistors
      - f0 at the fixed mid code, tt
      -
-     - 0.15
+     - 0.16
      -
      - %
      - at most 1.5
      - model
    * - Quality factor
      - found code
-     - 1.929
-     - 1.981
-     - 1.988
+     - 1.979
+     - 2.031
+     - 2.032
      -
      - 1.6 to 2.4
      - extracted core
    * - Largest Q over the code ends
-     - fine codes 0 and 63
-     - 2.024
-     - 2.096
-     - 2.096
+     - fine codes 0 and 63, left-half-plane poles
+     - 2.073
+     - 2.141
+     - 2.141
      -
      - at most 3
      - extracted core
@@ -234,35 +242,43 @@ or the routed logic. A row judged at tt alone gives its typical figure only.
      - extracted core
    * - Total harmonic distortion
      - 200 mVpp at the found code
-     - -56.1
-     - -55.2
-     - -51.7
+     - -56.0
+     - -55.0
+     - -51.2
      - dB
      - at most -40
      - extracted core
    * - Output noise
      - 10 kHz to 1 MHz, found code, tt
      -
-     - 91.2
+     - 91.8
      -
      - uVrms
      - at most 100
      - extracted core
    * - Dynamic range
      - input at 1 % THD over the output noise
-     - 71.2
-     - 73.1
-     - 74.6
+     - 69.8
+     - 71.5
+     - 72.6
      - dB
      - at least 60 (stretch)
      - model
    * - Supply current
      - after done, found code, tt
      -
-     - 30.9
+     - 29.1
      -
      - uA
      - at most 40
+     - extracted core
+   * - Supply current while calibrating
+     - 16 periods before done, time-weighted
+     - 36.3
+     - 42.3
+     - 49.1
+     - uA
+     - none
      - extracted core
    * - Calibration time
      - supply ramp start to done
@@ -274,17 +290,17 @@ or the routed logic. A row judged at tt alone gives its typical figure only.
      - extracted core
    * - Start-up
      - nodes within 20 mV of vcm after the ramp and after an overload
-     - 28.1
-     - 36.8
-     - 73.1
+     - 27.7
+     - 36.3
+     - 72.0
      - us
      - at most 100
      - extracted core
    * - Start-up, mismatch
      - 10 samples at tt
-     - 36.0
+     - 36.3
      -
-     - 46.8
+     - 46.2
      - us
      - at most 100
      - extracted core
@@ -297,7 +313,7 @@ or the routed logic. A row judged at tt alone gives its typical figure only.
      - at least 1.6
      - schematic
    * - gm*RA of the drawn core
-     - all seven otas, fine codes 0 and 63
+     - all seven otas, all 64 fine codes
      - 1.68
      - 1.72
      - 1.75
@@ -385,7 +401,9 @@ Layout
 The core is drawn in SKY130 with klayout.db and measures 680.85 by 195.90 um (0.133 mm2). It holds the
 C0 bank, the seven transconductors in five groups with their pair devices in isolated p-wells of one
 deep n-well per group and common-centroid order, the clamps, the half-swing select and the bias
-diode. KLayout's deck and Magic's full rules find no violation and netgen matches it to its schematic.
+diode. Each MIM unit's top plate is tied by one met4 strap over a row of via3, so that Magic's
+extraction does not count met4 through the plate. KLayout's deck and Magic's full rules find no
+violation and netgen matches it to its schematic.
 gm_bias, the dac, the C1 bank, the buffer and the comparator are not drawn. The search logic is placed
 and routed by the stock OpenROAD flow on sky130hd (236 cells, 50 of them taps, with 2,227 um2 of cell area on a 4,609 um2 die).
 
@@ -393,8 +411,9 @@ Limits of what was verified
 ---------------------------
 
 - Only the core is drawn. gm_bias, the dac, the C1 bank, the buffer, the comparator and the analog top
-  level are simulated from schematics with estimated wire loads. C0 carries about 6 % more
-  capacitance than C1 after extraction, which the calibration absorbs and which lowers Q by about 3 %.
+  level are simulated from schematics with estimated wire loads.
+- Magic still counts about 4.2 fF from each MIM unit's top-plate strap to its bottom plate beside the
+  device, about 80 fF on Z for the C0 bank, which silicon does not have (README, Drawn core).
 - Mismatch is simulated at tt only, over 10 fixed seeds on transistors and 20 on the model; the
   model's own search records (``make model-search``) cover 220 searches at each corner.
 - ngspice has no periodic noise analysis: output noise is from .noise at the calibrated code with the
@@ -404,4 +423,6 @@ Limits of what was verified
 - Antenna rules, density and LEF are not checked on the core. The routed logic's Magic DRC and LVS
   were not run; the flow's fast corner uses the kit's 1.95 V library for the 1.98 V corner.
 - The crossings (ff at 70 C and 1.62 V, ss with low passives, ff with high passives, sf and fs for the
-  comparator) were run once outside CI on the schematic core before it was drawn.
+  comparator) were run once outside CI on commit CROSSREF, with the drawn core extracted.
+- The conditions of use above rest on one run each at tt (``make conditions``), and on the two runs
+  with a second tone and with a slow supply ramp named there, which are not repeated.

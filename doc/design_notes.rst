@@ -11,7 +11,7 @@ Simulation cost
 ---------------
 
 The search bench is the longest run of the sign-off. Before this work a run at tt had 66,431 accepted
-time points and took about 11 minutes on one idle core. During the search 360 points fall in each clock
+time points and took 9.0 minutes on one idle core (11 minutes in earlier notes, on a busier machine). During the search 360 points fall in each clock
 cycle: about 195 set by the 50 ns maximum step and 155 to 165 in the 20 ns after the two clock edges,
 where the comparator's latch, delay chain and SR latch switch. The entries below are runs of
 ``signoff sim signoff/sokel_tune.toml search --samples 10`` (13 runs: tt, slow, fast and 10 mismatch
@@ -65,7 +65,23 @@ Taken: the record ends after done, distortion in its own run, KLU (attempt 3)
    code and f0, q and noise are the same to the printed digit, thd lies within 0.14 dB (slow) and idd
    within 0.003 %. The record holds 62,052 to 63,510 points and the distortion run 1,399 to 1,402, so the
    points are 0.97 of before, not 0.6: the points that the step sets cannot go without moving the
-   codes (attempts 1 and 2). IDLE_TIME
+   codes (attempts 1 and 2). On one idle core at tt the run took 425.6 s against 536.9 s for the
+   reference (both ``signoff sim ... search --corner tt`` at once on an otherwise idle machine, the
+   reference on commit 4afe0e9), 0.79 of the time: KLU saves a fifth of each point there, less than
+   under load. The search bench's time limit stays at 20 minutes, 2.8 times the idle run.
+
+Plan's estimate against the runs
+   The plan (section Simulation cost) put a run with a fiftieth-period step at 0.57 of the cost. The
+   runs above give 0.56 of the points at that step, but with the fast corner's code moved, and 0.97 of
+   the points and 0.79 of the time with the codes kept. The design keeps the codes, so the search bench
+   costs 0.79 of before, and the 13 transistor search runs take two waves of about 8.7 minutes in CI.
+
+Supply current while searching
+   A plain mean of the record's points from 1.6 to 1.76 ms at tt gives 54.5 uA, because the points
+   crowd into the clock edges, where the latch draws its current. Weighted by time over the same 16
+   periods it is 43.8 uA (search record of the reference run at tt). The bench prints the weighted mean
+   over the 16 periods before done as idd_searching_ua: 42.3 uA at tt with the strapped core (CI sign-off
+   run of commit CIREF).
 
 Drawn core
 ----------

@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reading and hand calculation against the
 specification. Each finding below names a concrete failing case, its fix in the design, and the bench,
-row or test that now covers it. A second reading of the plan added three cases (13 to 15), and the review of its second revision, the common-tail transconductor, added four (16 to 19). The results
-are those of the sign-off run named in the README (commit b913376, with the drawn core extracted),
-except where a row names another run.
+row or test that now covers it. A second reading of the plan added three cases (13 to 15), the review
+of its second revision, the common-tail transconductor, added four (16 to 19), and the review of its
+third revision, the second centre frequency and the cost of simulation, added four more (20 to 23).
+The results are those of the CI sign-off run of commit CIREF, with the drawn core extracted, except
+where a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -23,14 +25,14 @@ except where a row names another run.
      - breaks q
      - R1 is the transconductor gR, half of the ota, so Q = (gm'/gR)*sqrt(C1/C0) at every code and corner.
      - q row at every corner, tuning.q_max
-     - met: q 1.93 to 1.99, q_max 2.10
+     - met: q 1.98 to 2.03, q_max 2.14
    * - 2
      - With k of at least 1.6 the current alone moves f0 by a ratio of 1.63, while the RC product
        moves by 1.67, so no code reaches 100 kHz at both passive corners.
      - breaks f0_calibrated
      - 3-bit capacitance trim on C0 and C1 alike, decided first.
      - search at slow and fast
-     - met: f0 99.95 kHz at slow (ctrim 0), 100.08 at fast (ctrim 7)
+     - met: f0 100.03 kHz at slow (ctrim 0), 100.22 at fast (ctrim 7)
    * - 3
      - With Z at a rail both gm1 and gm2p saturate and Z stays there when mismatch makes gm2p the
        stronger; power-up starts there.
@@ -39,28 +41,28 @@ except where a row names another run.
        mirror could not source a whole tail at the top codes at slow, which made the same state; its
        110 kohm source resistors keep the sourced and sunk saturation currents equal (design notes).
      - startup and startup_mismatch rows; the top codes at slow by scratch runs of the startup deck
-     - met: 73.1 us worst corner, 46.8 us worst sample
+     - met: 72.0 us worst corner, 46.2 us worst sample
    * - 4
      - A linear DAC into gm' = gm/(1 + k) moves f0 by about 4 % a step at low codes.
      - breaks f0_calibrated
      - Capacitance decided at a reference fine code (48, k near 5), then the fine code.
      - search prints the code and k
-     - met: codes (3, 45), (0, 38), (7, 47)
+     - met: codes (3, 38), (0, 33), (7, 39)
    * - 5
      - Noise factor 8 to 11 per output at k near 10 gives 130 to 175 uVrms at 10 pF.
      - breaks noise
      - One common tail whose noise cancels at the output, calibrated k of 3.1 to 5, 17 pF, degenerated
        mirrors.
      - noise row, vdta.nf_gm and vdta.nf_gr
-     - met: 91.21 uVrms at tt; noise factor 3.27 per output
+     - met: 91.84 uVrms at tt; noise factor 3.27 per output
    * - 6
      - The DC level of P is -(Vos1 + Vos2p), several millivolts, while 1 % of f0 is 4 mV at P.
      - breaks f0_calibrated_mismatch
      - Continuously biased preamplifier, coupling capacitors reset at the falling clock edge,
        decision at the rising edge; clock duty 50 +- 0.5 %.
      - f0_calibrated_mismatch, search.vp_offset_mv
-     - met: 99.74 to 100.31 kHz over 10 samples, with the extracted core; V(P) - vcm is -3.7, 1.9 and
-       -10.5 mV at tt, slow and fast
+     - met: 99.70 to 100.23 kHz over 10 samples, with the extracted core; V(P) - vcm is -4.9, 1.0 and
+       -12.0 mV at tt, slow and fast
    * - 7
      - A StrongARM with a small lvt pair has 5.5 mV sigma offset, 4.1 % of f0 at 3 sigma.
      - breaks f0_calibrated_mismatch
@@ -73,7 +75,7 @@ except where a row names another run.
      - breaks thd, biases f0
      - The preamplifier keeps the latch off P, and the comparator is off once done.
      - thd row; comparator bench kick_mv
-     - thd met (-51.7 dB at worst, fast); kick_mv 0.0004 mV at tt (comparator bench on commit a88f962,
+     - thd met (-51.2 dB at worst, fast); kick_mv 0.0004 mV at tt (comparator bench on commit a88f962,
        block unchanged)
    * - 9
      - A current ratio of 7 with k0 = 1.75 gives a span under 1.353.
@@ -94,7 +96,7 @@ except where a row names another run.
      - breaks supply_current
      - Calibrated k of at most 8 at typical, every branch counted.
      - supply_current row with the found code printed
-     - met: 30.9 uA at tt
+     - met: 29.1 uA at tt
    * - 12
      - Ramp, release, synchroniser and 174 cycles can reach 1.98 ms.
      - risk to calibration_time
@@ -109,7 +111,7 @@ except where a row names another run.
      - Clamps on Z and P are required (the alternative is dropped), and the startup bench's overload
        is a rail-to-rail 100 kHz burst that ends with the input at its peak.
      - startup and startup_mismatch rows
-     - met: overload settles in 21.5 us at worst
+     - met: overload settles in 28.7 us at worst
    * - 14
      - A search that runs while trim_load is high judges the external code, stores the largest
        capacitance and fine code 0, and reports done; at typical f0 then falls to about 67 kHz.
@@ -128,8 +130,7 @@ except where a row names another run.
        flips one vote in eight, and logic that decides on the last vote alone gave 26 failures in it
        (the logic bench of commit 4afe0e9 on a patched copy). The planted fault search_majority_high,
        which asks 10 votes of 16, fails its directed votes.
-     - met: 99.68 to 100.28 kHz over 20 samples (sign-off run of commit b913376); 99.68 to 100.21 kHz
-       over 220 searches at each corner, none outside 97 to 103 (design notes, model records)
+     - met: 99.73 to 100.14 kHz over 20 samples; MODELRECORD
    * - 16
      - With a current ratio of 9 and k scaled by x0.76 at fast, the fine window of k = 3.5 to 5 becomes
        2.85 to 3.8, where one fine step is 1.15 to 1.9 % of f0, and a search a step off sums to 3.7 %
@@ -140,7 +141,7 @@ except where a row names another run.
        capacitance step 8.3 % (12 base units, 1 to 4 trim units), the reference fine code at k near 5.
      - search prints the code, k and the fine step at every corner; vdta prints k at codes 0 and 63
      - met: k at code 0 is 1.73, 1.70 and 1.75 at tt, slow and fast (1.72, 1.68 and 1.75 on the
-       drawn core); the search ends at k 4.68, 4.27 and 4.71 with fine steps of 0.23, 0.28 and 0.22 %
+       drawn core); the search ends at k 4.20, 3.92 and 4.16 with fine steps of 0.28, 0.33 and 0.27 %
    * - 17
      - The third-order term lowers gm' at the tone's level, and at lower k it pulls the search's
        result past its share of the budget.
@@ -166,9 +167,9 @@ except where a row names another run.
      - k held over corners (case 16), a 120/0.75 lvt pair for VGS of about 0.44 V at slow, and the stack
        checked at code 63.
      - thd row at slow; search.tail_min_v at the found code; vdta.tail_min_code63_v at code 63
-     - thd -56.1 dB at slow with the extracted core; the node is at 0.207 V at the found code there,
+     - thd -56.0 dB at slow with the extracted core; the node is at 0.221 V at the found code there,
        and at code 63 (schematic replica, vdta bench) at 0.138 V with the tail 81 mV beyond
-       saturation, under the plan's 0.15 V (design notes)
+       saturation, under the design target of 0.15 V (design notes)
    * - 20
      - At slow the first switch to the 50 kHz mode takes the second half's bottom plates from about
        0.80 V to vss, a step of about -0.39 V on Z and P; with twice the capacitance at the same

@@ -105,67 +105,80 @@ Verilator model built by `make cosim`.
 ## Results
 
 From the runs of `signoff run signoff/sokel_tune.toml` and `signoff run signoff/vdta_core.toml` made
-by `.ci/run` on a clean clone of commit b913376 on 2026-12-25. The core (vdta_core) is simulated from
-its drawn layout, extracted with capacitance only, in every bench that holds the whole filter (search,
-bandpass, tuning, startup). gm_bias, the dac, the C1 bank, the buffer and the comparator are simulated
-from their schematics, and so are the ota replicas of the vdta and bandpass benches that measure gm'
-alone. The search figures are those of the search bench (power-up, search, then .ac and .noise at the
-found code in the same ngspice run); mismatch rows are over 10 fixed-seed samples at tt.
+by `.ci/run` on a clean clone of commit CIREF on 2026-12-25, which took CITIME on 8 cores. The core
+(vdta_core) is simulated from its drawn layout, extracted with capacitance only, in every bench that
+holds the whole filter (search, bandpass, tuning, startup, and the transistor filter of the model
+bench). gm_bias, the dac, the C1 bank, the buffer and the comparator are simulated from their
+schematics, and so are the ota replicas of the vdta and bandpass benches that measure gm' alone. The
+search figures are those of the search bench: power-up and search, then distortion, .ac and .noise at
+the found code in the same ngspice run. Mismatch rows are over 10 fixed-seed samples at tt (20 on the
+model).
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| f0_calibrated (kHz) | 97 to 103 | 100.03 | 99.95 | 100.08 | extracted core | met |
-| f0_calibrated_mismatch (kHz) | 97 to 103 | 99.74 to 100.31 | | | extracted core | met |
-| f0_calibrated_tight (kHz, stretch) | 98.5 to 101.5 | 100.03 | 99.95 | 100.08 | extracted core | met |
-| f0_uncalibrated (kHz, no limit) | | 94.70 | 77.75 | 118.20 | extracted core | measured |
-| found code: ctrim, ftrim (k = gm*RA there) | | 3, 45 (4.68) | 0, 38 (4.27) | 7, 47 (4.71) | extracted core | |
-| q | 1.6 to 2.4 | 1.981 | 1.988 | 1.929 | extracted core | met |
-| thd (dB) | at most -40 | -55.2 | -56.1 | -51.7 | extracted core | met |
-| noise (uVrms, 10 kHz to 1 MHz) | at most 100 | 91.21 | | | extracted core | met |
-| supply_current (uA) | at most 40 | 30.9 | | | extracted core | met |
+| f0_calibrated (kHz) | 97 to 103 | 100.08 | 100.03 | 100.22 | extracted core | met |
+| f0_calibrated_mismatch (kHz) | 97 to 103 | 99.70 to 100.23 | | | extracted core | met |
+| f0_calibrated_tight (kHz, stretch) | 98.5 to 101.5 | 100.08 | 100.03 | 100.22 | extracted core | met |
+| f0_uncalibrated (kHz, no limit) | | 96.49 | 79.07 | 120.71 | extracted core | measured |
+| found code[8:0]: ctrim, ftrim (k = gm*RA there) | | 230: 3, 38 (4.20) | 33: 0, 33 (3.92) | 487: 7, 39 (4.16) | extracted core | |
+| q | 1.6 to 2.4 | 2.031 | 2.032 | 1.979 | extracted core | met |
+| thd (dB) | at most -40 | -55.0 | -56.0 | -51.2 | extracted core | met |
+| noise (uVrms, 10 kHz to 1 MHz) | at most 100 | 91.84 | | | extracted core | met |
+| supply_current (uA, after done) | at most 40 | 29.1 | | | extracted core | met |
+| supply current while searching (uA, no limit) | | 42.3 | 36.3 | 49.1 | extracted core | measured |
 | calibration_time (ms) | at most 2 | 1.760 | 1.760 | 1.760 | extracted core | met |
-| main_f0_typical (kHz, fixed mid code) | 90 to 110 | 96.36 | | | extracted core | met |
+| main_f0_typical (kHz, fixed mid code) | 90 to 110 | 98.17 | | | extracted core | met |
 | main_gain (dB, fixed mid code) | -1 to 1 | 0.09 | 0.07 | -0.15 | extracted core | met |
 | gm_ra (smallest over every code) | at least 1.6 | 1.73 | 1.70 | 1.75 | schematic replicas | met |
-| gm_ra of the drawn core on its own (signoff/vdta_core.toml) | at least 1.6 | 1.72 | 1.68 | 1.75 | extracted core | met |
+| gm_ra of the drawn core on its own (signoff/vdta_core.toml, all 64 fine codes) | at least 1.6 | 1.72 | 1.68 | 1.75 | extracted core | met |
 | dac_monotonic (smallest step, LSB) | at least 0.1 | 0.999 | 0.999 | 1.000 | schematic | met |
 | tuning_span | at least 1.353 | 1.363 | | | extracted core | met |
-| stability (largest Q over the extreme codes) | at most 3 | 2.10 | 2.09 | 2.02 | extracted core | met |
-| startup (us) | at most 100 | 36.8 | 73.1 | 28.1 | extracted core | met |
-| startup_mismatch (us) | at most 100 | 36.0 to 46.8 | | | extracted core | met |
+| stability (largest Q over the extreme codes, left-half-plane poles) | at most 3 | 2.14 | 2.13 | 2.07 | extracted core | met |
+| startup (us) | at most 100 | 36.3 | 72.0 | 27.7 | extracted core | met |
+| startup_mismatch (us) | at most 100 | 36.3 to 46.2 | | | extracted core | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | RTL | met |
-| model_f0 (model against transistors at the fixed mid code, %) | at most 1.5 | 0.15 | | | model | met |
-| f0_calibrated_model (kHz, 20 samples with comparator noise) | 97 to 103 | 99.68 to 100.28 | | | model | met |
-| search on the model, one run a corner (kHz) | | 100.01 | 99.88 | 99.98 | model | measured |
-| dynamic_range (dB, stretch) | at least 60 | 73.1 | 71.2 | 74.6 | model | met, an upper bound (see below) |
+| model_f0 (model against transistors at the fixed mid code, %) | at most 1.5 | 0.16 | | | model | met |
+| f0_calibrated_model (kHz, 20 samples with comparator noise) | 97 to 103 | 99.73 to 100.14 | | | model | met |
+| model_search (kHz, the project's row: the search on the model, one run a corner) | 97 to 103 | 99.87 | 100.04 | 99.94 | model | met |
+| dynamic_range (dB, stretch) | at least 60 | 71.5 | 69.8 | 72.6 | model | met, an upper bound (see below) |
 | flow_setup_slack, flow_hold_slack (ns, slow and fast libraries, 5 % derate) | at least 0 | 97.1, 0.145 | | | routed logic | met |
 | flow_violations (routing, antenna, KLayout markers) | 0 | 0 | | | routed logic | met |
+| rows of the 50 kHz mode | | | | | | pending, not built yet |
 
-Both runs end SIGNOFF PASS. In the sokel_tune run every row is met and the four planted faults were
-caught: gm2p's output on P in the schematic and the drawn core alike (aimed at main_f0_typical), the
-comparator's inputs swapped in its schematic (aimed at f0_calibrated_model, whose search on the model
-then runs to a code end), and in the logic swapped vote sense and a decision on the last vote alone
-(both aimed at logic_bench). The vdta_core run passed DRC, LVS, extraction, its gm_ra row at every
-corner, and the layout fault (the pair devices' p-well taps on vss, caught by LVS). The whole CI run
-took 44 minutes, of which the sokel_tune rows took 27 and its faults 13, over the 30 minutes that the
-specification aims at.
+Both runs end SIGNOFF RESULTLINE. In the sokel_tune run every row of the 100 kHz mode is met, and the
+rows of the 50 kHz mode fail as listed in `signoff/pending` (the mode is not built yet); the stretch
+row f0_calibrated_50k_tight is printed as not measured. The four planted faults were caught: gm2p's
+output on P in the schematic and the drawn core alike (aimed at main_f0_typical), the comparator's
+inputs swapped in its schematic (aimed at model_search, whose search on the model then runs to a code
+end), and in the logic swapped vote sense and a majority that needs 10 votes where 9 are meant (both
+aimed at logic_bench). model_search is a row of the project's own, beside the locked ones: the search
+on the model in each corner's nominal run, three model runs where the sampled row f0_calibrated_model
+would rerun sixty under the fault. The vdta_core run passed DRC, LVS, extraction, its gm_ra row at
+every corner over all 64 fine codes, and the layout fault (the pair devices' p-well taps on vss,
+caught by LVS).
+
+CI timing of the same run, by stage: STAGETIMES. The search bench is the longest: 13 runs in two
+waves of 8.7 minutes. One search run takes 7.1 minutes at tt on one idle core, against 9.0 minutes
+before (0.79 of the time, 0.97 of the accepted time points). A cut to 0.6 of both could not be reached
+without moving the codes that the search finds (design notes, Simulation cost).
 
 Block figures of the same run:
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| k at fine code 0 and 63, schematic replica (device gm times RA) | 1.73, 5.94 | 1.70, 5.82 | 1.75, 5.97 |
-| k at fine code 0 and 63, drawn core, gm1 (node voltages) | 1.72, 5.91 | 1.68, 5.78 | 1.75, 5.96 |
-| noise factor per output, gm and gR half | 3.27, 3.23 | 3.25, 3.20 | 3.30, 3.26 |
-| output resistance of one ota (Mohm) | 5.84 | 6.65 | 4.85 |
-| lag of the ota's output current at 100 kHz (degree) | 0.43 | 0.44 | 0.42 |
-| one fine step at the found code (%) | 0.23 | 0.28 | 0.22 |
-| common node, lowest on a 100 mV tone: found code (extracted), code 63 (replica) (V) | 0.304, 0.246 | 0.207, 0.138 | 0.421, 0.356 |
-| gm_bias output current within 5 % of its final value after the supply ramp starts (us) | 15.8 | 17.9 | 13.8 |
+| Figure | tt | slow | fast | Source |
+|---|---|---|---|---|
+| k at fine code 0 and 63 (device gm times RA) | 1.73, 5.94 | 1.70, 5.82 | 1.75, 5.97 | vdta bench, schematic replica |
+| k at fine code 0 and 63, gm1 (node voltages) | 1.72, 5.91 | 1.68, 5.78 | 1.75, 5.96 | core bench, extracted core |
+| noise factor per output, gm and gR half | 3.27, 3.23 | 3.25, 3.20 | 3.30, 3.26 | vdta bench, schematic replica |
+| output resistance of one ota (Mohm) | 5.84 | 6.65 | 4.85 | vdta bench, schematic replica |
+| lag of the ota's output current at 100 kHz (degree) | 0.43 | 0.44 | 0.42 | vdta bench, schematic replica |
+| one fine step at the found code (%) | 0.28 | 0.33 | 0.27 | search bench, extracted core |
+| common node, lowest on the tone at the found code (V) | 0.326 | 0.221 | 0.450 | search bench, extracted core |
+| common node, lowest on a 100 mV tone at code 63 (V) | 0.246 | 0.138 | 0.356 | vdta bench, schematic replica |
+| gm_bias output current within 5 % of its final value after the supply ramp starts (us) | 15.8 | 17.9 | 13.8 | startup bench, extracted core |
 
-The plan's 0.15 V for the common node at code 63 at slow is missed (0.138 V); the tail keeps 81 mV
-beyond its saturation voltage there. The noise shares at tt are degeneration 45 %, mirror resistors
-28 %, pair 20 %, mirror devices 8 %, tail 0.02 % and bias with dac 0.2 %.
+The design target of 0.15 V for the common node at code 63 at slow is missed (0.138 V); the tail keeps
+81 mV beyond its saturation voltage there (design notes). The noise shares at tt are degeneration 45 %, mirror resistors 28 %,
+pair 20 %, mirror devices 8 %, tail 0.02 % and bias with dac 0.2 % (vdta bench, schematic replica).
 
 ### Drawn core
 
@@ -188,7 +201,7 @@ to bottom plate beside the device, which silicon does not have: the field of tha
 plate, which is on its own net. The kit's MIM model is not an area term alone. The combined models that
 signoff simulates widen each side of the plate by 0.15 um at typical (14.3 fF on a 23.75 um unit), and
 the older models carry a perimeter term (cpmimc, 0.19 fF/um at typical). With the strap a lone unit
-extracts with 4.2 fF beside the device (`signoff extract layout/mim_unit.toml mim_unit`), the strap's own
+extracts with 4.2 fF beside the device (`make mim-unit`), the strap's own
 overlap through the plate, which is still an artefact and is left as a known error of the extraction,
 about 80 fF on Z for the 19 units. The extraction puts 457 fF on Z (1,323 fF before the strap), 359 fF
 on P and 176 fF on itune. The design notes give the runs.
@@ -253,6 +266,7 @@ Each command works on a fresh clone; the Makefile builds what it needs first.
     make layout          # draws the core into build/gds/vdta_core.gds and doc/vdta_core_layout.png
     make model           # compiles the Verilog-A model with OpenVAF into build/model
     make flow            # the search logic through the stock OpenROAD flow (sky130hd) into build/flow
+    make mim-unit        # one C0 unit drawn as the bank draws it, extracted on its own
     make plots           # the datasheet's plots, from the last sign-off run or from runs of their own
     make amplitude-gap   # the search at 100 and 200 mV peak-to-peak at tt and fast (outside CI)
     make conditions      # the search at tt with the tone 1 degree off the clock and iref at 0.8 and 1.2 uA
