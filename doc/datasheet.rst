@@ -117,7 +117,11 @@ Each is the condition that the search bench runs under, with the figure or run t
        (search bench at tt on commit 7f1faa9).
    * - Phase of the tone against clk
      - rising zero crossing at the rising clk edge within 1 degree (28 ns)
-     - PHASE_FIGURES
+     - With the tone's crossing 1 degree ahead of the clock edge the search found (3, 36) at 99.49 kHz,
+       and 1 degree behind it (3, 39) at 100.36 kHz, against (3, 38) at 100.08 kHz in phase. The
+       resonator's phase moves by 2Q radians for each unit of relative frequency, so each degree of
+       phase error moves the calibrated f0 by about 0.44 %, within a fine step or two
+       (``make conditions`` at tt on commit 75463d5).
    * - Clock duty cycle
      - 50 +- 0.5 %
      - Each vote is a difference of P at the two edges; a duty error of 0.5 % moves the falling edge
@@ -131,7 +135,11 @@ Each is the condition that the search bench runs under, with the figure or run t
        -40.6 dB at the edge of its limit, 20 uA (search bench at tt on commit 7f1faa9).
    * - iref
      - 1 uA +- 20 %, sourced into iref
-     - IREF_FIGURES
+     - f0 follows gm_bias, whose current is set by its resistor and not by iref; iref sets the
+       start-up, the buffer's and the comparator's bias. At 0.8 and 1.2 uA the search found the same
+       code, (3, 38), at 100.07 and 100.08 kHz, with output noise of 94.7 and 89.6 uVrms, THD of
+       -53.6 and -55.9 dB and supply currents of 27.9 and 30.3 uA after done (``make conditions`` at
+       tt on commit 75463d5).
    * - Source impedance of vcm
      - 2 kohm or less
      - every whole-filter bench feeds vcm through 2 kohm
@@ -423,6 +431,6 @@ Limits of what was verified
 - Antenna rules, density and LEF are not checked on the core. The routed logic's Magic DRC and LVS
   were not run; the flow's fast corner uses the kit's 1.95 V library for the 1.98 V corner.
 - The crossings (ff at 70 C and 1.62 V, ss with low passives, ff with high passives, sf and fs for the
-  comparator) were run once outside CI on commit CROSSREF, with the drawn core extracted.
+  comparator) were run once outside CI on commit 75463d5, with the drawn core extracted.
 - The conditions of use above rest on one run each at tt (``make conditions``), and on the two runs
   with a second tone and with a slow supply ramp named there, which are not repeated.

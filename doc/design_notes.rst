@@ -236,19 +236,25 @@ Distortion missing from the model
    -54.9 dB on transistors at the fixed code and the buffer bench -54.1 dB for the buffer alone. The
    buffer's distortion is not in the model, which ends at P, and the third-order term is fitted over
    +-0.1 V while the model reaches 1 % only at 0.92 to 1.46 Vpp. dr_db (71.2 to 74.6 dB) is therefore
-   an upper bound. This stays open.
+   an upper bound. This stays open. With the strapped MIM units the model gives -63.6 dB at tt at its
+   found code (``make model-thd``, commit 32cd0fb) and dr_db is 69.8 to 72.6 dB (CI sign-off run of
+   commit CIREF).
 
 Records
    ``make model-thd`` runs the bench once at each corner with more tone levels. Distortion of the
-   model at P at its found code, in dB:
+   model at P at its found code, in dB, on a fresh clone of commit 32cd0fb (drawn core with the
+   strapped MIM units; the found codes are 229, 33 and 486 at tt, slow and fast):
 
    ======== ====== ====== ====== ====== ====== ====== ======
    Corner   10 mV  20 mV  50 mV  100 mV 200 mV 300 mV 400 mV
    ======== ====== ====== ====== ====== ====== ====== ======
-   tt       -118.6 -106.6 -90.7  -78.6  -66.7  -59.7  -54.9
-   slow     -114.1 -102.0 -86.1  -74.1  -62.2  -55.4  -50.7
-   fast     -122.0 -110.0 -94.1  -82.0  -70.0  -63.1  -58.2
+   tt       -115.5 -103.5 -87.6  -75.6  -63.6  -56.8  -52.0
+   slow     -111.8 -99.8  -83.9  -71.9  -60.0  -53.2  -48.6
+   fast     -118.6 -106.5 -90.6  -78.6  -66.6  -59.7  -54.9
    ======== ====== ====== ====== ====== ====== ====== ======
+
+   Before the strap (commit bf6ef38) tt read -66.7 dB at 200 mV: the search now ends at lower k (4.20
+   against 4.68 at tt), where the degenerated pair's third-order term is larger.
 
    ``make model-search`` runs the bench at each corner on its nominal run and 10 mismatch samples,
    each searched with 20 comparator noise seeds, 220 searches a corner:
@@ -379,8 +385,10 @@ Amplitude gap (design review, case 17)
    tone against the small-signal result is two fine steps, 0.61 %, above the budget of 0.5 % for the
    amplitude gap. Fix: gR in two halves, one half's input held at vcm while en is high. The search then
    lands at 100.01 kHz at tt, 100.06 at slow and 100.18 at fast (commit d609b3f, one run each). On
-   the final design ``make amplitude-gap`` (commit a167f7d) gives ftrim 30 and 31 at tt for 100 and
-   200 mV, one step or 0.36 %, and ftrim 33 for both at fast; the README's Results hold the table.
+   the schematic core ``make amplitude-gap`` (commit a167f7d) gave ftrim 30 and 31 at tt for 100 and
+   200 mV, one step or 0.36 %, and ftrim 33 for both at fast. On the drawn core with the strapped MIM
+   units (commit 75463d5) it gives ftrim 37 and 38 at tt (0.29 %) and 38 and 39 at fast (0.28 %); the
+   README's Results hold the table.
 
 Centring within half a fine step
    The fine search keeps the largest code whose f0 is judged below the clock, which leaves the result

@@ -51,17 +51,18 @@ Two commands cover normal use. Both start from a fresh clone with nothing built.
 
 | Command | What it runs | One idle core | 8 cores |
 |---|---|---|---|
-| `make calibrate` | the search from power-up at tt on the whole filter, then .ac, .noise and distortion at the found code | CALTIME | the same, one run |
+| `make calibrate` | the search from power-up at tt on the whole filter, then .ac, .noise and distortion at the found code | 7.5 minutes (the run itself 7.1) | the same, one run |
 | `make test` | pytest, the d_cosim smoke run, the layout and the model, then `signoff run` of both configurations | TESTONE | TESTEIGHT |
 
 `make calibrate` ends with a line of figures and the rows that they meet, for example:
 
-    search tt: f0_khz=100.0254, ..., code=237, ctrim=3, ftrim=45, k_found=4.6761, fine_window=1, ...
-    row f0_calibrated, met on the schematic: 100.0254 kHz (at least 97, at most 103) at tt
+    search tt: f0_khz=100.08, f0_uncal_khz=96.49, q=2.0306, ..., code=230, ctrim=3, ftrim=38, k_found=4.1959, fine_window=1, ...
+    row f0_calibrated, met on the schematic: 100.075 kHz (at least 97, at most 103) at tt
 
 code is the applied code[8:0] = 64*ctrim + ftrim, with ctrim in code[8:6] and ftrim in code[5:0].
-signoff sim says "on the schematic" whenever a run is not a sign-off; in this run the core (vdta_core)
-is simulated from its drawn and extracted layout and the other blocks from their schematics. The
+signoff says "on the schematic" for a row whose run holds any block simulated from its schematic. In
+this run the core (vdta_core) is simulated from its drawn and extracted layout, and the blocks that the
+last line lists (ota, cbank, gm_bias, dac, buffer, comparator) from their schematics. The
 records are in build/calibrate/spec/search/tt: the deck (search.sp), ngspice's log (search.log), the
 search (search_tran.txt: done, supply current, tuning current and the code lines from 16 periods
 before done), the distortion run at the found code (search_tone.txt: out, P, vcm, supply current), the
@@ -222,40 +223,51 @@ notes.
 
 ### Crossings
 
-`make crossings` ran each block's bench once on commit a167f7d, with the core still a schematic, at the crossings of
-crossings/sokel_tune.toml, 28 runs with none failed: ff at 70 C and 1.62 V with low passives, ss at
-70 C and 1.62 V with low passives, ff at 0 C and 1.98 V with high passives, and
-sf and fs at 1.8 V and 27 C for the comparator. The figures that come nearest a limit:
+`make crossings` ran each block's bench once on a fresh clone of commit 75463d5, with the drawn core
+extracted (strapped MIM units), at the crossings of crossings/sokel_tune.toml: 28 runs with none
+failed, in 21.5 minutes at 4 runs at a time. The crossings are ff at 70 C and 1.62 V with low
+passives, ss at 70 C and 1.62 V with low passives, ff at 0 C and 1.98 V with high passives, and sf and
+fs at 1.8 V and 27 C for the comparator. The figures that come nearest a limit:
 
 | Bench | ff, 70 C, 1.62 V | ss, 70 C, low passives | ff, 0 C, high passives |
 |---|---|---|---|
-| search: f0 (kHz), code, k | | 99.80, (7, 19), 2.88 | 100.03, (0, 45), 4.73 |
-| search: q, thd (dB) | | 2.02, -53.0 | 2.02, -54.8 |
-| bandpass: thd (dB), gain (dB) at the fixed code | -51.7, -0.31 | -53.0, -0.05 | -58.3, 0.05 |
+| search: f0 (kHz), code (ctrim, ftrim), k | | 99.98, (7, 23), 3.13 | 99.93, (0, 57), 5.55 |
+| search: q, thd (dB) | | 2.035, -53.6 | 2.015, -55.4 |
+| bandpass: thd (dB), gain (dB) at the fixed code | -51.6, -0.28 | -53.1, 0.02 | -59.5, 0.10 |
 | vdta: smallest k | 1.68 | 1.66 | 1.81 |
-| tuning: span, largest Q | 1.370, 2.05 | 1.363, 2.11 | 1.353, 2.11 |
-| startup (us) | 22.6 | 25.9 | 53.4 |
+| tuning: span, largest Q | 1.371, 2.06 | 1.367, 2.13 | 1.355, 2.15 |
+| startup (us) | 23.2 | 26.7 | 54.9 |
 | dac: smallest step (LSB) | 0.999 | 0.999 | 0.999 |
 | buffer: headroom (mV), thd (dB) | 417, -54.1 | 200, -56.7 | 503, -57.4 |
 | comparator: preamplifier bandwidth (MHz) | 34.0 | 33.9 | 22.4 |
 
 The comparator's preamplifier keeps 28.5 and 27.2 MHz at sf and fs with no wrong decision. At ss, 70 C
-with low passives the search ends at k = 2.88, under the plan's window of 3.1 to 5, where one fine step
-is 0.56 %. The tuning span at ff, 0 C with high passives is 1.3525, at the row's 1.353, which the
-specification gives at tt only. An earlier run of the same target, with 140 kohm mirror resistors,
-found the resonator latched at fine code 63 at ss, 70 C; the design notes give the cause and the fix.
+with low passives the search ends at ctrim 7 with k = 3.13, at the low edge of the fine window of 3.1
+to 5, where one fine step is 0.48 %. At ff, 0 C with high passives it ends at ctrim 0 and fine code
+57, k = 5.55, above the window, with six fine codes left (search.fine_window is 0 there); one step is
+0.17 %. Both capacitance ends are used at these crossings, so the trim has no spare step at either
+end. An earlier run of the same target, with 140 kohm mirror resistors, found the resonator latched
+at fine code 63 at ss, 70 C; the design notes give the cause and the fix.
 
 ### Amplitude gap
 
-`make amplitude-gap` ran the search on commit a167f7d (schematic core) at tones of 100 and 200 mV peak-to-peak (design
-review, case 17), one run each, with the half-swing select in place:
+`make amplitude-gap` ran the search on commit 75463d5 (drawn core with the strapped MIM units) at tones
+of 100 and 200 mV peak-to-peak (design review, case 17), one run each, with the half-swing select in
+place:
 
 | Corner | 100 mVpp: code, f0 | 200 mVpp: code, f0 | Gap |
 |---|---|---|---|
-| tt | (3, 30), 99.72 kHz | (3, 31), 100.08 kHz | one fine step, 0.36 % |
-| fast | (7, 33), 100.12 kHz | (7, 33), 100.12 kHz | none |
+| tt | (3, 37), 99.79 kHz | (3, 38), 100.08 kHz | one fine step, 0.29 % |
+| fast | (7, 38), 99.94 kHz | (7, 39), 100.22 kHz | one fine step, 0.28 % |
 
-The gap is under the plan's 0.5 % at both corners.
+The gap is under the design target of 0.5 % at both corners.
+
+### Conditions of use
+
+`make conditions` ran the search at tt on commit 75463d5 with the tone 1 degree ahead of and behind the
+clock, and with iref at 0.8 and 1.2 uA. A degree of phase moved the found f0 to 99.49 and 100.36 kHz
+(codes (3, 36) and (3, 39)), and iref left the code at (3, 38). The datasheet's Conditions of use give
+each condition under which calibration holds, with the run that sets it.
 
 ## Commands
 
