@@ -147,7 +147,7 @@ Each is the condition that the search bench runs under, with the figure or run t
 Electrical characteristics
 --------------------------
 
-The figures come from the sign-off run that ``.ci/run`` made on a clean clone of commit CIREF on
+The figures come from the sign-off run that ``.ci/run`` made on a clean clone of commit e99073d on
 2026-12-25 (``signoff run signoff/sokel_tune.toml`` and ``signoff run signoff/vdta_core.toml``).
 The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and capacitors high)
 and fast (ff, 1.98 V, 70 C, resistors and capacitors low). Minimum and maximum are taken over the

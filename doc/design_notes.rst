@@ -74,14 +74,14 @@ Plan's estimate against the runs
    The plan (section Simulation cost) put a run with a fiftieth-period step at 0.57 of the cost. The
    runs above give 0.56 of the points at that step, but with the fast corner's code moved, and 0.97 of
    the points and 0.79 of the time with the codes kept. The design keeps the codes, so the search bench
-   costs 0.79 of before, and the 13 transistor search runs take two waves of about 8.7 minutes in CI.
+   costs 0.79 of before, and the 13 transistor search runs take two waves of about 8.6 minutes in CI.
 
 Supply current while searching
    A plain mean of the record's points from 1.6 to 1.76 ms at tt gives 54.5 uA, because the points
    crowd into the clock edges, where the latch draws its current. Weighted by time over the same 16
    periods it is 43.8 uA (search record of the reference run at tt). The bench prints the weighted mean
    over the 16 periods before done as idd_searching_ua: 42.3 uA at tt with the strapped core (CI sign-off
-   run of commit CIREF).
+   run of commit e99073d).
 
 Drawn core
 ----------
@@ -238,7 +238,7 @@ Distortion missing from the model
    +-0.1 V while the model reaches 1 % only at 0.92 to 1.46 Vpp. dr_db (71.2 to 74.6 dB) is therefore
    an upper bound. This stays open. With the strapped MIM units the model gives -63.6 dB at tt at its
    found code (``make model-thd``, commit 32cd0fb) and dr_db is 69.8 to 72.6 dB (CI sign-off run of
-   commit CIREF).
+   commit e99073d).
 
 Records
    ``make model-thd`` runs the bench once at each corner with more tone levels. Distortion of the
@@ -257,15 +257,19 @@ Records
    against 4.68 at tt), where the degenerated pair's third-order term is larger.
 
    ``make model-search`` runs the bench at each corner on its nominal run and 10 mismatch samples,
-   each searched with 20 comparator noise seeds, 220 searches a corner:
+   each searched with 20 comparator noise seeds, 220 searches a corner. On a fresh clone of commit
+   32cd0fb (drawn core with the strapped MIM units, 14.4 minutes at 4 runs at a time):
 
    ======== ================ ========================== ================= ============ =======
    Corner   ctrim (count)    ftrim at each ctrim        f0 (kHz)          f0 sigma     outside
    ======== ================ ========================== ================= ============ =======
-   tt       2 (87), 3 (133)  26 to 28, 42 to 48         99.68 to 100.17   0.115 %      0
-   slow     0 (220)          36 to 44                   99.69 to 100.08   0.073 %      0
-   fast     6 (100), 7 (120) 30 to 32, 45 to 48         99.75 to 100.21   0.123 %      0
+   tt       3 (220)          35 to 43                   99.75 to 100.09   0.101 %      0
+   slow     0 (220)          31 to 38                   99.72 to 100.16   0.093 %      0
+   fast     7 (220)          36 to 43                   99.75 to 100.11   0.082 %      0
    ======== ================ ========================== ================= ============ =======
+
+   Before the strap (commit bf6ef38) tt split between ctrim 2 and 3 and fast between 6 and 7, with f0
+   from 99.68 to 100.21 kHz and sigma up to 0.123 %.
 
    The comparator's noise in these runs is the preamplifier's, from .noise, sampled twice a period
    (315 to 437 uV rms referred to the comparator's input, as the difference of the two samples). The

@@ -6,7 +6,7 @@ specification. Each finding below names a concrete failing case, its fix in the 
 row or test that now covers it. A second reading of the plan added three cases (13 to 15), the review
 of its second revision, the common-tail transconductor, added four (16 to 19), and the review of its
 third revision, the second centre frequency and the cost of simulation, added four more (20 to 23).
-The results are those of the CI sign-off run of commit CIREF, with the drawn core extracted, except
+The results are those of the CI sign-off run of commit e99073d, with the drawn core extracted, except
 where a row names another run.
 
 .. list-table::
@@ -130,7 +130,8 @@ where a row names another run.
        flips one vote in eight, and logic that decides on the last vote alone gave 26 failures in it
        (the logic bench of commit 4afe0e9 on a patched copy). The planted fault search_majority_high,
        which asks 10 votes of 16, fails its directed votes.
-     - met: 99.73 to 100.14 kHz over 20 samples; MODELRECORD
+     - met: 99.73 to 100.14 kHz over 20 samples; 99.72 to 100.16 kHz over 220 searches at each corner,
+       none outside 97 to 103 (design notes, model records, commit 32cd0fb)
    * - 16
      - With a current ratio of 9 and k scaled by x0.76 at fast, the fine window of k = 3.5 to 5 becomes
        2.85 to 3.8, where one fine step is 1.15 to 1.9 % of f0, and a search a step off sums to 3.7 %
@@ -197,7 +198,9 @@ where a row names another run.
        coarser than a fiftieth of the period, distortion in its own short run at the found code,
        faults aimed at short benches, every bench's limit at least 2.5 times its idle run.
      - .ci/run prints the time of each stage; search.search_points and search.tone_points
-     - RESULT22
+     - met: .ci/run on a clean clone of commit e99073d took 25.5 minutes on 8 idle cores, the search
+       runs two waves of 8.6 minutes; a search run costs 0.79 of its time and 0.97 of its points at the
+       same codes, because a fiftieth-period step moved the fast corner's code (design notes)
    * - 23
      - In the 100 kHz mode each floating unit of the second half adds its bottom plate's own
        capacitance in series, 12 to 21 fF, 0.22 to 0.40 pF a node, so f0 falls 1.2 to 2.2 %.

@@ -52,7 +52,7 @@ Two commands cover normal use. Both start from a fresh clone with nothing built.
 | Command | What it runs | One idle core | 8 cores |
 |---|---|---|---|
 | `make calibrate` | the search from power-up at tt on the whole filter, then .ac, .noise and distortion at the found code | 7.5 minutes (the run itself 7.1) | the same, one run |
-| `make test` | pytest, the d_cosim smoke run, the layout and the model, then `signoff run` of both configurations | TESTONE | TESTEIGHT |
+| `make test` | pytest, the d_cosim smoke run, the layout and the model, then `signoff run` of both configurations | about 2.5 hours, the sum of its runs (estimated, not run on one core) | 25.5 minutes |
 
 `make calibrate` ends with a line of figures and the rows that they meet, for example:
 
@@ -106,7 +106,7 @@ Verilator model built by `make cosim`.
 ## Results
 
 From the runs of `signoff run signoff/sokel_tune.toml` and `signoff run signoff/vdta_core.toml` made
-by `.ci/run` on a clean clone of commit CIREF on 2026-12-25, which took CITIME on 8 cores. The core
+by `.ci/run` on a clean clone of commit e99073d on 2026-12-25, which took 25.5 minutes (1,528 s) on 8 idle cores. The core
 (vdta_core) is simulated from its drawn layout, extracted with capacitance only, in every bench that
 holds the whole filter (search, bandpass, tuning, startup, and the transistor filter of the model
 bench). gm_bias, the dac, the C1 bank, the buffer and the comparator are simulated from their
@@ -146,7 +146,7 @@ model).
 | flow_violations (routing, antenna, KLayout markers) | 0 | 0 | | | routed logic | met |
 | rows of the 50 kHz mode | | | | | | pending, not built yet |
 
-Both runs end SIGNOFF RESULTLINE. In the sokel_tune run every row of the 100 kHz mode is met, and the
+The sokel_tune run ends SIGNOFF OPEN and the vdta_core run SIGNOFF PASS. In the sokel_tune run every row of the 100 kHz mode is met, and the
 rows of the 50 kHz mode fail as listed in `signoff/pending` (the mode is not built yet); the stretch
 row f0_calibrated_50k_tight is printed as not measured. The four planted faults were caught: gm2p's
 output on P in the schematic and the drawn core alike (aimed at main_f0_typical), the comparator's
@@ -158,8 +158,9 @@ would rerun sixty under the fault. The vdta_core run passed DRC, LVS, extraction
 every corner over all 64 fine codes, and the layout fault (the pair devices' p-well taps on vss,
 caught by LVS).
 
-CI timing of the same run, by stage: STAGETIMES. The search bench is the longest: 13 runs in two
-waves of 8.7 minutes. One search run takes 7.1 minutes at tt on one idle core, against 9.0 minutes
+CI timing of the same run, by stage: set-up 3 s, pytest and the d_cosim smoke run 23 s, layout and
+model 2 s, the sokel_tune run 1,411 s (its rows 1,281 s, its faults 128 s) and the vdta_core run 89 s.
+The search bench is the longest: 13 runs in two waves of 8.6 minutes. One search run takes 7.1 minutes at tt on one idle core, against 9.0 minutes
 before (0.79 of the time, 0.97 of the accepted time points). A cut to 0.6 of both could not be reached
 without moving the codes that the search finds (design notes, Simulation cost).
 
