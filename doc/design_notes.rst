@@ -83,6 +83,32 @@ Supply current while searching
    over the 16 periods before done as idd_searching_ua: 42.3 uA at tt with the strapped core (CI sign-off
    run of commit e99073d).
 
+Review repairs
+--------------
+
+Entries from a review of the built design. Runs are ``signoff sim`` at tt on the working tree between
+commits 4afe0e9 and 2064808 unless named.
+
+Bandpass bench passed main_gain with no resonance
+   With no peak inside the sweep the post script printed the largest point as gain_db, so main_gain
+   could pass at a corner where the filter did not resonate. The first repair made the script exit
+   with an error, and the CI run of commit c121493 then counted the gm2p fault as not caught: signoff
+   takes a bench that fails to run as no catch. Fix: with no peak inside the sweep the script prints
+   the edge where the largest point lies as f0_khz (10 kHz under the gm2p fault, outside
+   main_f0_typical's window) and no gain_db, so main_gain has no value and fails. The fault is caught
+   by value in the CI run of commit e99073d.
+
+Stability read from the magnitude alone
+   tuning.q_max took Q from the .ac magnitude, which shows a right-half-plane pole pair as a positive
+   Q. Fix: the tuning deck writes the real and imaginary parts, and the post script fails a code whose
+   phase turns the wrong way between the -3 dB points (the largest turn over the codes is -90.8
+   degrees at tt).
+
+Last-vote fault that could not fire
+   The planted logic fault compared a count that never reached its bound, as its own comment said, so
+   it tested nothing that a designer could get wrong. Fix: search_majority_high, a majority that needs
+   10 votes of 16 where 9 are meant, caught by the logic bench's directed 9 to 7 votes.
+
 Drawn core
 ----------
 

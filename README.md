@@ -287,6 +287,22 @@ Each command works on a fresh clone; the Makefile builds what it needs first.
     make model-thd       # model distortion against input level at each corner (outside CI)
     make model-search    # the search on the model over 220 noise and mismatch seeds a corner (outside CI)
 
+Each command was run once on a fresh clone with nothing built and an empty HOME, several at a time on
+8 cores, so the times of the longer ones include waiting for cores:
+
+| Command | Commit | Result | Time |
+|---|---|---|---|
+| make calibrate | 32cd0fb | code 230 (3, 38), 100.08 kHz, every row of the run met | 12.0 minutes |
+| make test (through .ci/run) | e99073d | sokel_tune SIGNOFF OPEN with the pending rows alone failing, vdta_core SIGNOFF PASS | 25.5 minutes on an idle machine |
+| make layout, make model, make mim-unit | c51d282 | the core, the model and one extracted unit (4.17 fF beside the device) | 1.1, 0.4 and 1.1 s |
+| make flow | 32cd0fb | build/flow with its reports | 2.3 minutes |
+| make plots | 32cd0fb | no sign-off run there, so the search and model benches ran at each corner, then the four plots | 12.3 minutes |
+| make amplitude-gap | 75463d5 | the four lines of the table under Amplitude gap | 14.3 minutes |
+| make conditions | 75463d5 | the four runs under Conditions of use | 15.0 minutes |
+| make crossings | 75463d5 | 28 runs, none failed | 21.5 minutes |
+| make model-thd | 32cd0fb | the table of the design notes' model records | 5.6 minutes |
+| make model-search | 32cd0fb | 220 searches a corner, none outside 97 to 103 kHz | 14.4 minutes |
+
 `make test` runs its stages in order (test-unit, test-build, test-sokel-tune, test-vdta-core) and prints
 the time of each; `.ci/run` installs the system packages first and prints its own total. A row or part
 not yet met is listed in `signoff/pending`, which `make test` prints. It holds the rows of the 50 kHz
