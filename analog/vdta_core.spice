@@ -6,9 +6,9 @@
 xbias itune vss tail_bias $ tail gate voltage for every ota
 
 * transconductors
-xgm1 vdd vss p z z itune ota
-xgm2p vdd vss z vcm z itune ota
-xgm2n vdd vss vcm z p itune ota
+xgm1 vdd vss p z z itune ota $ (p - z) into z
+xgm2p vdd vss z vcm z itune ota $ (z - vcm) into z, the inductor's second stage
+xgm2n vdd vss vcm z p itune ota $ (vcm - z) into p
 
 * gr in two halves
 * while en is high one half sees vcm, which halves the tone at p and z during the search and so
