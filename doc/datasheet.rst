@@ -114,7 +114,7 @@ Each is the condition that the search bench runs under, with the figure or run t
        vote to vote, splits the 16 votes near 8 to 8, and a tie reads as "not above". A search with
        50 kHz and 200 kHz tones of the same level beside the 100 kHz tone landed at 104.9 kHz, and so
        did one with the 50 kHz tone alone beside it; the 200 kHz tone alone left the code unchanged
-       (search bench at tt on commit 7f1faa9).
+       (a review's runs of the search bench at tt on commit 7f1faa9, not repeated on the strapped core).
    * - Phase of the tone against clk
      - rising zero crossing at the rising clk edge within 1 degree (28 ns)
      - With the tone's crossing 1 degree ahead of the clock edge the search found (3, 36) at 99.49 kHz,
@@ -124,15 +124,16 @@ Each is the condition that the search bench runs under, with the figure or run t
        (``make conditions`` at tt on commit 75463d5).
    * - Clock duty cycle
      - 50 +- 0.5 %
-     - Each vote is a difference of P at the two edges; a duty error of 0.5 % moves the falling edge
-       by 1.8 degrees and f0 by about 0.4 %.
+     - Each vote is a difference of P at the two edges. A duty error of 0.5 % moves the falling edge
+       by 1.8 degrees, and by the phase slope above f0 by about 0.4 % (calculated, not run).
    * - Supply and bias before rst_n is released
      - vdd within 1.62 to 1.98 V for at least 27.5 us
      - The benches ramp the supply in 20 us and release rst_n 27.5 us after the ramp ends. gm_bias's
        output is within 5 % of its final value 15.8, 17.9 and 13.8 us after the ramp starts at tt, slow
        and fast (startup bench). A release 50 us after the start of a 1 ms ramp decided the capacitance
        before the circuit was up, and the fine code made up for it: code (0, 5), 100.4 kHz, THD
-       -40.6 dB at the edge of its limit, 20 uA (search bench at tt on commit 7f1faa9).
+       -40.6 dB at the edge of its limit, 20 uA (a review's run of the search bench at tt on commit
+       7f1faa9, not repeated on the strapped core).
    * - iref
      - 1 uA +- 20 %, sourced into iref
      - f0 follows gm_bias, whose current is set by its resistor and not by iref; iref sets the
