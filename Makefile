@@ -35,6 +35,7 @@ AMPLITUDE_CORNERS := tt fast
 AMPLITUDE_LEVELS_MVPP := 100 200
 AMPLITUDE_JOBS ?= 4
 CONDITIONS_DIR := $(BUILD)/conditions
+CONDITIONS_JOBS ?= 4
 CONDITIONS_BENCHES := search_phase_lead search_phase_lag search_iref_low search_iref_high
 CROSSINGS_JOBS ?= 4
 empty :=
@@ -152,7 +153,7 @@ amplitude-gap: venv cosim layout
 conditions: venv cosim layout
 	@mkdir -p $(dir $(CONDITIONS_DIR))
 	@echo "conditions: $(CONDITIONS_BENCHES) at tt, each about $(CALIBRATE_MINUTES) minutes on one core, log in $(CONDITIONS_DIR).log"
-	@signoff sim conditions/sokel_tune.toml $(CONDITIONS_BENCHES) --corner tt --samples 0 -j $(AMPLITUDE_JOBS) \
+	@signoff sim conditions/sokel_tune.toml $(CONDITIONS_BENCHES) --corner tt --samples 0 -j $(CONDITIONS_JOBS) \
 		--out $(CONDITIONS_DIR) > $(CONDITIONS_DIR).log 2>&1 \
 		|| echo "conditions: signoff sim exited $$?, see $(CONDITIONS_DIR).log"
 	@missing=0; \

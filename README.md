@@ -312,7 +312,7 @@ comparator.
 The Makefile builds its own Python environment in build/venv with numpy, scipy and pytest, and puts it
 first on the PATH of every command it runs. Commands run by hand, such as `signoff sim`, need
 build/venv/bin first on PATH too. The runs outside CI take their cores from AMPLITUDE_JOBS,
-CROSSINGS_JOBS, MODEL_JOBS and PLOTS_JOBS (4 each).
+CONDITIONS_JOBS, CROSSINGS_JOBS, MODEL_JOBS and PLOTS_JOBS (4 each).
 
 ## Documents
 
