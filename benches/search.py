@@ -1,4 +1,4 @@
-"""Search bench: power-up, calibration through the logic, then .ac and .noise at the found code."""
+"""Search bench: power-up, calibration through the logic, then distortion, .ac and .noise at the found code."""
 
 import argparse
 import os
