@@ -51,7 +51,7 @@ Two commands cover normal use. Both start from a fresh clone with nothing built.
 
 | Command | What it runs | One idle core | 8 cores |
 |---|---|---|---|
-| `make calibrate` | the search from power-up at tt on the whole filter, then .ac, .noise and distortion at the found code | 7.5 minutes (the run itself 7.1) | the same, one run |
+| `make calibrate` | the search from power-up at tt on the whole filter, then .ac, .noise and distortion at the found code | 8.2 minutes on a fresh clone, building included (the run itself 7.1) | the same, one run |
 | `make test` | pytest, the d_cosim smoke run, the layout and the model, then `signoff run` of both configurations | about 2.5 hours, the sum of its runs (estimated, not run on one core) | 25.5 minutes |
 
 `make calibrate` ends with a line of figures and the rows that they meet, for example:
@@ -292,7 +292,7 @@ Each command was run once on a fresh clone with nothing built and an empty HOME,
 
 | Command | Commit | Result | Time |
 |---|---|---|---|
-| make calibrate | 32cd0fb | code 230 (3, 38), 100.08 kHz, every row of the run met | 12.0 minutes |
+| make calibrate | 32cd0fb, 8edff6c | code 230 (3, 38), 100.08 kHz, every row of the run met | 12.0 minutes beside other runs, 8.2 alone |
 | make test (through .ci/run) | e99073d | sokel_tune SIGNOFF OPEN with the pending rows alone failing, vdta_core SIGNOFF PASS | 25.5 minutes on an idle machine |
 | make layout, make model, make mim-unit | c51d282 | the core, the model and one extracted unit (4.17 fF beside the device) | 1.1, 0.4 and 1.1 s |
 | make flow | 32cd0fb | build/flow with its reports | 2.3 minutes |
