@@ -1,15 +1,15 @@
 * sokel_tune: bandpass filter with tuning dac, output buffer and comparator
 .include vdta_core.spice
 
-.subckt sokel_tune vdd vss vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2
+.subckt sokel_tune vdd vss vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 m u0 u1 u2
 
 * tuning current and bias
 xgmb vdd vss iref igm gm_bias $ constant-gm reference
 xdac vdd vss iref igm ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 itune ibuf icmp dac $ tuning current, buffer and comparator bias
 
 * resonator
-xcore vdd vss vcm in p z itune ctrim0 ctrim1 ctrim2 en vdta_core $ active inductor and gR
-xc1 vss p ctrim0 ctrim1 ctrim2 cbank $ same bank and code as C0
+xcore vdd vss vcm in p z itune ctrim0 ctrim1 ctrim2 en m u0 u1 u2 vdta_core $ active inductor and gR
+xc1 vss p ctrim0 ctrim1 ctrim2 m u0 u1 u2 cbank $ same bank and code as C0
 
 * output buffer
 xbuf vdd vss p out ibuf buffer $ drives the 5 pF load

@@ -1,6 +1,6 @@
 * vdta_core: grounded active inductor, gR input and C0 bank
 .include tail_bias.spice
-.subckt vdta_core vdd vss vcm in p z itune ctrim0 ctrim1 ctrim2 en
+.subckt vdta_core vdd vss vcm in p z itune ctrim0 ctrim1 ctrim2 en m u0 u1 u2
 
 * tail bias
 xbias itune vss tail_bias $ tail gate voltage for every ota
@@ -34,7 +34,7 @@ xgqz vdd vss z vcm z itune ota scale=0.037 tail_widen=3 tail_l=9.5 $ a twenty-se
 xgqp vdd vss p vcm p itune ota scale=0.0263 tail_widen=4 tail_l=12.5 $ smallest ota the kit allows (mirror devices 0.42 um wide), about a thirty-eighth of gm' for gm2n, both gr halves and the clamps on p
 
 * c0 bank
-xc0 vss z ctrim0 ctrim1 ctrim2 cbank $ same bank and code as C1
+xc0 vss z ctrim0 ctrim1 ctrim2 m u0 u1 u2 cbank $ same bank and code as C1
 
 * anti-latch clamps
 xkz1 vcm vcm z z sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, so its leakage at the signal peak stays far below gm', own well tied to its source

@@ -31,7 +31,7 @@ rctrim0 high ctrim0 1k
 rctrim1 high ctrim1 1k
 rctrim2 ctrim2 0 1k
 
-xdut vdd 0 vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 sokel_tune
+xdut vdd 0 vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 0 0 0 0 sokel_tune
 cload out 0 5p
 
 * replicas at the same code for the formulas
@@ -48,7 +48,7 @@ vgout gout vcm 0
 xgra vdd 0 gin vcm rout itr ota scale=0.25
 xgrb vdd 0 gin vcm rout itr ota scale=0.25
 vrout rout vcm 0
-xcap 0 ctop ctrim0 ctrim1 ctrim2 cbank
+xcap 0 ctop ctrim0 ctrim1 ctrim2 0 0 0 0 cbank
 vcap ctop vcm dc 0 ac 1
 
 .control

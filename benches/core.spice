@@ -25,7 +25,7 @@ vibuf ibuf 0 {vdd-1.2}
 vicmp icmp 0 {vdd-1.2}
 
 * core with z and p held at mid-rail, in on vcm, trim 0, full swing
-xcore vdd 0 vcm in p z itune 0 0 0 0 vdta_core
+xcore vdd 0 vcm in p z itune 0 0 0 0 0 0 0 0 vdta_core
 vin in vcm dc 0
 vz z 0 dc {vdd/2} ac 0
 vp p 0 dc {vdd/2} ac 0

@@ -65,7 +65,7 @@ vs_ctrim2 s_ctrim2 0 {vdd*bit_ctrim2}
 rs_ctrim2 s_ctrim2 ctrim2 {1e12 - (1e12 - 1k)*from_sources}
 rs_en en 0 {1e12 - (1e12 - 1k)*from_sources}
 
-xdut vdd 0 vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 sokel_tune
+xdut vdd 0 vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 0 0 0 0 sokel_tune
 cout out 0 5p
 
 * newton's start for the operating points after the transient

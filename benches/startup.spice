@@ -34,7 +34,7 @@ rctrim0 high ctrim0 1k
 rctrim1 high ctrim1 1k
 rctrim2 ctrim2 0 1k
 
-xdut vdd 0 vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 sokel_tune
+xdut vdd 0 vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 0 0 0 0 sokel_tune
 cload out 0 5p
 
 .save v(xdut.z) v(xdut.p) v(vcm) v(in) @m.xdut.xgmb.xoc.msky130_fd_pr__nfet_01v8_lvt[id]

@@ -38,7 +38,7 @@ rctrim0 ctrim0s ctrim0 1k
 rctrim1 ctrim1s ctrim1 1k
 rctrim2 ctrim2s ctrim2 1k
 
-xdut vdd 0 vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 sokel_tune
+xdut vdd 0 vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 0 0 0 0 sokel_tune
 cload out 0 5p
 
 .control
