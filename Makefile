@@ -179,11 +179,11 @@ model-thd: venv cosim layout model
 	done
 	python3 -m model.record thd $(foreach corner,$(MODEL_CORNERS),$(MODEL_RECORD_DIR)/thd-$(corner))
 
-# searches on the model: mismatch samples, each searched with its own comparator noise seeds
+# searches on the model in both modes: mismatch samples, each searched with its own comparator noise seeds
 model-search: venv cosim layout model
 	mkdir -p $(MODEL_RECORD_DIR)
 	@for corner in $(MODEL_CORNERS); do \
-		echo "model searches at $$corner: $(MODEL_RECORD_DIR)/search-$$corner.log"; \
+		echo "model searches at 100 and 50 kHz at $$corner: $(MODEL_RECORD_DIR)/search-$$corner.log"; \
 		MODEL_SEARCH_SEEDS=$(MODEL_RECORD_SEEDS) signoff sim signoff/sokel_tune.toml model --corner $$corner \
 			--samples $(MODEL_RECORD_SAMPLES) -j $(MODEL_JOBS) --out $(MODEL_RECORD_DIR)/search-$$corner \
 			> $(MODEL_RECORD_DIR)/search-$$corner.log 2>&1 || true; \

@@ -1,3 +1,4 @@
+import collections
 import math
 import os
 import re
@@ -25,6 +26,18 @@ DR_LEVELS_VPP = (0.1, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.6)
 RECORD_LEVELS_VPP = (0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4)
 FINE_LINES = ["ftrim0", "ftrim1", "ftrim2", "ftrim3", "ftrim4", "ftrim5"]
 TRIM_LINES = ["ctrim0", "ctrim1", "ctrim2"]
+GROUP_LINES = ["u0", "u1", "u2"]
+MODE_LINES = ["m"] + GROUP_LINES
+SEARCH_VECTORS = " ".join(f"v({line})" for line in ["done"] + FINE_LINES + TRIM_LINES + MODE_LINES)
+
+# each mode: fsel, clock and the tag of its decks and figures
+Mode = collections.namedtuple("Mode", "select clock tag")
+MODES = (Mode(0, CLOCK_HZ, ""), Mode(1, 50e3, "_50k"))
+
+# search timing in clock periods: reset release, record length, maximum step
+RELEASE_PERIODS = 5
+RECORD_PERIODS = 190
+STEPS_PER_PERIOD = 100
 FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|aborted|timestep too small|no such (variable|command)|"
                      r"can't evaluate|unable to find|failed!", re.IGNORECASE | re.MULTILINE)
 
@@ -110,6 +123,16 @@ def code_sources(names):
 
 def alter_code(run, names, code):
     return [f"alter v{name} dc = {run.vdd * level}" for name, level in zip(names, bits(code, len(names)))]
+
+
+def mode_levels(mode, ctrim):
+    """m, then u0 to u2: the capacitance bits in the 50 kHz mode, zero in the 100 kHz mode."""
+    return [mode.select] + (bits(ctrim, len(TRIM_LINES)) if mode.select else [0] * len(TRIM_LINES))
+
+
+def mode_ties(mode, ctrim):
+    """m and u0 to u2 of a transistor deck at one capacitance code, tied to the rails as the logic sets them."""
+    return " ".join("vdd" if level else "0" for level in mode_levels(mode, ctrim))
 
 
 def supplies(run, mid_rail_resistance=None):
@@ -207,24 +230,27 @@ def read_otas(run, otas, figures):
 
 # node capacitances of the core and the loads on p
 
-def node_deck(run):
+def node_deck(run, mode):
+    # the trim groups of the second half follow the capacitance code in the 50 kHz mode, so they get sources there
     loads = [f"cw_top{index} pn 0 {value}" for index, value in enumerate(top_loads_on_p())]
+    mode_lines = "vdd " + " ".join(GROUP_LINES) if mode.select else mode_ties(mode, 0)
     lines = [
-        "node capacitances for the model",
+        f"node capacitances for the model, fsel {mode.select}",
         f".include {run.header}",
         f".include {run.netlist}",
         f".include {ROOT}/analog/tail_bias.spice",
         supplies(run),
         *code_sources(FINE_LINES),
         *code_sources(TRIM_LINES),
+        *(code_sources(GROUP_LINES) if mode.select else []),
         "xgmb vdd 0 iref igm gm_bias",
         "xdac vdd 0 iref igm ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 itune ibuf icmp dac",
-        "xcore vdd 0 vcm vcm pn zn itune ctrim0 ctrim1 ctrim2 en 0 0 0 0 vdta_core",
+        f"xcore vdd 0 vcm vcm pn zn itune ctrim0 ctrim1 ctrim2 en {mode_lines} vdta_core",
         "ven en 0 0",
         "vclk clk 0 0",
         "vzn zn vcm dc 0 ac 0",
         "vpn pn vcm dc 0 ac 0",
-        "xc1 0 pn ctrim0 ctrim1 ctrim2 0 0 0 0 cbank",
+        f"xc1 0 pn ctrim0 ctrim1 ctrim2 {mode_lines} cbank",
         "xbuf vdd 0 pn out ibuf buffer",
         "cout out 0 5p",
         "xcmp vdd 0 pn vcm clk en icmp dec comparator",
@@ -234,42 +260,53 @@ def node_deck(run):
     lines += alter_code(run, FINE_LINES, FIXED_FTRIM)
     for trim in TRIM_CODES:
         lines += alter_code(run, TRIM_LINES, trim)
+        if mode.select:
+            lines += alter_code(run, GROUP_LINES, trim)
         lines += [
-            "op",
             "alter vzn ac = 1",
             "alter vpn ac = 0",
-            "ac lin 1 100k 100k",
+            f"ac lin 1 {mode.clock:g} {mode.clock:g}",
             "let cz = imag(-i(vzn))/(2*pi*frequency)",
-            f'echo "cz_{trim} = $&cz"',
+            f'echo "cz{mode.tag}_{trim} = $&cz"',
             "alter vzn ac = 0",
             "alter vpn ac = 1",
-            "ac lin 1 100k 100k",
+            f"ac lin 1 {mode.clock:g} {mode.clock:g}",
             "let cp = imag(-i(vpn))/(2*pi*frequency)",
-            f'echo "cp_{trim} = $&cp"',
+            f'echo "cp{mode.tag}_{trim} = $&cp"',
         ]
 
     # buffer noise at the fixed code, p held
-    lines += alter_code(run, TRIM_LINES, FIXED_CTRIM)
-    lines += ["op", "option sparse", "noise v(out) vpn dec 20 10k 1meg", "setplot previous", "wrdata buffer_noise.txt onoise_spectrum",
-              ".endc", ".end"]
+    if mode.select == 0:
+        lines += alter_code(run, TRIM_LINES, FIXED_CTRIM)
+        lines += ["option sparse", "noise v(out) vpn dec 20 10k 1meg", "setplot previous",
+                  "wrdata buffer_noise.txt onoise_spectrum"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def read_nodes(run, figures):
+    """Node capacitances in both modes from the figures of both node decks, and the buffer's noise."""
     parameters = {}
     for node in ("z", "p"):
-        base, steps = fit.trim_steps(measure.need(figures, *(f"c{node}_{trim}" for trim in TRIM_CODES)))
+        first = measure.need(figures, *(f"c{node}_{trim}" for trim in TRIM_CODES))
+        second = measure.need(figures, *(f"c{node}_50k_{trim}" for trim in TRIM_CODES))
+        base, steps = fit.trim_steps(first)
+        added, groups = fit.second_half(first, second)
         parameters[f"c{node}"] = base
         parameters.update({f"c{node}{bit}": step for bit, step in enumerate(steps)})
+        parameters[f"c{node}m"] = added
+        parameters.update({f"c{node}u{bit}": group for bit, group in enumerate(groups)})
     frequency, (density,) = measure.read_columns(run.path("buffer_noise.txt"), 1)
     return parameters, measure.integrated_noise(frequency, density, 10e3, 1e6)
 
 
 # transistor filter at the fixed code
 
-def filter_deck(run):
+def filter_deck(run, mode):
+    # the mode lines are tied: sources on them moved f0 of the 100 kHz mode by 0.01 %, and u tied to the
+    # capacitance lines left the 50 kHz mode's operating point to gmin stepping, which took three times as long
     lines = [
-        "transistor filter at the fixed code",
+        f"transistor filter at the fixed code, fsel {mode.select}",
         f".include {run.header}",
         f".include {run.netlist}",
         f".include {ROOT}/analog/tail_bias.spice",
@@ -282,15 +319,14 @@ def filter_deck(run):
         "ven ens 0 0",
         "ren ens en 1k",
         *code_sources(FINE_LINES + TRIM_LINES),
-        "xdut vdd 0 vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 sokel_tune",
+        f"xdut vdd 0 vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 {mode_ties(mode, FIXED_CTRIM)} sokel_tune",
         "cload out 0 5p",
         f".nodeset v(xdut.p)={run.vdd / 2} v(xdut.z)={run.vdd / 2}",
         ".control",
         *alter_code(run, FINE_LINES, FIXED_FTRIM),
         *alter_code(run, TRIM_LINES, FIXED_CTRIM),
-        "op",
         "ac dec 200 10k 1meg",
-        "wrdata filter_ac.txt mag(v(out))",
+        f"wrdata filter{mode.tag}_ac.txt mag(v(out))",
         ".endc",
         ".end",
     ]
@@ -369,7 +405,7 @@ def read_comparator(run, figures):
         decisions.append(int(level > run.vdd / 2))
     sense, trip_mv = fit.trip_point(STAIRCASE_MV, decisions)
     frequency, (density,) = measure.read_columns(run.path("comparator_noise.txt"), 1)
-    sigma = fit.sampled_noise(frequency, density, gain, 0.5 / CLOCK_HZ)
+    sigma = {mode.tag: fit.sampled_noise(frequency, density, gain, 0.5 / mode.clock) for mode in MODES}
     return sense, gain, trip_mv * 1e-3, sigma
 
 
@@ -390,15 +426,16 @@ def model_head(run, title, parameters, seed=None):
         ".endc",
         model_card(run, parameters),
         f"vmid vcm 0 {run.vdd / 2}",
-        "nfilter in p z vcm en ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 filter",
+        "nfilter in p z vcm en ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 m u0 u1 u2 filter",
     ]
 
 
-def fixed_code_deck(run, parameters, ftrim, ctrim, name, levels=()):
+def fixed_code_deck(run, parameters, ftrim, ctrim, name, mode, levels=()):
     """The model at one code: .ac and .noise, then a tone at each level."""
-    lines = model_head(run, f"model at ftrim {ftrim}, ctrim {ctrim}", parameters)
-    lines += ["vtone tone vcm dc 0 ac 1 sin(0 0.05 100k 0 0 0)", "rtone tone in 1k", "ven en 0 0"]
-    for line, level in zip(FINE_LINES + TRIM_LINES, bits(ftrim, 6) + bits(ctrim, 3)):
+    lines = model_head(run, f"model at ftrim {ftrim}, ctrim {ctrim}, fsel {mode.select}", parameters)
+    lines += [f"vtone tone vcm dc 0 ac 1 sin(0 0.05 {mode.clock:g} 0 0 0)", "rtone tone in 1k", "ven en 0 0"]
+    levels_of_lines = bits(ftrim, 6) + bits(ctrim, 3) + mode_levels(mode, ctrim)
+    for line, level in zip(FINE_LINES + TRIM_LINES + MODE_LINES, levels_of_lines):
         lines.append(f"v{line} {line} 0 {run.vdd * level}")
     lines += [
         ".control",
@@ -412,7 +449,7 @@ def fixed_code_deck(run, parameters, ftrim, ctrim, name, levels=()):
     ]
     for index, level in enumerate(levels):
         lines += [
-            f"alter @vtone[sin] = [ 0 {level / 2} 100k 0 0 0 ]",
+            f"alter @vtone[sin] = [ 0 {level / 2} {mode.clock:g} 0 0 0 ]",
             "tran 20n 200u 0 20n",
             f"wrdata {name}_tone{index}.txt v(p)",
         ]
@@ -420,62 +457,61 @@ def fixed_code_deck(run, parameters, ftrim, ctrim, name, levels=()):
     return "\n".join(lines) + "\n"
 
 
-def search_deck(run, parameters, comparator, seed, name):
-    sense, gain, trip, sigma = comparator
+def search_deck(run, parameters, comparator, seed, name, mode):
+    sense, gain, trip, sigmas = comparator
+    sigma = sigmas[mode.tag]
+    period = 1 / mode.clock
+    release = RELEASE_PERIODS * period
     # the latch sees the difference of the samples at the falling and the rising edge, twice the tone's value
     # at p, so the limiter on p gets twice the preamplifier's gain and half its trip and noise
     limiter = (f".model limiter sokel_limiter gain={2 * sense * gain:.6g} offset={trip / 2:.6g} "
                f"low=0 swing={run.vdd}")
-    lines = model_head(run, "search on the model", parameters, seed)
+    lines = model_head(run, f"search on the model, fsel {mode.select}", parameters, seed)
     lines += [
         limiter,
         f'.model search d_cosim simulation = "{run.library}" delay = 2n',
-        f"vtone tone vcm dc 0 sin(0 {SEARCH_TONE_VPP / 2} 100k 0 0 0)",
+        f"vtone tone vcm dc 0 sin(0 {SEARCH_TONE_VPP / 2} {mode.clock:g} 0 0 0)",
         "rtone tone in 1k",
-        f"vclock clks 0 pulse(0 {run.vdd} 0 5n 5n {5e-6 - 5e-9} 10u)",
+        f"vclock clks 0 pulse(0 {run.vdd} 0 5n 5n {period / 2 - 5e-9:.9g} {period:.9g})",
         "rclock clks clk 100",
-        f"vreset resets 0 pwl(0 0 50u 0 50.005u {run.vdd})",
+        f"vreset resets 0 pwl(0 0 {release:.9g} 0 {release + 5e-9:.9g} {run.vdd})",
         "rreset resets rst_n 1k",
         "creset rst_n 0 0.1p",
         "vload trim_load 0 0",
+        f"vfsel fsel 0 {run.vdd * mode.select}",
 
         # comparator noise, one draw a period
         # it changes a quarter period after the rising edge: a step on the clock's falling edge hung ngspice
-        f"vnoise pn p dc 0 trrandom(2 10u 2.5u {sigma / 2:.6g} 0)",
+        f"vnoise pn p dc 0 trrandom(2 {period:.9g} {period / 4:.9g} {sigma / 2:.6g} 0)",
         "nlimiter pn vcm limited limiter",
         "alimit [limited clk] [d_limited d_clk_latch] limit_bridge",
         f".model limit_bridge adc_bridge in_low = {run.vdd / 2} in_high = {run.vdd / 2} rise_delay = 1n fall_delay = 1n",
         "alatch d_limited d_clk_latch null null d_dec null latch",
         ".model latch d_dff clk_delay = 1n set_delay = 1n reset_delay = 1n rise_delay = 1n fall_delay = 1n",
 
-        # search logic, bridged as on the transistors
-        "ainputs [clk rst_n trim_load trim_load trim_load trim_load trim_load trim_load trim_load trim_load trim_load trim_load]",
-        "+ [d_clk d_rst_n d_load d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0] adc",
+        # search logic, bridged as on the transistors; its m and u drive the model's
+        "ainputs [clk rst_n trim_load fsel trim_load trim_load trim_load trim_load trim_load trim_load trim_load trim_load trim_load]",
+        "+ [d_clk d_rst_n d_load d_fsel d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0] adc",
         f".model adc adc_bridge in_low = {0.35 * run.vdd} in_high = {0.65 * run.vdd} rise_delay = 1n fall_delay = 1n",
-        "alogic [d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_load d_dec d_rst_n d_clk]",
-        "+ [d_en d_done d_ctrim2 d_ctrim1 d_ctrim0 d_ftrim5 d_ftrim4 d_ftrim3 d_ftrim2 d_ftrim1 d_ftrim0] search",
-        "aoutputs [d_en d_done d_ctrim2 d_ctrim1 d_ctrim0 d_ftrim5 d_ftrim4 d_ftrim3 d_ftrim2 d_ftrim1 d_ftrim0]",
-        "+ [en done ctrim2 ctrim1 ctrim0 ftrim5 ftrim4 ftrim3 ftrim2 ftrim1 ftrim0] dac",
+        "alogic [d_fsel d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_load d_dec d_rst_n d_clk]",
+        "+ [d_u2 d_u1 d_u0 d_m d_en d_done d_ctrim2 d_ctrim1 d_ctrim0 d_ftrim5 d_ftrim4 d_ftrim3 d_ftrim2 d_ftrim1 d_ftrim0] search",
+        "aoutputs [d_u2 d_u1 d_u0 d_m d_en d_done d_ctrim2 d_ctrim1 d_ctrim0 d_ftrim5 d_ftrim4 d_ftrim3 d_ftrim2 d_ftrim1 d_ftrim0]",
+        "+ [u2 u1 u0 m en done ctrim2 ctrim1 ctrim0 ftrim5 ftrim4 ftrim3 ftrim2 ftrim1 ftrim0] dac",
         f".model dac dac_bridge out_low = 0 out_high = {run.vdd} t_rise = 5n t_fall = 5n",
         ".control",
-        "save v(done) v(en) v(ftrim0) v(ftrim1) v(ftrim2) v(ftrim3) v(ftrim4) v(ftrim5) v(ctrim0) v(ctrim1) v(ctrim2)",
-        "tran 100n 1.9m 0 100n",
-        f"wrdata {name}_tran.txt v(done) v(ftrim0) v(ftrim1) v(ftrim2) v(ftrim3) v(ftrim4) v(ftrim5) v(ctrim0) v(ctrim1) v(ctrim2)",
+        f"save {SEARCH_VECTORS} v(en)",
+        f"tran {period / STEPS_PER_PERIOD:.9g} {RECORD_PERIODS * period:.9g} 0 {period / STEPS_PER_PERIOD:.9g}",
+        f"wrdata {name}_tran.txt {SEARCH_VECTORS}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def read_search(run, name):
-    time, columns = measure.read_columns(run.path(f"{name}_tran.txt"), 10)
+def read_search(run, name, mode):
+    time, columns = measure.read_columns(run.path(f"{name}_tran.txt"), len(SEARCH_VECTORS.split()))
     done = measure.crossing(time, columns[0], run.vdd / 2, rising=True)
-    levels = [column[-1] for column in columns[1:]]
-    if any(0.1 * run.vdd < level < 0.9 * run.vdd for level in levels):
-        raise measure.MeasureError("a code line sits between the levels after done")
-    code = [int(level > run.vdd / 2) for level in levels]
-    ftrim = sum(bit << index for index, bit in enumerate(code[:6]))
-    ctrim = sum(bit << index for index, bit in enumerate(code[6:]))
+    ctrim, ftrim = fit.found_code([column[-1] for column in columns[1:]], run.vdd, mode.select)
     return done, ctrim, ftrim
 
 
@@ -492,58 +528,83 @@ def distortion(run, name, levels):
     return figures
 
 
+def search_seed(run, mode, index):
+    """The first search of the 100 kHz mode keeps the run's seed, and every other search draws its own."""
+    if mode.select == 0 and index == 0:
+        return run.seed
+    return run.seed * 1000 + 500 * mode.select + index
+
+
 def main():
     run = Run()
     otas = transconductors()
 
     # block runs at this corner and sample
     parameters, report = read_otas(run, otas, run.simulate("ota", ota_deck(run, otas)))
-    nodes, buffer_noise = read_nodes(run, run.simulate("nodes", node_deck(run)))
+    figures = {}
+    for mode in MODES:
+        figures.update(run.simulate(f"nodes{mode.tag}", node_deck(run, mode)))
+    nodes, buffer_noise = read_nodes(run, figures)
     parameters.update(nodes)
     comparator = read_comparator(run, run.simulate("comparator", comparator_deck(run)))
-    run.simulate("filter", filter_deck(run))
-    f0_transistor, _, _ = resonance(run, "filter")
 
     # model against the transistors at the fixed code
-    run.simulate("fixed", fixed_code_deck(run, parameters, FIXED_FTRIM, FIXED_CTRIM, "fixed"))
-    f0_fixed, _, q_fixed = resonance(run, "fixed")
+    fixed = {}
+    for mode in MODES:
+        run.simulate(f"filter{mode.tag}", filter_deck(run, mode))
+        name = f"fixed{mode.tag}"
+        run.simulate(name, fixed_code_deck(run, parameters, FIXED_FTRIM, FIXED_CTRIM, name, mode))
+        fixed[mode] = resonance(run, f"filter{mode.tag}")[0], resonance(run, name)
 
-    # search on the model, then the found code
+    # search on the model in each mode
     # more searches, each with its own comparator noise, only for the long record
     repeats = int(os.environ.get("MODEL_SEARCH_SEEDS") or 1)
-    found = []
-    for index in range(repeats):
-        name = "search" if index == 0 else f"search{index}"
-        seed = run.seed if index == 0 else run.seed * 1000 + index
-        run.simulate(name, search_deck(run, parameters, comparator, seed, name))
-        found.append(read_search(run, name))
-    done, ctrim, ftrim = found[0]
+    found = {}
+    for mode in MODES:
+        found[mode] = []
+        for index in range(repeats):
+            name = f"search{mode.tag}{index or ''}"
+            run.simulate(name, search_deck(run, parameters, comparator, search_seed(run, mode, index), name, mode))
+            found[mode].append(read_search(run, name, mode))
+
+    # the found code: distortion and noise in the 100 kHz mode, resonance in both
     levels = DR_LEVELS_VPP
     if os.environ.get("MODEL_THD_RECORD"):
         levels = tuple(sorted(set(DR_LEVELS_VPP) | set(RECORD_LEVELS_VPP)))
-    run.simulate("found", fixed_code_deck(run, parameters, ftrim, ctrim, "found", levels))
-    f0_found, _, q_found = resonance(run, "found")
+    at_found = {}
+    for mode in MODES:
+        _, ctrim, ftrim = found[mode][0]
+        name = f"found{mode.tag}"
+        run.simulate(name, fixed_code_deck(run, parameters, ftrim, ctrim, name, mode, levels if mode.select == 0 else ()))
+        at_found[mode] = resonance(run, name)
     frequency, (density,) = measure.read_columns(run.path("found_noise.txt"), 1)
     noise = math.hypot(measure.integrated_noise(frequency, density, 10e3, 1e6), buffer_noise)
     thd = distortion(run, "found", levels)
     largest = fit.level_at_thd(levels, thd)
 
-    for index, (_, other_ctrim, other_ftrim) in enumerate(found[1:], 1):
-        run.simulate(f"other{index}", fixed_code_deck(run, parameters, other_ftrim, other_ctrim, f"other{index}"))
-        print(f"record_code_{index} = {other_ctrim * 64 + other_ftrim}")
-        print(f"record_f0_khz_{index} = {resonance(run, f'other{index}')[0] / 1e3:.4f}")
+    for mode in MODES:
+        for index, (_, other_ctrim, other_ftrim) in enumerate(found[mode][1:], 1):
+            name = f"other{mode.tag}{index}"
+            run.simulate(name, fixed_code_deck(run, parameters, other_ftrim, other_ctrim, name, mode))
+            print(f"record{mode.tag}_code_{index} = {other_ctrim * 64 + other_ftrim}")
+            print(f"record{mode.tag}_f0_khz_{index} = {resonance(run, name)[0] / 1e3:.4f}")
 
-    sense, gain, trip, sigma = comparator
-    print(f"f0_error_pct = {fit.error_pct(f0_fixed, f0_transistor):.4f}")
-    print(f"f0_model_khz = {f0_fixed / 1e3:.4f}")
-    print(f"f0_transistor_khz = {f0_transistor / 1e3:.4f}")
-    print(f"q_model = {q_fixed:.4f}")
-    print(f"search_f0_khz = {f0_found / 1e3:.4f}")
-    print(f"search_q = {q_found:.4f}")
-    print(f"search_ctrim = {ctrim}")
-    print(f"search_ftrim = {ftrim}")
-    print(f"search_code = {ctrim * 64 + ftrim}")
-    print(f"search_done_ms = {done * 1e3:.4f}")
+    sense, gain, trip, sigmas = comparator
+    for mode in MODES:
+        f0_transistor, (f0_fixed, _, q_fixed) = fixed[mode]
+        print(f"f0_error{mode.tag}_pct = {fit.error_pct(f0_fixed, f0_transistor):.4f}")
+        print(f"f0_model{mode.tag}_khz = {f0_fixed / 1e3:.4f}")
+        print(f"f0_transistor{mode.tag}_khz = {f0_transistor / 1e3:.4f}")
+        print(f"q_model{mode.tag} = {q_fixed:.4f}")
+    for mode in MODES:
+        done, ctrim, ftrim = found[mode][0]
+        f0_found, _, q_found = at_found[mode]
+        print(f"search{mode.tag}_f0_khz = {f0_found / 1e3:.4f}")
+        print(f"search{mode.tag}_q = {q_found:.4f}")
+        print(f"search{mode.tag}_ctrim = {ctrim}")
+        print(f"search{mode.tag}_ftrim = {ftrim}")
+        print(f"search{mode.tag}_code = {ctrim * 64 + ftrim}")
+        print(f"search{mode.tag}_done_ms = {done * 1e3:.4f}")
     print(f"dr_db = {fit.dynamic_range_db(largest / 2, noise):.3f}")
     print(f"thd_1pct_vpp = {largest:.4f}")
     print(f"noise_uvrms = {noise * 1e6:.3f}")
@@ -553,7 +614,8 @@ def main():
     print(f"comparator_sense = {sense}")
     print(f"comparator_gain = {gain:.4f}")
     print(f"comparator_trip_mv = {trip * 1e3:.4f}")
-    print(f"comparator_noise_uv = {sigma * 1e6:.3f}")
+    for mode in MODES:
+        print(f"comparator_noise{mode.tag}_uv = {sigmas[mode.tag] * 1e6:.3f}")
     for name, (gm_fixed, worst) in report.items():
         print(f"gm_{name}_us = {gm_fixed * 1e6:.5f}")
         print(f"gm_fit_{name}_pct = {100 * worst:.4f}")

@@ -78,8 +78,8 @@ def distortion(run, out):
 
 
 def calibration(run, out):
-    time, columns = measure.read_columns(bench(run, "model", "tt", "search_tran.txt"), 10)
-    done, lines = columns[0], columns[1:]
+    time, columns = measure.read_columns(bench(run, "model", "tt", "search_tran.txt"), 14)
+    done, lines = columns[0], columns[1:10]
     vdd = max(np.max(done), 1e-3)
     bits = [line > vdd / 2 for line in lines]
     ftrim = sum(bits[k].astype(int) << k for k in range(6))

@@ -82,6 +82,44 @@ def trim_steps(capacitances):
     return capacitances[0], [c - capacitances[0] for c in capacitances[1:]]
 
 
+def second_half(first, second):
+    """Capacitance that a bank's second half adds at its base and with each trim group.
+
+    first holds the node capacitance at trims 0, 1, 2 and 4 in the 100 kHz mode, second at the same trims
+    in the 50 kHz mode, where each trim group of the second half is switched with the first's.
+    """
+    if len(first) != TRIM_BITS + 1 or len(second) != TRIM_BITS + 1:
+        raise MeasureError(f"need {TRIM_BITS + 1} capacitances in each mode, trims 0, 1, 2 and 4")
+    if any(not math.isfinite(c) or c <= 0 for c in list(first) + list(second)):
+        raise MeasureError("every capacitance must be positive")
+    added = [high - low for low, high in zip(first, second)]
+    base = added[0]
+    groups = [value - base for value in added[1:]]
+    if base <= 0 or any(group <= 0 for group in groups):
+        raise MeasureError(f"the second half adds {base:.4g} F at its base and {groups} with its trim groups")
+    return base, groups
+
+
+def found_code(levels, vdd, select):
+    """ctrim and ftrim from the final levels of ftrim0 to ftrim5, ctrim0 to ctrim2, m and u0 to u2.
+
+    m must equal the selected mode (1 for 50 kHz), and u the capacitance bits in the 50 kHz mode and zero
+    in the 100 kHz mode.
+    """
+    if len(levels) != FINE_BITS + 2 * TRIM_BITS + 1:
+        raise MeasureError(f"need {FINE_BITS + 2 * TRIM_BITS + 1} line levels, found {len(levels)}")
+    if any(not math.isfinite(level) or 0.1 * vdd < level < 0.9 * vdd for level in levels):
+        raise MeasureError("a code or mode line sits between the levels after done")
+    bits = [int(level > vdd / 2) for level in levels]
+    ftrim = sum(bit << index for index, bit in enumerate(bits[:FINE_BITS]))
+    trim_bits = bits[FINE_BITS:FINE_BITS + TRIM_BITS]
+    ctrim = sum(bit << index for index, bit in enumerate(trim_bits))
+    mode, groups = bits[FINE_BITS + TRIM_BITS], bits[FINE_BITS + TRIM_BITS + 1:]
+    if mode != select or groups != (trim_bits if select else [0] * TRIM_BITS):
+        raise MeasureError(f"m {mode} and u0 to u2 {groups} do not follow mode {select} at ctrim {ctrim}")
+    return ctrim, ftrim
+
+
 def trip_point(levels, decisions):
     """Sense and trip level of a comparator from its decisions over a rising staircase.
 

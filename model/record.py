@@ -9,8 +9,8 @@ import numpy as np
 
 from sokel import measure
 
-F0_LOW_KHZ = 97.0
-F0_HIGH_KHZ = 103.0
+# each mode: name, tag of its figures, limits of its calibrated f0 row in kHz
+MODES = (("100 kHz", "", 97.0, 103.0), ("50 kHz", "_50k", 48.5, 51.5))
 
 
 def logs(folder):
@@ -21,25 +21,25 @@ def run_name(path):
     return os.path.basename(os.path.dirname(path))
 
 
-def searches(figures):
-    """Found codes and f0 of every search in one run, the bench's own first."""
-    codes = [figures.get("search_code")]
-    frequencies = [figures.get("search_f0_khz")]
+def searches(figures, tag=""):
+    """Found codes and f0 of every search of one mode in one run, the bench's own first."""
+    codes = [figures.get(f"search{tag}_code")]
+    frequencies = [figures.get(f"search{tag}_f0_khz")]
     index = 1
-    while f"record_code_{index}" in figures:
-        codes.append(figures[f"record_code_{index}"])
-        frequencies.append(figures.get(f"record_f0_khz_{index}"))
+    while f"record{tag}_code_{index}" in figures:
+        codes.append(figures[f"record{tag}_code_{index}"])
+        frequencies.append(figures.get(f"record{tag}_f0_khz_{index}"))
         index += 1
     if any(value is None or not math.isfinite(value) for value in codes + frequencies):
         raise measure.MeasureError("a search has no code or no f0")
     return [int(code) for code in codes], frequencies
 
 
-def spread(codes, frequencies):
+def spread(codes, frequencies, low, high):
     codes = np.asarray(codes, int)
     frequencies = np.asarray(frequencies, float)
     coarse, fine = codes // 64, codes % 64
-    outside = int(np.count_nonzero((frequencies < F0_LOW_KHZ) | (frequencies > F0_HIGH_KHZ)))
+    outside = int(np.count_nonzero((frequencies < low) | (frequencies > high)))
     return {
         "searches": codes.size,
         "ctrim": ", ".join(f"{trim}: {count}" for trim, count in zip(*np.unique(coarse, return_counts=True))),
@@ -53,29 +53,32 @@ def spread(codes, frequencies):
 
 def search_record(folders):
     failed = 0
-    print("| run | searches | ctrim: count | ctrim: ftrim | f0 (kHz) | f0 sigma (%) | outside 97 to 103 kHz |")
-    print("|---|---|---|---|---|---|---|")
+    print("| run | mode (limits in kHz) | searches | ctrim: count | ctrim: ftrim | f0 (kHz) | f0 sigma (%) | outside |")
+    print("|---|---|---|---|---|---|---|---|")
     for folder in folders:
-        codes, frequencies, missing = [], [], []
-        for path in logs(folder):
-            try:
-                found = searches(measure.read_figures(path))
-            except measure.MeasureError as error:
-                missing.append(f"{run_name(path)}: {error}")
-                continue
-            codes += found[0]
-            frequencies += found[1]
         corner = os.path.basename(folder.rstrip("/"))
-        if not codes:
-            print(f"| {corner} | no run gave a code | | | | | |")
-            failed += 1
-            continue
-        row = spread(codes, frequencies)
-        print(f"| {corner} | {row['searches']} | {row['ctrim']} | {row['ftrim']} "
-              f"| {row['f0_khz']} | {row['f0_sigma_pct']:.3f} | {row['outside']} |")
-        for line in missing:
-            print(f"missing at {corner}, {line}")
-        failed += len(missing) + (row["outside"] > 0)
+        paths = logs(folder)
+        for mode, tag, low, high in MODES:
+            codes, frequencies, missing = [], [], []
+            for path in paths:
+                try:
+                    found = searches(measure.read_figures(path), tag)
+                except measure.MeasureError as error:
+                    missing.append(f"{run_name(path)}: {error}")
+                    continue
+                codes += found[0]
+                frequencies += found[1]
+            label = f"{mode} ({low:g} to {high:g})"
+            if not codes:
+                print(f"| {corner} | {label} | no run gave a code | | | | | |")
+                failed += 1
+                continue
+            row = spread(codes, frequencies, low, high)
+            print(f"| {corner} | {label} | {row['searches']} | {row['ctrim']} | {row['ftrim']} "
+                  f"| {row['f0_khz']} | {row['f0_sigma_pct']:.3f} | {row['outside']} |")
+            for line in missing:
+                print(f"missing at {corner}, {mode}, {line}")
+            failed += len(missing) + (row["outside"] > 0)
     return failed
 
 

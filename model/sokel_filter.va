@@ -2,10 +2,10 @@
 `include "disciplines.vams"
 
 // sokel_filter: gyrator node equations of the vdta core with gR and C1
-// every current is taken from ground, so vcm, in, en and the code lines only sense
-module sokel_filter(in, p, z, vcm, en, ftrim0, ftrim1, ftrim2, ftrim3, ftrim4, ftrim5, ctrim0, ctrim1, ctrim2);
-    inout in, p, z, vcm, en, ftrim0, ftrim1, ftrim2, ftrim3, ftrim4, ftrim5, ctrim0, ctrim1, ctrim2;
-    electrical in, p, z, vcm, en, ftrim0, ftrim1, ftrim2, ftrim3, ftrim4, ftrim5, ctrim0, ctrim1, ctrim2;
+// every current is taken from ground, so vcm, in, en, the code lines and the mode lines only sense
+module sokel_filter(in, p, z, vcm, en, ftrim0, ftrim1, ftrim2, ftrim3, ftrim4, ftrim5, ctrim0, ctrim1, ctrim2, m, u0, u1, u2);
+    inout in, p, z, vcm, en, ftrim0, ftrim1, ftrim2, ftrim3, ftrim4, ftrim5, ctrim0, ctrim1, ctrim2, m, u0, u1, u2;
+    electrical in, p, z, vcm, en, ftrim0, ftrim1, ftrim2, ftrim3, ftrim4, ftrim5, ctrim0, ctrim1, ctrim2, m, u0, u1, u2;
 
     // logic levels
     parameter real vdd = 1.8 from (0:inf);
@@ -19,6 +19,13 @@ module sokel_filter(in, p, z, vcm, en, ftrim0, ftrim1, ftrim2, ftrim3, ftrim4, f
     parameter real cz0 = 0.0, cz1 = 0.0, cz2 = 0.0;
     parameter real cp = 18e-12 from (0:inf);
     parameter real cp0 = 0.0, cp1 = 0.0, cp2 = 0.0;
+
+    // capacitance that the banks' second halves add in the 50 kHz mode: the base on m and each trim group
+    // on its u line; in the 100 kHz mode their floating units are part of cz and cp
+    parameter real czm = 0.0 from [0:inf);
+    parameter real czu0 = 0.0, czu1 = 0.0, czu2 = 0.0;
+    parameter real cpm = 0.0 from [0:inf);
+    parameter real cpu0 = 0.0, cpu1 = 0.0, cpu2 = 0.0;
 
     // each transconductor: degeneration ra, k = gm*ra at code 0, cubic voltage vn,
     // output conductance over gm' (lo) and noise factor (nf)
@@ -60,11 +67,13 @@ module sokel_filter(in, p, z, vcm, en, ftrim0, ftrim1, ftrim2, ftrim3, ftrim4, f
     endfunction
 
     analog begin
-        // code
+        // code and mode
         tail = 1.0 + w0 * level(V(ftrim0), vdd, width) + w1 * level(V(ftrim1), vdd, width) + w2 * level(V(ftrim2), vdd, width)
              + w3 * level(V(ftrim3), vdd, width) + w4 * level(V(ftrim4), vdd, width) + w5 * level(V(ftrim5), vdd, width);
-        c_z = cz + cz0 * level(V(ctrim0), vdd, width) + cz1 * level(V(ctrim1), vdd, width) + cz2 * level(V(ctrim2), vdd, width);
-        c_p = cp + cp0 * level(V(ctrim0), vdd, width) + cp1 * level(V(ctrim1), vdd, width) + cp2 * level(V(ctrim2), vdd, width);
+        c_z = cz + cz0 * level(V(ctrim0), vdd, width) + cz1 * level(V(ctrim1), vdd, width) + cz2 * level(V(ctrim2), vdd, width)
+            + czm * level(V(m), vdd, width) + czu0 * level(V(u0), vdd, width) + czu1 * level(V(u1), vdd, width) + czu2 * level(V(u2), vdd, width);
+        c_p = cp + cp0 * level(V(ctrim0), vdd, width) + cp1 * level(V(ctrim1), vdd, width) + cp2 * level(V(ctrim2), vdd, width)
+            + cpm * level(V(m), vdd, width) + cpu0 * level(V(u0), vdd, width) + cpu1 * level(V(u1), vdd, width) + cpu2 * level(V(u2), vdd, width);
         select = level(V(en), vdd, width);
 
         // gm' against code

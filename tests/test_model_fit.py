@@ -90,6 +90,68 @@ def test_trim_steps():
         fit.trim_steps([15e-12, 16e-12, -1.0, 18e-12])
 
 
+def test_second_half_known_answer():
+    first = [14.0e-12, 15.1e-12, 16.3e-12, 18.5e-12]
+    second = [27.7e-12, 29.85e-12, 32.2e-12, 36.6e-12]
+    base, groups = fit.second_half(first, second)
+    assert base == pytest.approx(13.7e-12, rel=1e-9)
+    assert groups == pytest.approx([1.05e-12, 2.2e-12, 4.4e-12], rel=1e-9)
+
+
+def test_second_half_swapped_modes_fail():
+    first = [14.0e-12, 15.1e-12, 16.3e-12, 18.5e-12]
+    second = [27.7e-12, 29.9e-12, 32.3e-12, 36.7e-12]
+    with pytest.raises(MeasureError):
+        fit.second_half(second, first)
+
+
+def test_second_half_group_left_open_fails():
+    first = [14.0e-12, 15.1e-12, 16.3e-12, 18.5e-12]
+    with pytest.raises(MeasureError):
+        fit.second_half(first, [27.7e-12, 28.8e-12, 32.3e-12, 36.7e-12])
+
+
+def test_second_half_garbled_fails():
+    first = [14.0e-12, 15.1e-12, 16.3e-12, 18.5e-12]
+    with pytest.raises(MeasureError):
+        fit.second_half(first, [27.7e-12, 29.9e-12, 32.3e-12])
+    with pytest.raises(MeasureError):
+        fit.second_half(first, [27.7e-12, math.nan, 32.3e-12, 36.7e-12])
+
+
+def lines(ftrim, ctrim, mode, groups, vdd=1.8):
+    """Final levels of ftrim0 to ftrim5, ctrim0 to ctrim2, m and u0 to u2."""
+    bits = [ftrim >> bit & 1 for bit in range(6)] + [ctrim >> bit & 1 for bit in range(3)]
+    bits += [mode] + [groups >> bit & 1 for bit in range(3)]
+    return [vdd * bit for bit in bits]
+
+
+def test_found_code_in_both_modes():
+    assert fit.found_code(lines(29, 3, 0, 0), 1.8, 0) == (3, 29)
+    assert fit.found_code(lines(28, 6, 1, 6), 1.8, 1) == (6, 28)
+    assert fit.found_code(lines(1, 4, 1, 4), 1.8, 1) == (4, 1)
+
+
+def test_found_code_refuses_mode_lines_off_the_mode():
+    with pytest.raises(MeasureError):
+        fit.found_code(lines(28, 6, 0, 0), 1.8, 1)
+    with pytest.raises(MeasureError):
+        fit.found_code(lines(28, 6, 1, 0), 1.8, 1)
+    with pytest.raises(MeasureError):
+        fit.found_code(lines(28, 6, 1, 3), 1.8, 1)
+    with pytest.raises(MeasureError):
+        fit.found_code(lines(28, 6, 0, 6), 1.8, 0)
+
+
+def test_found_code_garbled_fails():
+    levels = lines(28, 6, 1, 6)
+    with pytest.raises(MeasureError):
+        fit.found_code(levels[:-1], 1.8, 1)
+    levels[3] = 0.9
+    with pytest.raises(MeasureError):
+        fit.found_code(levels, 1.8, 1)
+
+
 def test_trip_point_rising_sense():
     levels = np.arange(-6.0, 6.01, 0.5)
     decisions = (levels > 1.2).astype(int)
@@ -183,11 +245,32 @@ def test_record_searches_and_spread():
                "record_code_2": 173, "record_f0_khz_2": 103.2}
     codes, frequencies = record.searches(figures)
     assert codes == [237, 236, 173]
-    row = record.spread(codes, frequencies)
+    row = record.spread(codes, frequencies, 97.0, 103.0)
     assert row["searches"] == 3
     assert row["ctrim"] == "2: 1, 3: 2"
     assert row["ftrim"] == "2: 45 to 45, 3: 44 to 45"
     assert row["outside"] == 1
+
+
+def test_record_searches_in_the_50k_mode():
+    from model import record
+
+    figures = {"search_code": 237, "search_f0_khz": 100.01, "record_code_1": 236, "record_f0_khz_1": 99.7,
+               "search_50k_code": 219, "search_50k_f0_khz": 50.02, "record_50k_code_1": 220,
+               "record_50k_f0_khz_1": 51.6, "record_50k_code_2": 156, "record_50k_f0_khz_2": 48.4}
+    codes, frequencies = record.searches(figures, "_50k")
+    assert codes == [219, 220, 156]
+    assert frequencies == [50.02, 51.6, 48.4]
+    assert record.spread(codes, frequencies, 48.5, 51.5)["outside"] == 2
+    assert record.spread(codes, frequencies, 97.0, 103.0)["outside"] == 3
+    assert record.searches(figures)[0] == [237, 236]
+
+
+def test_record_50k_search_without_f0_fails():
+    from model import record
+
+    with pytest.raises(MeasureError):
+        record.searches({"search_code": 237, "search_f0_khz": 100.01, "search_50k_code": 219}, "_50k")
 
 
 def test_record_search_without_f0_fails():
