@@ -1,8 +1,10 @@
-startup from the supply ramp and after an input overload
+startup from the supply ramp, after an input overload and after a switch of mode each way
 .include analog/sokel_tune.spice
 .param ramp = 20u
 .param burst = 300u
 .param burst_end = {burst + 5.25/100k}
+.param to_50k = 500u
+.param to_100k = 750u
 
 * supply, mid-rail and reference
 vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
@@ -34,14 +36,21 @@ rctrim0 high ctrim0 1k
 rctrim1 high ctrim1 1k
 rctrim2 ctrim2 0 1k
 
-xdut vdd 0 vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 0 0 0 0 sokel_tune
+* mode: 50 kHz from to_50k to to_100k, with the second half's trim groups on the code's capacitance bits
+vmode modes 0 pwl(0 0 {to_50k} 0 {to_50k + 5n} {vdd} {to_100k} {vdd} {to_100k + 5n} 0)
+rm modes m 1k
+ru0 modes u0 1k
+ru1 modes u1 1k
+ru2 u2 0 1k
+
+xdut vdd 0 vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 m u0 u1 u2 sokel_tune
 cload out 0 5p
 
 .save v(xdut.z) v(xdut.p) v(vcm) v(in) @m.xdut.xgmb.xoc.msky130_fd_pr__nfet_01v8_lvt[id]
 .control
 * the transient solves with KLU, faster than SPARSE on the extracted core and with the same figures
 option klu
-tran 50n 500u 0 50n
+tran 50n 1m 0 50n
 wrdata startup_tran.txt v(xdut.z) v(xdut.p) v(vcm) v(in) @m.xdut.xgmb.xoc.msky130_fd_pr__nfet_01v8_lvt[id]
 .endc
 .end

@@ -167,18 +167,25 @@ def test_tuning_main_refuses_one_unstable_code(tmp_path, capsys):
 
 # startup
 
-def startup_record(power_up_tau, overload_tau, slow_node):
+def startup_record(power_up_tau, overload_tau, slow_node, to_50k_tau=40e-6, to_100k_tau=5e-6):
     module = post("startup_post")
-    time = np.linspace(0, 500e-6, 10001)
+    time = np.linspace(0, module.RECORD_END, 20001)
     vcm = np.full_like(time, 0.9)
-    after_ramp = np.exp(-np.clip(time - module.RAMP_END, 0, None) / power_up_tau)
-    after_burst = np.exp(-np.clip(time - module.BURST_END, 0, None) / overload_tau)
-    quick = np.exp(-np.clip(time - module.RAMP_END, 0, None) / 1e-6)
+
+    def decay(start, tau):
+        return np.exp(-np.clip(time - start, 0, None) / tau)
+
+    quick = decay(module.RAMP_END, 1e-6)
     burst = (time >= module.BURST_END - 5.25 / 100e3) & (time < module.BURST_END)
-    slow = np.where(time < module.BURST_END, 0.9 + 0.3 * after_ramp, 0.9 - 0.3 * after_burst)
+    slow = np.where(time < module.BURST_END, 0.9 + 0.3 * decay(module.RAMP_END, power_up_tau),
+                    0.9 - 0.3 * decay(module.BURST_END, overload_tau))
     slow[burst] = 1.6
-    fast = np.where(time < module.BURST_END, 0.9 - 0.3 * quick, 0.9 + 0.3 * after_burst ** 4)
+    fast = np.where(time < module.BURST_END, 0.9 - 0.3 * quick, 0.9 + 0.3 * decay(module.BURST_END, overload_tau) ** 4)
     fast[burst] = 0.2
+
+    # the plates' step at the first switch, a small one at the switch back
+    slow = slow - np.where(time >= module.TO_50K, 0.4 * decay(module.TO_50K, to_50k_tau), 0)
+    fast = fast + np.where(time >= module.TO_100K, 0.1 * decay(module.TO_100K, to_100k_tau), 0)
     z, p = (slow, fast) if slow_node == "z" else (fast, slow)
     bias_current = 1e-6 * (1 - np.exp(-time / 2e-6))
     return module.figures(time, z, p, vcm, bias_current)
@@ -196,6 +203,22 @@ def test_startup_settle_is_the_later_of_both(power_up_tau, overload_tau, slow_no
     assert figures["bias_settle_us"] == pytest.approx(2 * math.log(20), rel=0.01)
 
 
+# 0.4 exp(-t/tau) falls within 20 mV after tau ln 20, 0.1 exp(-t/tau) after tau ln 5
+@pytest.mark.parametrize("to_50k_tau, to_100k_tau", [(40e-6, 5e-6), (5e-6, 60e-6)])
+def test_startup_mode_settle_is_the_later_switch(to_50k_tau, to_100k_tau):
+    figures = figures_of(startup_record(20e-6, 10e-6, "z", to_50k_tau, to_100k_tau))
+    to_50k, to_100k = to_50k_tau * math.log(20) * 1e6, to_100k_tau * math.log(5) * 1e6
+    assert figures["mode_to_50k_us"] == pytest.approx(to_50k, rel=0.01)
+    assert figures["mode_to_100k_us"] == pytest.approx(to_100k, rel=0.01)
+    assert figures["mode_settle_us"] == pytest.approx(max(to_50k, to_100k), rel=0.01)
+    assert figures["settle_overload_us"] == pytest.approx(10 * math.log(15), rel=0.01)
+
+
+def test_startup_switch_unsettled_at_the_end_gives_its_window():
+    figures = figures_of(startup_record(20e-6, 10e-6, "p", 5e-6, 1e-3))
+    assert figures["mode_to_100k_us"] == pytest.approx(250, rel=0.01)
+
+
 def test_startup_dead_bias_fails():
     module = post("startup_post")
     time = np.linspace(0, 500e-6, 10001)
@@ -204,9 +227,10 @@ def test_startup_dead_bias_fails():
         module.figures(time, level, level, level, np.zeros_like(time))
 
 
-def test_startup_short_record_fails():
+@pytest.mark.parametrize("end", [200e-6, 900e-6])
+def test_startup_short_record_fails(end):
     module = post("startup_post")
-    time = np.linspace(0, 200e-6, 4001)
+    time = np.linspace(0, end, 4001)
     level = np.full_like(time, 0.9)
     with pytest.raises(measure.MeasureError):
         module.figures(time, level, level, level, np.full_like(time, 1e-6))
