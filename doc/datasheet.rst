@@ -407,8 +407,8 @@ Layout
 
    The drawn core, written by layout/vdta_core.py.
 
-The core is drawn in SKY130 with klayout.db and measures 680.85 by 195.90 um (0.133 mm2). It holds the
-C0 bank, the seven transconductors in five groups with their pair devices in isolated p-wells of one
+The core is drawn in SKY130 with klayout.db and measures 830.69 by 184.21 um (0.153 mm2). It holds the
+C0 bank with both halves, the seven transconductors in five groups with their pair devices in isolated p-wells of one
 deep n-well per group and common-centroid order, the clamps, the half-swing select and the bias
 diode. Each MIM unit's top plate is tied by one met4 strap over a row of via3, so that Magic's
 extraction does not count met4 through the plate. KLayout's deck and Magic's full rules find no
@@ -422,7 +422,7 @@ Limits of what was verified
 - Only the core is drawn. gm_bias, the dac, the C1 bank, the buffer, the comparator and the analog top
   level are simulated from schematics with estimated wire loads.
 - Magic still counts about 4.2 fF from each MIM unit's top-plate strap to its bottom plate beside the
-  device, about 80 fF on Z for the C0 bank, which silicon does not have (README, Drawn core).
+  device, about 170 fF on Z for the C0 bank, which silicon does not have (README, Drawn core).
 - Mismatch is simulated at tt only, over 10 fixed seeds on transistors and 20 on the model; the
   model's own search records (``make model-search``) cover 220 searches at each corner.
 - ngspice has no periodic noise analysis: output noise is from .noise at the calibrated code with the

@@ -195,6 +195,65 @@ Top plate strapped in one row
    code 0 (sign-off run of the commit that adds this entry). The search bench was not rerun, so the
    found code and q in the entry above are still those of the extracted core before the strap.
 
+Second half of the C0 bank
+--------------------------
+
+The drawn C0 bank holds both halves of cbank: 38 MIM units of 23.75 um on an inner array of 10 by 4
+places, two of them spares, in a ring of 32 dummies. The halves take alternate places, each is the
+mirror image of the other, and every trim group is centred on the array. The base units of both halves
+line the dummies, where each vss unit meets the plane, and the 14 trim units sit inside. Each of the
+26 switched units has its own met2 line down a column gap to its own switch below its column, and the
+switches run along the bank's lower edge, which is the core's. The split groups are joined under the
+array. The bank measures 314.0 by 171.6 um and the core 830.69 by 184.21 um (0.153 mm2, against
+680.85 by 195.90 um before). KLayout's deck and Magic's full rules found no violation in the first
+drawing of the bank or in the final one, and netgen matched both (159 devices and 15 ports).
+
+Capacitance on Z comes from a scratch deck: the core's extracted netlist with its tails off (itune on
+vss), P, vcm and in held at mid-rail, and 1 V of ac on Z at 100 kHz, read as Im(I)/omega. The schematic
+core is the same deck on analog/vdta_core.spice, and the bank alone is analog/cbank.spice with Z on its
+top plate. In the 100 kHz mode m and u are low. In the 50 kHz mode m is high and u equals ctrim. The
+extraction is that of the sign-off run of the commit that adds this section, at tt.
+
+=======================  ========  ========  ========  ========  ===================
+C on Z (pF)              100 kHz mode        50 kHz mode         largest trim step
+-----------------------  ------------------  ------------------  -------------------
+                         ctrim 0   ctrim 7   ctrim 0   ctrim 7   100 kHz / 50 kHz
+=======================  ========  ========  ========  ========  ===================
+bank alone, schematic    13.733    21.724    27.431    43.412    8.31 / 8.32 %
+core, schematic          14.290    22.280    27.987    43.968    7.99 / 8.16 %
+core, extracted          15.185    23.179    28.815    44.521    7.52 / 7.81 %
+=======================  ========  ========  ========  ========  ===================
+
+Each step is taken between adjacent trim codes as a percentage of the smaller capacitance, and the
+largest lies between ctrim 0 and 1 in every case. On the extracted core it is 7.61 and 7.86 % at slow
+and 7.40 and 7.73 % at fast. The extraction puts 571 fF of wiring on Z (457 fF before), of which
+123 fF goes to the switched bottom plates and 189 fF to vss. With this core the bandpass bench at
+the fixed code gives f0 97.07 kHz, gain 0.089 dB and q 2.017 at tt (signoff sim on the working tree of
+the commit that adds this section), against 98.17 kHz, 0.087 dB and 2.039 in the entry on the
+strapped top plate. The core bench gives gm_ra_min of 1.722 at tt, 1.681 at slow and 1.745 at fast,
+as before.
+
+Floating units in the 100 kHz mode
+   Against the core drawn before the second half (commit 0dd2384, extracted by the same Magic script
+   as a scratch run), Z gains 341 fF at ctrim 0 and 478 fF at ctrim 7 in the 100 kHz mode, 2.3 and
+   2.1 %, which is about 18 and 25 fF for each of the 19 floating units. The plan's estimate was 12 to
+   21 fF a unit (design review, case 23), and the extraction's figure stands. About 12 fF of it is
+   the plate itself over the substrate, 7.7 fF of area and 4.1 fF of edge. The rest is the line,
+   and at ctrim 7 also the coupling to the first half's plates, which are then on vss.
+
+Lines of the two halves side by side
+   The first drawing took every column's lines down one column gap, 0.3 um wide and 0.15 um apart,
+   and stacked the joins 0.6 um apart. The lines of the two halves then alternated in each gap, and
+   the joins of bm, b2, d2, b1 and d1 ran next to each other across the bank. The extraction put
+   395 fF from the second half's plates to vss and 133 fF from them to the first half's plates, and
+   Z at ctrim 7 in the 100 kHz mode came to 23.301 pF. Fix: the second half's units take the gap on
+   their left and the first half's the gap on their right, so that the halves' lines meet once in a
+   gap, the lines are 0.2 um wide and 0.3 um apart, and the joins are 1 um apart with each half's
+   groups side by side. The second half's plates now have 350 fF to vss and 97 fF to the first
+   half's, and Z at ctrim 7 is 23.179 pF. Each plate on a net of its own, with no joins, would save
+   about 30 to 40 fF more on Z (scratch extraction of a drawing without joins), but needs a change to
+   cbank's schematic.
+
 Verilog-A model
 ---------------
 

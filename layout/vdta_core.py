@@ -688,14 +688,32 @@ UNIT = 23.75
 GAP = 2.4
 STEP = UNIT + GAP
 MARGIN = 1.3
+ISLAND = 0.6
+# the plane keeps 0.4 beside a vss unit, so the lines in a column gap run clear of it
+HOLE = 2.0
 
-# inner array, column and row from the lower left: trim units and the gap that takes their bottom plate down;
-# the rest of the inner places are base units
-TRIM = {
-    (1, 0): ("b2", "left"), (1, 3): ("b2", "left"), (3, 0): ("b2", "right"), (3, 3): ("b2", "right"),
-    (1, 2): ("b1", "right"), (3, 1): ("b1", "left"), (2, 1): ("b0", "right"),
-}
-SPARE = (2, 2)
+# inner array from the top row down: the first half's base on vss and its trim groups b0 to b2, the second half's
+# base on bm and its trim groups d0 to d2, spares dotted. The halves take alternate places as mirror images of each
+# other, each trim group is centred on the array, and the base units line the dummies, where a vss unit meets the
+# plane.
+PLAN = """
+bm  vss bm  vss bm  vss bm  vss bm  vss
+vss d2  b2  d1  .   .   b1  d2  b2  bm
+bm  b2  d2  b1  d0  b0  d1  b2  d2  vss
+vss bm  vss bm  vss bm  vss bm  vss bm
+"""
+SECOND_HALF = {"bm", "d0", "d1", "d2"}
+GATES = {"b0": "ctrim0", "b1": "ctrim1", "b2": "ctrim2", "bm": "m", "d0": "u0", "d1": "u1", "d2": "u2"}
+
+# under the array, from the top: joins of the split groups, one level for each line of a column gap, the vss rail,
+# the switches and their gate lines. The joins are 1 um apart with each half's groups side by side, because two
+# neighbouring joins add to the capacitance of whichever floats while the other is on vss.
+JOINS = {"b2": -2.1, "b1": -3.1, "d1": -4.1, "d2": -5.1, "bm": -6.1}
+SPREADS = (-7.1, -7.7, -8.3)
+RAIL = -9.2
+SWITCH_TOP = -9.5
+LINE_W = 0.2
+LINE_OFFSETS = (0.7, 1.2, 1.7)
 
 
 # side adds a via3 strap that ties the top plate to the met3 below
@@ -718,15 +736,15 @@ def mim_plates(pen, x, y, side=None):
         via3(pen, *strap)
 
 
-def switch(pen, x, gate_net, t_tracks):
-    top = -4.5
+# nfet hanging from top with its source up to the rail and its gate down to its line; returns the drain's x
+def switch(pen, x, top, gate_y):
     (source, drain), pad = mos(pen.moved(x, top, mirror=True), 1, 0.15)
-    pen.box("met1", x + source[0], top, x + source[2], -4.2)
+    pen.box("met1", x + source[0], top, x + source[2], top + 0.3)
     gate_x = x + (pad[0] + pad[2]) / 2
-    pen.box("met1", x + pad[0], top - pad[3], x + pad[2], -6.3)
-    via1(pen, gate_x, -6.3)
-    pen.box("met2", gate_x - 0.16, t_tracks[gate_net], gate_x + 0.16, -6.3)
-    via1(pen, gate_x, t_tracks[gate_net])
+    pen.box("met1", x + pad[0], top - pad[3], x + pad[2], top - 1.8)
+    via1(pen, gate_x, top - 1.8)
+    pen.box("met2", gate_x - 0.16, gate_y, gate_x + 0.16, top - 1.8)
+    via1(pen, gate_x, gate_y)
     drain_x = x + (drain[0] + drain[2]) / 2
     via1(pen, drain_x, top - 0.5, 0.26, 0.32)
     return drain_x
@@ -735,96 +753,116 @@ def switch(pen, x, gate_net, t_tracks):
 def cbank(layout):
     cell = layout.create_cell("cbank")
     pen = Pen(cell)
-    columns, rows = 7, 6
+    plan = [line.split() for line in PLAN.strip().splitlines()][::-1]
+    columns, rows = len(plan[0]) + 2, len(plan) + 2
     width, height = (columns - 1) * STEP + UNIT, (rows - 1) * STEP + UNIT
+    groups = {(i + 1, j + 1): name for j, line in enumerate(plan) for i, name in enumerate(line) if name != "."}
+    switched = {place: name for place, name in groups.items() if name != "vss"}
+
+    # units, with the switched ones on islands in holes of the vss plane: Magic wants 1.34 from a capm to
+    # unrelated met3, the kit deck 1.2 between bottom plates
     plane = db.Region(dbu_box(-MARGIN, -MARGIN, width + MARGIN, height + MARGIN))
     islands = db.Region()
-    active = set()
     for c in range(columns):
         for r in range(rows):
             x, y = c * STEP, r * STEP
-            inner = (c - 1, r - 1)
-            if 1 <= c < columns - 1 and 1 <= r < rows - 1 and inner != SPARE:
-                active.add((c, r))
+            if (c, r) in groups:
                 mim_plates(pen, x, y)
-                # trim plates sit in holes of the vss plane: Magic wants 1.34 from a capm to unrelated met3,
-                # the kit deck 1.2 between bottom plates
-                if inner in TRIM:
-                    plane -= db.Region(dbu_box(x - 1.6, y - 1.6, x + UNIT + 1.6, y + UNIT + 1.6))
-                    islands += db.Region(dbu_box(x - 0.6, y - 0.6, x + UNIT + 0.6, y + UNIT + 0.6))
+                if (c, r) in switched:
+                    plane -= db.Region(dbu_box(x - HOLE, y - HOLE, x + UNIT + HOLE, y + UNIT + HOLE))
+                    islands += db.Region(dbu_box(x - ISLAND, y - ISLAND, x + UNIT + ISLAND, y + UNIT + ISLAND))
                 continue
 
-            # dummies with both plates on vss, which LVS drops as shorted devices
-            side = "left" if c == 0 else "right" if c == columns - 1 else "bottom" if r == 0 else "top"
+            # dummies and spares with both plates on vss, which LVS drops as shorted devices; a spare's strap
+            # lands on the side that faces the plane
+            if c in (0, columns - 1):
+                side = "left" if c == 0 else "right"
+            elif r in (0, rows - 1):
+                side = "bottom" if r == 0 else "top"
+            else:
+                faces = {"bottom": (c, r - 1), "top": (c, r + 1), "left": (c - 1, r), "right": (c + 1, r)}
+                side = next(name for name, place in faces.items() if place not in switched)
             mim_plates(pen, x, y, side)
-    pen.region("met3", plane)
-    pen.region("met3", islands)
 
-    # top plates joined along the rows, and the rows by a met4 line in each outer column gap
-    for c, r in active:
+    # top plates joined along the rows, and the rows by a met4 line in each outer column gap; the left one goes on
+    # up to the bank's top edge
+    for c, r in groups:
         x, middle = c * STEP, snap(r * STEP + UNIT / 2)
-        if (c + 1, r) in active:
+        if (c + 1, r) in groups:
             pen.box("met4", x + UNIT - MIM_INSET, middle - TOP_STRAP / 2, x + STEP + MIM_INSET, middle + TOP_STRAP / 2)
     spines = [UNIT + GAP / 2, (columns - 2) * STEP + UNIT + GAP / 2]
     first, last = snap(STEP + UNIT / 2), snap((rows - 2) * STEP + UNIT / 2)
-    for spine_x in spines:
-        pen.box("met4", spine_x - 0.5, first - TOP_STRAP / 2, spine_x + 0.5, last + TOP_STRAP / 2)
+    pen.box("met4", spines[0] - 0.5, first - TOP_STRAP / 2, spines[0] + 0.5, height + MARGIN)
+    pen.box("met4", spines[1] - 0.5, first - TOP_STRAP / 2, spines[1] + 0.5, last + TOP_STRAP / 2)
     for r in range(1, rows - 1):
         middle = snap(r * STEP + UNIT / 2)
         pen.box("met4", spines[0], middle - TOP_STRAP / 2, STEP + MIM_INSET, middle + TOP_STRAP / 2)
         pen.box("met4", (columns - 2) * STEP + UNIT - MIM_INSET, middle - TOP_STRAP / 2, spines[1],
                 middle + TOP_STRAP / 2)
-    exit_y = 2 * STEP + UNIT + GAP / 2
-    pen.box("met4", -MARGIN, exit_y - 0.5, spines[0] + 0.5, exit_y + 0.5)
 
-    # trim bottom plates down to met2 lines in the column gaps
+    # bottom plates down the column gaps, the second half's to the gap on their left and the first half's to the
+    # gap on their right, so that the two halves' lines meet in a gap only once; in each group the lowest row runs
+    # nearest its own column, so that no stub crosses a line
     lines = {}
-    for (i, j), (net, side) in TRIM.items():
-        x, y = (i + 1) * STEP, (j + 1) * STEP
-        gap = i if side == "left" else i + 1
-        offset = {"b0": 0.75, "b1": 1.65}[net] if gap == 3 else 1.2
-        line_x = gap * STEP + UNIT + offset
-        lines[(gap, net)] = line_x
-        if side == "left":
-            via2(pen, x + 0.3, y - 0.57, x + 1.3, y - 0.17)
-            pen.box("met2", line_x - 0.25, y - 0.57, x + 1.3, y - 0.17)
-        else:
-            via2(pen, x + UNIT - 1.3, y - 0.57, x + UNIT - 0.3, y - 0.17)
-            pen.box("met2", x + UNIT - 1.3, y - 0.57, line_x + 0.25, y - 0.17)
-        pen.box("met2", line_x - 0.25, -3.36, line_x + 0.25, y - 0.17)
+    for (c, r), name in sorted(switched.items(), key=lambda item: item[0][1]):
+        leftward = name in SECOND_HALF
+        lines.setdefault((c - 1 if leftward else c, leftward), []).append((c, r, name))
+    drops = []
+    for (gap, leftward), members in lines.items():
+        if len(members) + len(lines.get((gap, not leftward), [])) > len(LINE_OFFSETS):
+            raise ValueError(f"column gap {gap} holds too many lines")
+        for k, (c, r, name) in enumerate(members):
+            x, y = c * STEP, r * STEP
+            if leftward:
+                line_x = x - LINE_OFFSETS[k]
+                via2(pen, x + 0.3, y - 0.57, x + 1.3, y - 0.17)
+                pen.box("met2", line_x - LINE_W / 2, y - 0.57, x + 1.3, y - 0.17)
+                origin = x + 0.8 + 1.5 * k
+            else:
+                line_x = x + UNIT + LINE_OFFSETS[k]
+                via2(pen, x + UNIT - 1.3, y - 0.57, x + UNIT - 0.3, y - 0.17)
+                pen.box("met2", x + UNIT - 1.3, y - 0.57, line_x + LINE_W / 2, y - 0.17)
+                origin = x + UNIT - 1.53 - 1.5 * k
+            pen.box("met2", line_x - LINE_W / 2, SPREADS[k] - 0.16, line_x + LINE_W / 2, y - 0.17)
+            drops.append((name, line_x, SPREADS[k], origin))
 
-    # joins of the split bits
-    joins = {"b2": -2.0, "b1": -2.6}
-    for net, y in joins.items():
-        positions = sorted(x for (gap, name), x in lines.items() if name == net)
-        pen.box("met1", positions[0] - 0.16, y - 0.16, positions[-1] + 0.16, y + 0.16)
+    # no plane over the lines where they pass the bottom row of dummies
+    for gap in {gap for gap, _ in lines}:
+        left = gap * STEP + UNIT
+        plane -= db.Region(dbu_box(left + ISLAND, 0, left + GAP - ISLAND, UNIT))
+    pen.region("met3", plane)
+    pen.region("met3", islands)
+
+    # joins of the split groups
+    for name, y in JOINS.items():
+        positions = sorted(line_x for net, line_x, _, _ in drops if net == name)
+        pen.box("met1", positions[0] - 0.13, y - 0.16, positions[-1] + 0.13, y + 0.16)
         for x in positions:
-            via1(pen, x, y, 0.5, 0.32)
+            via1(pen, x, y, 0.26, 0.32)
 
-    # switches, each beside its line, drains fed from a met2 spread
-    t_tracks = {"ctrim0": -7.0, "ctrim1": -7.6, "ctrim2": -8.2}
-    places = []
-    for (gap, net), x in sorted(lines.items(), key=lambda item: item[1]):
-        offsets = (-2.0, 0.5) if net == "b2" else (0.5,) if (gap, net) == (3, "b1") else (-2.0,)
-        places += [(x + offset, x, net) for offset in offsets]
-    for origin, line_x, net in places:
-        drain_x = switch(pen, origin, "ctrim" + net[1], t_tracks)
-        pen.box("met2", min(drain_x, line_x) - 0.16, -3.36, max(drain_x, line_x) + 0.16, -3.04)
-        pen.box("met2", drain_x - 0.13, -5.0, drain_x + 0.13, -3.04)
+    # one switch a unit below its own column, drain up to its line's level
+    gate_lines = {net: SWITCH_TOP - 2.5 - 0.6 * index for index, net in enumerate(GATES.values())}
+    for name, line_x, level, origin in drops:
+        drain_x = switch(pen, origin, SWITCH_TOP, gate_lines[GATES[name]])
+        pen.box("met1", min(drain_x, line_x) - 0.13, level - 0.16, max(drain_x, line_x) + 0.13, level + 0.16)
+        via1(pen, line_x, level, 0.26, 0.32)
+        via1(pen, drain_x, level, 0.26, 0.32)
+        pen.box("met2", drain_x - 0.13, SWITCH_TOP - 0.5, drain_x + 0.13, level)
 
-    # vss: tap rail under the array, joined to the met3 plane in the outer column gaps
-    left, right = places[0][0] - 1.0, places[-1][0] + 1.8
-    tap(pen, min(left, UNIT), -4.2, max(right, 5 * STEP + UNIT + GAP), -3.79, "psdm")
-    for gap in (0, 5):
-        x = gap * STEP + UNIT + GAP / 2
+    # vss: tap rail above the switches, up to the plane under the corner dummies
+    risers = [UNIT / 2, (columns - 1) * STEP + UNIT / 2]
+    tap(pen, risers[0] - 1.0, RAIL, risers[1] + 1.0, RAIL + 0.41, "psdm")
+    for x in risers:
         via2(pen, x - 0.4, -1.2, x + 0.4, -0.3)
-        pen.box("met2", x - 0.4, -4.2, x + 0.4, -0.3)
-        via1(pen, x, -4.0, 0.8, 0.41)
-    for net, y in t_tracks.items():
+        pen.box("met2", x - 0.4, RAIL, x + 0.4, -0.3)
+        via1(pen, x, RAIL + 0.205, 0.8, 0.41)
+    origins = [origin for _, _, _, origin in drops]
+    left, right = min(origins) - 1.0, max(origins) + 1.8
+    for net, y in gate_lines.items():
         pen.box("met1", left, y - 0.16, right, y + 0.16)
-    ports = {net: (left + 0.3, y) for net, y in t_tracks.items()}
-    ports["top"] = (-MARGIN, exit_y)
-    ports["vss"] = (-MARGIN, height + MARGIN - 5.0)
+    ports = {net: (left + 0.3, y) for net, y in gate_lines.items()}
+    ports["top"] = (spines[0], height + MARGIN)
+    ports["vss"] = (UNIT / 2, height + MARGIN)
     return cell, ports
 
 
@@ -899,9 +937,9 @@ class Core:
         self.strip(left + 1.0, max(self.x - PART_GAP - 1.0, vss_x + 0.5), vss_x)
 
     def place_bank(self):
-        # turned so that the top plate's exit faces the buses and the switches the core's edge
+        # top plate and plane up to the buses, switches along the core's lower edge
         cell, ports = cbank(self.layout)
-        trans = self.put(cell, ROW_TOP, rotation=270)
+        trans = self.put(cell, ROW_TOP)
 
         # top plate up to z, vss plane up to vss
         exit_point = trans * db.DPoint(*ports["top"])
@@ -915,7 +953,7 @@ class Core:
         self.pen.box("met3", x - 0.5, ROW_TOP - 0.5, x + 0.5, bus + 0.3)
         via2(self.pen, x - 0.3, bus - 0.3, x + 0.3, bus + 0.3)
         self.drops.append(("vss", x, False))
-        for net in ("ctrim0", "ctrim1", "ctrim2"):
+        for net in GATES.values():
             point = trans * db.DPoint(*ports[net])
             self.pen.label("met1", net, point.x, point.y)
 

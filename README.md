@@ -187,13 +187,14 @@ pair 20 %, mirror devices 8 %, tail 0.02 % and bias with dac 0.2 % (vdta bench, 
 ![vdta_core layout](doc/vdta_core_layout.png)
 
 layout/vdta_core.py draws the core with klayout.db (`make layout`, which also writes the picture above).
-It is 680.85 by 195.90 um (0.133 mm2). From left to right: the C0 bank (19 MIM units of 23.75 um in a
-ring of shorted dummies, trim units spread over the array, seven switches), the clamps, the ota groups
+It is 830.69 by 184.21 um (0.153 mm2). From left to right: the C0 bank (both halves, 38 MIM units of
+23.75 um in a ring of shorted dummies, the halves on alternate places and each trim group centred, one
+switch a unit along the lower edge), the clamps, the ota groups
 (gm1 with gm2p, gm2n, gqz, gqp, and the two gR halves), the half-swing select and the bias diode, all
 joined by met2 buses along the top edge. In each group the pair devices sit in p-wells of their own in
 one deep n-well, ordered dummy, A1, B1, B2, A2, dummy, and the RA units in the same mirrored order with
 dummies at the ends. The tails are fingers of the bias diode's 5/2 unit, so each copies it finger for
-finger. KLayout's deck and Magic's full rules find no violation, and netgen matches 121 devices and 11
+finger. KLayout's deck and Magic's full rules find no violation, and netgen matches 159 devices and 15
 ports.
 
 Each MIM unit's top plate is tied by one met4 strap, 0.5 um wide, over a row of via3 across its middle.
@@ -205,8 +206,8 @@ signoff simulates widen each side of the plate by 0.15 um at typical (14.3 fF on
 the older models carry a perimeter term (cpmimc, 0.19 fF/um at typical). With the strap a lone unit
 extracts with 4.2 fF beside the device (`make mim-unit`), the strap's own
 overlap through the plate, which is still an artefact and is left as a known error of the extraction,
-about 80 fF on Z for the 19 units. The extraction puts 457 fF on Z (1,323 fF before the strap), 359 fF
-on P and 176 fF on itune. The design notes give the runs.
+about 170 fF on Z for the 38 units. The extraction puts 571 fF on Z (457 fF with the first half alone,
+1,323 fF before the strap), 359 fF on P and 176 fF on itune. The design notes give the runs.
 
 ### Model
 
