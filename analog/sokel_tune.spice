@@ -21,6 +21,7 @@ xcmp vdd vss p vcm clk en icmp dec comparator $ p against vcm at each rising edg
 cwitune itune vss 30f $ tuning line into the core
 cwigm igm vss 10f $ gm_bias output to the dac
 cwp p vss 60f $ p to C1, buffer and comparator
+cwc1 p vss 0.4p $ C1's second half while it floats in the 100 kHz mode, 0.34 to 0.48 pF on C0's extraction; about 1 % too much in the 50 kHz mode
 cwout out vss 30f $ output line
 cwbuf ibuf vss 20f $ buffer bias line
 cwcmp icmp vss 20f $ comparator bias line

@@ -49,8 +49,9 @@ cload out 0 5p
 .save v(xdut.z) v(xdut.p) v(vcm) v(in) @m.xdut.xgmb.xoc.msky130_fd_pr__nfet_01v8_lvt[id]
 .control
 * the transient solves with KLU, faster than SPARSE on the extracted core and with the same figures
+* a step of a hundredth of the 100 kHz period moved no settling time by more than 0.1 us against 50 ns
 option klu
-tran 50n 1m 0 50n
+tran 100n 1m 0 100n
 wrdata startup_tran.txt v(xdut.z) v(xdut.p) v(vcm) v(in) @m.xdut.xgmb.xoc.msky130_fd_pr__nfet_01v8_lvt[id]
 .endc
 .end
