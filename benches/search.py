@@ -12,24 +12,27 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from sokel import measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CLOCK_HZ = 100e3
-PERIOD = 1 / CLOCK_HZ
-RELEASE = 47.5e-6
 CODE_LINES = ["ftrim0", "ftrim1", "ftrim2", "ftrim3", "ftrim4", "ftrim5", "ctrim0", "ctrim1", "ctrim2"]
+MODE_LINES = ["m", "u0", "u1", "u2"]
+
+# the clock and the tone follow the selected mode, and every time of the bench scales with the period
+CLOCK_HZ = {"100k": 100e3, "50k": 50e3}
+RELEASE_PERIODS = 4.75
 
 # search record: step capped at a two-hundredth of the period, kept from 16 periods before done
 # (172 clock cycles after the release) to a few periods after it
-SEARCH_STEP = PERIOD / 200
-SEARCH_KEEP = 1.55e-3
-SEARCH_STOP = 1.80e-3
+SEARCH_KEEP_PERIODS = 155
+SEARCH_STOP_PERIODS = 180
 AFTER_DONE_PERIODS = 3
 CALIBRATION_PERIODS = 16
 
 # tone record at the found code: settled for 6 periods, then 5 periods at a hundredth of the period
-TONE_STEP = PERIOD / 100
-TONE_KEEP = 55e-6
-TONE_STOP = 110e-6
+TONE_KEEP_PERIODS = 5.5
+TONE_STOP_PERIODS = 11
 PERIODS = 5
+
+# .ac and .noise from a tenth of the centre frequency to ten times it
+BAND = (0.1, 10)
 
 # the calibrated k that the fine search is planned to end in
 FINE_WINDOW = (3.1, 5.0)
@@ -42,6 +45,10 @@ def arguments(argv=None):
     parser.add_argument("--tone-phase-deg", type=float, default=0.0,
                         help="phase of the tone's rising zero crossing ahead of the rising clock edge (default 0)")
     parser.add_argument("--iref-ua", type=float, default=1.0, help="reference current into iref (default 1)")
+    parser.add_argument("--mode", choices=sorted(CLOCK_HZ), default="100k",
+                        help="centre frequency selected by fsel, with the clock and the tone at it (default 100k)")
+    parser.add_argument("--second-tone-khz", type=float, default=0.0,
+                        help="a second tone of the same level at in during the search, as another carrier (default none)")
     options = parser.parse_args(argv)
     if not 0 < options.tone_mvpp <= 1000:
         parser.error(f"--tone-mvpp {options.tone_mvpp:g} lies outside 0 to 1000 mV")
@@ -49,6 +56,8 @@ def arguments(argv=None):
         parser.error(f"--tone-phase-deg {options.tone_phase_deg:g} lies outside -90 to 90 degrees")
     if not 0 < options.iref_ua <= 2:
         parser.error(f"--iref-ua {options.iref_ua:g} lies outside 0 to 2 uA")
+    if not 0 <= options.second_tone_khz <= 1000:
+        parser.error(f"--second-tone-khz {options.second_tone_khz:g} lies outside 0 to 1000 kHz")
     return options
 
 
@@ -106,25 +115,42 @@ def core_probes(netlist):
     }
 
 
-def steps():
+def steps(clock_hz):
+    period = 1 / clock_hz
     return {
-        "search_step": SEARCH_STEP, "search_keep": SEARCH_KEEP, "search_stop": SEARCH_STOP,
-        "tone_step": TONE_STEP, "tone_keep": TONE_KEEP, "tone_stop": TONE_STOP,
+        "search_step": period / 200, "search_keep": SEARCH_KEEP_PERIODS * period,
+        "search_stop": SEARCH_STOP_PERIODS * period,
+        "tone_step": period / 100, "tone_keep": TONE_KEEP_PERIODS * period, "tone_stop": TONE_STOP_PERIODS * period,
+        "band_start": BAND[0] * clock_hz, "band_stop": BAND[1] * clock_hz,
     }
+
+
+def second_tone(options):
+    """Another carrier of the tone's level at in, as a current into in beside the tone's 1k.
+
+    A current source leaves the deck's matrix as it is, so the runs without it keep their time points.
+    """
+    if not options.second_tone_khz:
+        return []
+    amplitude = options.tone_mvpp / 2e3 / 1e3
+    return [f"isecond 0 in dc 0 sin(0 {amplitude!r} {options.second_tone_khz * 1e3!r} 0 0 0)"]
 
 
 def deck(header, netlist, library, options):
     probes = core_probes(open(netlist).read())
+    clock_hz = CLOCK_HZ[options.mode]
     lines = [
         "search from power-up",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/analog/sokel_tune.spice",
         f".param tone_vpp = {options.tone_mvpp / 1e3!r} tone_phase = {options.tone_phase_deg!r} iref_a = {options.iref_ua * 1e-6!r}",
+        f".param clock_hz = {clock_hz!r} release = {RELEASE_PERIODS / clock_hz!r} fsel = {int(options.mode == '50k')}",
+        *second_tone(options),
         f'.model search d_cosim simulation = "{library}" delay = 2n',
         ".control",
         *(f'set {name} = "{value}"' for name, value in probes.items()),
-        *(f"set {name} = {value!r}" for name, value in steps().items()),
+        *(f"set {name} = {value!r}" for name, value in steps(clock_hz).items()),
         ".endc",
         f".include {ROOT}/benches/search.spice",
         ".end",
@@ -134,15 +160,22 @@ def deck(header, netlist, library, options):
 
 
 
-def found_code(time, columns, vdd):
-    """Code lines after done, read at the end of the transient."""
-    levels = {line: columns[3 + k][-1] for k, line in enumerate(CODE_LINES)}
+def found_code(time, columns, vdd, fsel):
+    """Code lines after done, read at the end of the transient, and the mode lines that go with them.
+
+    m follows fsel, and u carries the capacitance bits in the 50 kHz mode only.
+    """
+    levels = {line: columns[3 + k][-1] for k, line in enumerate(CODE_LINES + MODE_LINES)}
     for line, level in levels.items():
         if 0.1 * vdd < level < 0.9 * vdd:
             raise measure.MeasureError(f"code line {line} sits at {level:.3f} V, neither low nor high")
     bit = {line: int(level > vdd / 2) for line, level in levels.items()}
     ftrim = sum(bit[f"ftrim{i}"] << i for i in range(6))
     ctrim = sum(bit[f"ctrim{i}"] << i for i in range(3))
+    expected = {"m": fsel, **{f"u{i}": fsel * bit[f"ctrim{i}"] for i in range(3)}}
+    wrong = [line for line in MODE_LINES if bit[line] != expected[line]]
+    if wrong:
+        raise measure.MeasureError(f"mode lines {', '.join(wrong)} do not match fsel {fsel} and ctrim {ctrim}")
     return ctrim, ftrim
 
 
@@ -181,24 +214,27 @@ def evaluate(run, vdd, options):
     log_path = os.path.join(run, "search.log")
     figures = measure.read_figures(log_path)
     search_points, tone_points = accepted_points(open(log_path).read())
+    clock_hz = CLOCK_HZ[options.mode]
+    period = 1 / clock_hz
+    fsel = int(options.mode == "50k")
 
     # search record: calibration time, code, tuning current after done, supply current while searching
-    time, columns = measure.read_columns(os.path.join(run, "search_tran.txt"), 3 + len(CODE_LINES))
+    time, columns = measure.read_columns(os.path.join(run, "search_tran.txt"), 3 + len(CODE_LINES + MODE_LINES))
     done, supply, diode = columns[:3]
-    cal = measure.crossing(time, done, vdd / 2, rising=True, after=RELEASE)
-    if time[-1] - cal < AFTER_DONE_PERIODS * PERIOD:
+    cal = measure.crossing(time, done, vdd / 2, rising=True, after=RELEASE_PERIODS * period)
+    if time[-1] - cal < AFTER_DONE_PERIODS * period:
         raise measure.MeasureError(f"fewer than {AFTER_DONE_PERIODS} periods after done")
-    ctrim, ftrim = found_code(time, columns, vdd)
-    itune_after = measure.mean_over_periods(time, diode, CLOCK_HZ, AFTER_DONE_PERIODS - 1)
-    idd_searching = -measure.mean_over_periods(time, supply, CLOCK_HZ, CALIBRATION_PERIODS, end=cal)
+    ctrim, ftrim = found_code(time, columns, vdd, fsel)
+    itune_after = measure.mean_over_periods(time, diode, clock_hz, AFTER_DONE_PERIODS - 1)
+    idd_searching = -measure.mean_over_periods(time, supply, clock_hz, CALIBRATION_PERIODS, end=cal)
 
     # tone record at the found code: distortion, supply current, offset of P, the tails' margin
     time, (out, p, vcm, supply) = measure.read_columns(os.path.join(run, "search_tone.txt"), 4)
-    thd = measure.thd_db(time, out, CLOCK_HZ, PERIODS)
-    idd = -measure.mean_over_periods(time, supply, CLOCK_HZ, PERIODS)
-    offset = measure.mean_over_periods(time, p - vcm, CLOCK_HZ, PERIODS)
+    thd = measure.thd_db(time, out, clock_hz, PERIODS)
+    idd = -measure.mean_over_periods(time, supply, clock_hz, PERIODS)
+    offset = measure.mean_over_periods(time, p - vcm, clock_hz, PERIODS)
     tail_time, tails = measure.read_columns(os.path.join(run, "search_tail.txt"), 2)
-    tail_min = measure.lowest_over_periods(tail_time, tails, CLOCK_HZ, PERIODS)
+    tail_min = measure.lowest_over_periods(tail_time, tails, clock_hz, PERIODS)
 
     # the .ac must have seen the found code
     itune_op, gm_op, rdeg = measure.need(figures, "itune_op", "gm_op", "rdeg_ohm")
@@ -221,7 +257,7 @@ def evaluate(run, vdd, options):
     step = measure.fine_step_pct(f0, f0_next, ftrim, ftrim_next)
     k_found = gm_op * rdeg
     frequency, (density,) = measure.read_columns(os.path.join(run, "search_noise.txt"), 1)
-    noise = measure.integrated_noise(frequency, density, 10e3, 1e6)
+    noise = measure.integrated_noise(frequency, density, BAND[0] * clock_hz, BAND[1] * clock_hz)
 
     print(f"f0_khz = {f0 / 1e3:.4f}")
     print(f"f0_uncal_khz = {f0_first / 1e3:.4f}")
@@ -244,6 +280,8 @@ def evaluate(run, vdd, options):
     print(f"tone_mvpp = {options.tone_mvpp:g}")
     print(f"tone_phase_deg = {options.tone_phase_deg:g}")
     print(f"iref_ua = {options.iref_ua:g}")
+    print(f"fsel = {fsel}")
+    print(f"second_tone_khz = {options.second_tone_khz:g}")
     print(f"search_points = {search_points}")
     print(f"tone_points = {tone_points}")
 

@@ -1,5 +1,6 @@
 * benches/search.py includes this after the corner header, the cells, the top level, the stimulus parameters
-* (tone_vpp, tone_phase in degrees ahead of the clock, iref_a), the d_cosim model, the probe names and the steps
+* (tone_vpp, tone_phase in degrees ahead of the clock, iref_a, clock_hz, release, fsel), a second tone when one
+* is asked for, the d_cosim model, the probe names, the steps and the band of .ac and .noise
 .param from_sources=0 bit_ftrim0=0 bit_ftrim1=0 bit_ftrim2=0 bit_ftrim3=0 bit_ftrim4=0 bit_ftrim5=0 bit_ctrim0=0 bit_ctrim1=0 bit_ctrim2=0
 
 * supply, mid-rail and reference
@@ -11,13 +12,13 @@ iref vdd iref {iref_a}
 riref vdd iref 100meg
 
 * excitation tone and clock
-vtone tone vmid dc 0 ac 1 sin(0 {tone_vpp/2} 100k 0 0 {tone_phase})
+vtone tone vmid dc 0 ac 1 sin(0 {tone_vpp/2} {clock_hz} 0 0 {tone_phase})
 rtone tone in 1k
-vclock clks 0 pulse(0 {vdd} 0 5n 5n {5u-5n} 10u)
+vclock clks 0 pulse(0 {vdd} 0 5n 5n {0.5/clock_hz - 5n} {1/clock_hz})
 rclock clks clk 100
 * released a quarter period before a rising clock edge: a release on the edge races the synchroniser,
 * and the step size then decides whether the search starts a cycle later
-vreset resets 0 pwl(0 0 47.5u 0 47.505u {vdd})
+vreset resets 0 pwl(0 0 {release} 0 {release + 5n} {vdd})
 rreset resets rst_n 1k
 creset rst_n 0 0.1p
 vload loads 0 0
@@ -125,7 +126,7 @@ alterparam bit_ctrim2 = 1
 reset
 option sparse
 op
-ac dec 100 10k 1meg
+ac dec 100 $band_start $band_stop
 wrdata search_ac_first.txt mag(v(out))
 
 * found code, from sources
@@ -157,10 +158,10 @@ let rdeg = 0.05/abs(i(vra))
 echo "itune_op = $&itune_op"
 echo "gm_op = $&gm_op"
 echo "rdeg_ohm = $&rdeg"
-ac dec 100 10k 1meg
+ac dec 100 $band_start $band_stop
 wrdata search_ac.txt mag(v(out))
 save all
-noise v(out) vtone dec 50 10k 1meg
+noise v(out) vtone dec 50 $band_start $band_stop
 setplot previous
 wrdata search_noise.txt onoise_spectrum
 
@@ -192,6 +193,6 @@ option sparse
 op
 let itune_next = $diode_current
 echo "itune_next_op = $&itune_next"
-ac dec 100 10k 1meg
+ac dec 100 $band_start $band_stop
 wrdata search_ac_next.txt mag(v(out))
 .endc
