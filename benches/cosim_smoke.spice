@@ -31,19 +31,19 @@ rdecision decision_source decision_in 10k
 cdecision decision_in 0 1p
 
 * bridges and logic
-ainputs [clock_in reset_in decision_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in]
-+ [clk rst_n dec trim_load trim_in8 trim_in7 trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0] adc
+ainputs [clock_in reset_in decision_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in low_in]
++ [clk rst_n dec fsel trim_load trim_in8 trim_in7 trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0] adc
 .model adc adc_bridge in_low = {0.35 * vdd} in_high = {0.65 * vdd} rise_delay = 10n fall_delay = 10n
 
-alogic [trim_in8 trim_in7 trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 trim_load dec rst_n clk]
-+ [en done d8 d7 d6 d5 d4 d3 d2 d1 d0] search
+alogic [fsel trim_in8 trim_in7 trim_in6 trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0 trim_load dec rst_n clk]
++ [u2 u1 u0 m en done d8 d7 d6 d5 d4 d3 d2 d1 d0] search
 .model search d_cosim simulation = "build/cosim/sokel_search_cosim.so" delay = 10n
 
-aoutputs [en done d8 d7 d6 d5 d4 d3 d2 d1 d0]
-+ [enable finished code8 code7 code6 code5 code4 code3 code2 code1 code0] dac
+aoutputs [u2 u1 u0 m en done d8 d7 d6 d5 d4 d3 d2 d1 d0]
++ [second2 second1 second0 mode enable finished code8 code7 code6 code5 code4 code3 code2 code1 code0] dac
 .model dac dac_bridge out_low = 0 out_high = {vdd} t_rise = 10n t_fall = 10n
 
-.save v(enable) v(finished) v(fine) v(coarse) v(frequency)
+.save v(enable) v(finished) v(fine) v(coarse) v(frequency) v(mode) v(second2) v(second1) v(second0)
 
 .control
 op
@@ -62,6 +62,8 @@ meas tran first_coarse find v(coarse) at = 60u
 meas tran found_fine find v(fine) at = 1.84m
 meas tran found_coarse find v(coarse) at = 1.84m
 meas tran found_frequency find v(frequency) at = 1.84m
+meas tran mode_peak max v(mode)
+meas tran second_peak max v(second2)
 let code = floor(found_coarse * 64 + found_fine + 0.5)
 echo done_time = $&done_time
 echo reset_code_time = $&reset_code_time
@@ -73,6 +75,8 @@ echo found_coarse = $&found_coarse
 echo found_fine = $&found_fine
 echo found_frequency = $&found_frequency
 echo code = $&code
+echo mode_peak = $&mode_peak
+echo second_peak = $&second_peak
 .endc
 
 .end

@@ -23,15 +23,18 @@ creset rst_n 0 0.1p
 vload loads 0 0
 rload loads trim_load 1k
 cload_in trim_load 0 0.1p
+vfsel fsels 0 0
+rfsel fsels fsel 1k
+cfsel fsel 0 0.1p
 
 * search logic
-ainputs [clk rst_n dec trim_load trim_load trim_load trim_load trim_load trim_load trim_load trim_load trim_load trim_load]
-+ [d_clk d_rst_n d_dec d_load d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0] adc
+ainputs [clk rst_n dec fsel trim_load trim_load trim_load trim_load trim_load trim_load trim_load trim_load trim_load trim_load]
++ [d_clk d_rst_n d_dec d_fsel d_load d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0] adc
 .model adc adc_bridge in_low = {0.35*vdd} in_high = {0.65*vdd} rise_delay = 1n fall_delay = 1n
-alogic [d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_load d_dec d_rst_n d_clk]
-+ [d_en d_done d_ctrim2 d_ctrim1 d_ctrim0 d_ftrim5 d_ftrim4 d_ftrim3 d_ftrim2 d_ftrim1 d_ftrim0] search
-aoutputs [d_en d_done d_ctrim2 d_ctrim1 d_ctrim0 d_ftrim5 d_ftrim4 d_ftrim3 d_ftrim2 d_ftrim1 d_ftrim0]
-+ [l_en done l_ctrim2 l_ctrim1 l_ctrim0 l_ftrim5 l_ftrim4 l_ftrim3 l_ftrim2 l_ftrim1 l_ftrim0] dac
+alogic [d_fsel d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_load d_dec d_rst_n d_clk]
++ [d_u2 d_u1 d_u0 d_m d_en d_done d_ctrim2 d_ctrim1 d_ctrim0 d_ftrim5 d_ftrim4 d_ftrim3 d_ftrim2 d_ftrim1 d_ftrim0] search
+aoutputs [d_u2 d_u1 d_u0 d_m d_en d_done d_ctrim2 d_ctrim1 d_ctrim0 d_ftrim5 d_ftrim4 d_ftrim3 d_ftrim2 d_ftrim1 d_ftrim0]
++ [l_u2 l_u1 l_u0 l_m l_en done l_ctrim2 l_ctrim1 l_ctrim0 l_ftrim5 l_ftrim4 l_ftrim3 l_ftrim2 l_ftrim1 l_ftrim0] dac
 .model dac dac_bridge out_low = 0 out_high = {vdd} t_rise = 5n t_fall = 5n
 
 * code lines: the logic's bridges, or sources at a fixed code
@@ -65,7 +68,13 @@ vs_ctrim2 s_ctrim2 0 {vdd*bit_ctrim2}
 rs_ctrim2 s_ctrim2 ctrim2 {1e12 - (1e12 - 1k)*from_sources}
 rs_en en 0 {1e12 - (1e12 - 1k)*from_sources}
 
-xdut vdd 0 vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 0 0 0 0 sokel_tune
+* second half of the banks
+rl_m l_m m 1k
+rl_u0 l_u0 u0 1k
+rl_u1 l_u1 u1 1k
+rl_u2 l_u2 u2 1k
+
+xdut vdd 0 vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 m u0 u1 u2 sokel_tune
 cout out 0 5p
 
 * newton's start for the operating points after the transient
