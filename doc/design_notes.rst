@@ -7,6 +7,22 @@ scratch deck. Scratch decks are not kept in the repository. They are the bench's
 transconductor alone with a current source for the tuning current, run with the corner header that
 ``signoff sim`` wrote.
 
+Mode logic
+----------
+
+The search logic keeps a code and a calibrated flag for each centre frequency and takes fsel through
+a two-stage synchroniser, as it takes trim_load. Entries are runs of ``make logic-bench`` on the
+working tree before the commit that adds this section.
+
+Release with fsel high read as a mode change
+   The applied mode m is reset to the 100 kHz mode with the rest of the search state, and the
+   synchronised fsel holds its first sample only from the edge on which the reset synchroniser
+   releases. Compared with m from that edge on, a release with fsel high is a change from the reset
+   mode, so en rises one edge late and done comes after 173 clock cycles instead of 172. The logic
+   bench on a variant of the logic without the fix below counted 96 failures, 16 of them "done after
+   173 cycles". Fix: the first edge after release takes the synchronised fsel as m without treating
+   it as a change, and both modes calibrate in 172 cycles from release.
+
 Simulation cost
 ---------------
 
