@@ -376,6 +376,99 @@ Records
    (315 to 437 uV rms referred to the comparator's input, as the difference of the two samples). The
    latch's and the reset switches' sampled noise is not in it.
 
+Model in both modes
+-------------------
+
+The model takes the mode lines m and u0 to u2 as terminals that only sense, read through the same level
+function as the code lines. In the 50 kHz mode each node gains the base of its bank's second half on m
+and each trim group of that half on its own u line::
+
+   C = c + sum(c_i * ctrim_i) + c_m * m + sum(c_ui * u_i)
+
+Every term is measured by the bench's node decks, one for each mode, on the drawn core and on the C1
+bank's schematic with the top level's loads on P. The 100 kHz deck holds m and u low, and the 50 kHz
+deck holds m high with u equal to ctrim. Both run trims 0, 1, 2 and 4 at their own centre frequency.
+The second half is not taken as equal to the first. At tt its trim groups add 1.107, 2.236 and
+4.421 pF on Z against the first half's 1.142, 2.291 and 4.568 pF, and its base adds 13.63 pF. On P,
+where C1 is still a schematic, the halves agree within 0.02 %. In the 100 kHz mode the floating units
+are part of c, together with the top level's estimated load for C1's floating half (0.4 pF on P). The
+top level keeps that load in the 50 kHz mode, so the model keeps it too and is compared with the same
+circuit in both modes.
+
+The search deck of the 50 kHz mode holds fsel high and runs the clock and the tone at 50 kHz. Its
+timing is counted in clock periods as in the 100 kHz mode: reset released after 5 periods, a record of
+190 periods, a maximum step of a hundredth of the period, and one comparator noise draw a period, a
+quarter period after the rising edge. That noise is the preamplifier's, sampled half a period apart
+(354 uV at 100 kHz and 343 uV at 50 kHz, tt). Trip and gain come from the comparator run at 100 kHz,
+so the droop of the coupling capacitors over the 10 us hold of the 50 kHz mode is not in the limiter.
+The logic's m and u drive the model's, and the bench refuses a record in which they do not follow the
+mode after done. Runs below are ``signoff sim signoff/sokel_tune.toml model`` on the drawn core, on the
+working tree of the commit that adds this section.
+
+======== ==================== ==================== ================= =========================
+Corner   f0 at the fixed code, model against       search, 100 kHz   search, 50 kHz
+         transistors (kHz)                         (code, kHz)       (code, kHz, q, done)
+-------- ----------------------------------------- ----------------- -------------------------
+         100 kHz mode         50 kHz mode
+======== ==================== ==================== ================= =========================
+tt       96.196 / 96.014      49.710 / 49.616      238, 99.876       226, 50.030, 1.992, 3.52 ms
+slow     78.932 / 78.914      40.618 / 40.607      41, 99.956        29, 49.871, 2.002, 3.52 ms
+fast     119.908 / 119.702    62.228 / 62.124      495, 99.944       483, 50.035, 1.972, 3.52 ms
+======== ==================== ==================== ================= =========================
+
+The model's error at the fixed code is the same in both modes (0.190 and 0.191 % at tt, 0.023 and
+0.026 % at slow, 0.172 and 0.168 % at fast). Over the 20 mismatch samples at tt the search in the
+50 kHz mode ends between 49.854 and 50.127 kHz (sigma 0.072 kHz), at ctrim 3 in every sample, and
+the row f0_calibrated_model_50k is met. The 100 kHz mode's figures are unchanged to the last digit
+printed at tt, slow and fast and in samples 1 to 3, against the bench before this work.
+
+Filter deck without the mode ports
+   After the banks gained their second halves (commit 3770bda) the bench stopped at its transistor
+   filter deck with "incomplete or empty netlist": the deck's sokel_tune instance still ended at
+   ctrim2, while the node deck had the four new ports tied low. Fix: every transistor deck ties m and
+   u0 to u2 as the logic sets them in its mode.
+
+Sources on the mode lines moved the 100 kHz figures
+   The first version drove m and u through 1 kohm from sources at 0 V, in one node deck and one
+   filter deck for both modes. The transistor filter's f0 at the fixed code then moved from 100.5865
+   to 100.5752 kHz and the model's from 100.6487 to 100.6490 kHz (schematic core, tt), although the
+   circuit was the same. The filter's operating point moves at this level with the make-up of its
+   matrix and with the thread count: the same deck run outside signoff, with ngspice's default
+   threads, gives 100.5837 kHz. Fix: the 100 kHz decks tie the lines to vss as before, and the 50 kHz
+   mode has a node deck and a filter deck of its own.
+
+Trim groups tied to the capacitance lines
+   The 50 kHz filter deck first tied u0 to u2 to the ctrim lines, which the deck drives through
+   1 kohm. Its operating point then failed dynamic gmin stepping and was completed by true gmin
+   stepping, 5.3 s against 1.8 s, while m alone high or u tied to the rails converged at once. Fix:
+   the filter deck, whose code is fixed, ties u to the rails. The 50 kHz node deck, whose code
+   changes, drives u from sources of its own.
+
+Cost of the second mode
+   The 50 kHz node deck, its transistor filter and its model runs add about 13 s to a run on the
+   drawn core. The node and filter decks no longer run an operating point before each .ac and .noise,
+   because each analysis computes its own. Their figures are the same to ten digits, and that saves
+   about 5 s. Times of one run at tt on one core, with two other sessions loading the machine (load
+   average 0.8 to 2, or about 3 where marked), alternating the bench before this work with the bench
+   after it:
+
+   ================ =========================== ===========================
+   Core             before (s)                  after (s)
+   ================ =========================== ===========================
+   schematic        59.3, 56.5                  61.8, 61.7
+   drawn            68.5, 70.1; 69.4, 72.1 (3)  76.4, 75.8; 75.2, 82.2 (3)
+   ================ =========================== ===========================
+
+   The schematic pair and the first drawn pair were run before the search logic of both modes was
+   merged, with a stand-in wrapper around the one-mode logic in the build folder (m = fsel, u = ctrim
+   while fsel is high), which gave the same figures at tt as the merged logic. On the drawn core the
+   50 kHz node deck takes 7 to 8 s, its filter 4 to 5 s and the model runs of both modes about 4 s.
+   The transconductor replicas (23 s) and the comparator's staircase (23 s) are as before.
+
+``make model-search`` now tabulates both modes, each against the limits of its own row. It was not run
+in full for this section. A run at tt with two samples and three seeds each (9 searches a mode) gave
+99.88 to 100.10 kHz and 49.98 to 50.03 kHz, none outside.
+
 Search logic through the stock flow
 -----------------------------------
 
