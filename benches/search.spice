@@ -24,7 +24,7 @@ creset rst_n 0 0.1p
 vload loads 0 0
 rload loads trim_load 1k
 cload_in trim_load 0 0.1p
-vfsel fsels 0 0
+vfsel fsels 0 dc {vdd*fsel} pwl(0 {vdd*fsel*from_sources} 20u {vdd*fsel})
 rfsel fsels fsel 1k
 cfsel fsel 0 0.1p
 
@@ -69,11 +69,19 @@ vs_ctrim2 s_ctrim2 0 {vdd*bit_ctrim2}
 rs_ctrim2 s_ctrim2 ctrim2 {1e12 - (1e12 - 1k)*from_sources}
 rs_en en 0 {1e12 - (1e12 - 1k)*from_sources}
 
-* second half of the banks
-rl_m l_m m 1k
-rl_u0 l_u0 u0 1k
-rl_u1 l_u1 u1 1k
-rl_u2 l_u2 u2 1k
+* second half of the banks: the logic's bridges, or sources for the mode at a fixed code
+rl_m l_m m {1k + 1e12*from_sources}
+rl_u0 l_u0 u0 {1k + 1e12*from_sources}
+rl_u1 l_u1 u1 {1k + 1e12*from_sources}
+rl_u2 l_u2 u2 {1k + 1e12*from_sources}
+vs_m s_m 0 {vdd*fsel}
+rs_m s_m m {1e12 - (1e12 - 1k)*from_sources}
+vs_u0 s_u0 0 {vdd*fsel*bit_ctrim0}
+rs_u0 s_u0 u0 {1e12 - (1e12 - 1k)*from_sources}
+vs_u1 s_u1 0 {vdd*fsel*bit_ctrim1}
+rs_u1 s_u1 u1 {1e12 - (1e12 - 1k)*from_sources}
+vs_u2 s_u2 0 {vdd*fsel*bit_ctrim2}
+rs_u2 s_u2 u2 {1e12 - (1e12 - 1k)*from_sources}
 
 xdut vdd 0 vcm iref in out clk en dec ftrim0 ftrim1 ftrim2 ftrim3 ftrim4 ftrim5 ctrim0 ctrim1 ctrim2 m u0 u1 u2 sokel_tune
 cout out 0 5p
@@ -96,7 +104,7 @@ vra ra 0 0.05
 * .ac and .noise keep SPARSE, because KLU breaks .noise
 option klu
 save i(vra) v(vdd) v(done) i(vsupply) $diode_saves
-save v(ftrim0) v(ftrim1) v(ftrim2) v(ftrim3) v(ftrim4) v(ftrim5) v(ctrim0) v(ctrim1) v(ctrim2)
+save v(ftrim0) v(ftrim1) v(ftrim2) v(ftrim3) v(ftrim4) v(ftrim5) v(ctrim0) v(ctrim1) v(ctrim2) v(m) v(u0) v(u1) v(u2)
 tran $search_step $search_stop $search_keep $search_step
 rusage accept rejected traniter trantime
 let vdd_level = v(vdd)[length(time) - 1]
@@ -119,7 +127,7 @@ set level_ctrim1 = "$&bit_ctrim1"
 let bit_ctrim2 = v(ctrim2)[length(time) - 1] gt vdd_level/2
 set level_ctrim2 = "$&bit_ctrim2"
 let diode = $diode_current
-wrdata search_tran.txt v(done) i(vsupply) diode v(ftrim0) v(ftrim1) v(ftrim2) v(ftrim3) v(ftrim4) v(ftrim5) v(ctrim0) v(ctrim1) v(ctrim2)
+wrdata search_tran.txt v(done) i(vsupply) diode v(ftrim0) v(ftrim1) v(ftrim2) v(ftrim3) v(ftrim4) v(ftrim5) v(ctrim0) v(ctrim1) v(ctrim2) v(m) v(u0) v(u1) v(u2)
 
 * first trial code, ctrim 4 and ftrim 48, from sources
 alterparam from_sources = 1
