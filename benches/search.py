@@ -126,14 +126,15 @@ def steps(clock_hz):
 
 
 def second_tone(options):
-    """Another carrier of the tone's level at in, as a current into in beside the tone's 1k.
+    """Another carrier of the tone's level at in during the search, as a current into in beside the tone's 1k.
 
     A current source leaves the deck's matrix as it is, so the runs without it keep their time points.
+    It is off in the runs at the found code, so their distortion is that of the tone alone.
     """
     if not options.second_tone_khz:
         return []
     amplitude = options.tone_mvpp / 2e3 / 1e3
-    return [f"isecond 0 in dc 0 sin(0 {amplitude!r} {options.second_tone_khz * 1e3!r} 0 0 0)"]
+    return [f"isecond 0 in dc 0 sin(0 {{{amplitude!r}*(1 - from_sources)}} {options.second_tone_khz * 1e3!r} 0 0 0)"]
 
 
 def deck(header, netlist, library, options):
@@ -146,13 +147,13 @@ def deck(header, netlist, library, options):
         f".include {ROOT}/analog/sokel_tune.spice",
         f".param tone_vpp = {options.tone_mvpp / 1e3!r} tone_phase = {options.tone_phase_deg!r} iref_a = {options.iref_ua * 1e-6!r}",
         f".param clock_hz = {clock_hz!r} release = {RELEASE_PERIODS / clock_hz!r} fsel = {int(options.mode == '50k')}",
-        *second_tone(options),
         f'.model search d_cosim simulation = "{library}" delay = 2n',
         ".control",
         *(f'set {name} = "{value}"' for name, value in probes.items()),
         *(f"set {name} = {value!r}" for name, value in steps(clock_hz).items()),
         ".endc",
         f".include {ROOT}/benches/search.spice",
+        *second_tone(options),
         ".end",
     ]
     return "\n".join(lines) + "\n"
