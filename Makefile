@@ -29,7 +29,7 @@ PLOTS_DIR := $(BUILD)/plots-run
 PLOTS_JOBS ?= 4
 PLOTS_FILES := spec/search/tt/search_noise.txt spec/model/tt/search_tran.txt \
 	$(foreach corner,tt slow fast,spec/search/$(corner)/search_ac.txt spec/search/$(corner)/command.log \
-	spec/model/$(corner)/command.log)
+	spec/search_50k/$(corner)/search_ac.txt spec/model/$(corner)/command.log)
 AMPLITUDE_DIR := $(BUILD)/amplitude-gap
 AMPLITUDE_CORNERS := tt fast
 AMPLITUDE_LEVELS_MVPP := 100 200
@@ -83,9 +83,9 @@ test-sokel-tune: venv cosim layout model
 test-vdta-core: layout
 	signoff run signoff/vdta_core.toml
 
-# datasheet plots from the search and model benches at tt, slow and fast (outside CI)
+# datasheet plots from the search, search_50k and model benches at tt, slow and fast (outside CI)
 # a finished sign-off run is used when its folder holds report.json and every file that the plots read;
-# otherwise both benches are run into PLOTS_DIR. signoff sim exits non-zero on any missed row, so
+# otherwise the three benches are run into PLOTS_DIR. signoff sim exits non-zero on any missed row, so
 # doc/plots.py judges the files and stops on a missing one
 plots: venv cosim layout model
 	$(VENV)/bin/pip install -q matplotlib
@@ -94,11 +94,11 @@ plots: venv cosim layout model
 		echo "plots: from the sign-off run in $$run"; \
 	else \
 		run=$(PLOTS_DIR); \
-		echo "plots: no sign-off run holds every file that the plots read, so search and model run"; \
+		echo "plots: no sign-off run holds every file that the plots read, so search, search_50k and model run"; \
 		echo "plots: at tt, slow and fast into $$run, $(PLOTS_JOBS) at a time"; \
 		echo "plots: each search run takes about $(CALIBRATE_MINUTES) minutes on one core"; \
 		mkdir -p $(dir $(PLOTS_DIR)); \
-		signoff sim signoff/sokel_tune.toml search model --corner tt,slow,fast --samples 0 -j $(PLOTS_JOBS) \
+		signoff sim signoff/sokel_tune.toml search search_50k model --corner tt,slow,fast --samples 0 -j $(PLOTS_JOBS) \
 			--out $$run > $$run.log 2>&1 \
 			|| echo "plots: signoff sim exited $$? (see $$run.log), the bench outputs decide"; \
 	fi; \

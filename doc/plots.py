@@ -1,7 +1,7 @@
-"""Datasheet plots from the bench outputs of the search and model benches.
+"""Datasheet plots from the bench outputs of the search, search_50k and model benches.
 
 Usage: python doc/plots.py RUN_FOLDER [OUT_FOLDER]
-RUN_FOLDER holds the search and model benches at tt, slow and fast: the folder that
+RUN_FOLDER holds the search, search_50k and model benches at tt, slow and fast: the folder that
 `signoff run signoff/sokel_tune.toml` leaves (build/signoff/sokel_tune), or build/plots-run from `make plots`.
 """
 
@@ -44,14 +44,16 @@ def save(plot, out, name):
 
 def response(run, out):
     plot, axes = figure()
-    for corner in CORNERS:
-        frequency, (magnitude,) = measure.read_columns(bench(run, "search", corner, "search_ac.txt"), 1)
-        axes.semilogx(frequency / 1e3, 20 * np.log10(magnitude), color=COLOURS[corner], label=corner)
+    for name, mode, style in (("search", "100 kHz", "-"), ("search_50k", "50 kHz", "--")):
+        for corner in CORNERS:
+            frequency, (magnitude,) = measure.read_columns(bench(run, name, corner, "search_ac.txt"), 1)
+            axes.semilogx(frequency / 1e3, 20 * np.log10(magnitude), style, color=COLOURS[corner],
+                          label=f"{mode}, {corner}")
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("gain, in to out (dB)")
     axes.set_ylim(-30, 3)
-    axes.set_title("response at the calibrated code, extracted core")
-    axes.legend()
+    axes.set_title("response at each mode's calibrated code, extracted core")
+    axes.legend(fontsize=6, ncol=2)
     save(plot, out, "datasheet_response.png")
 
 
