@@ -1,12 +1,13 @@
 sokel-tune
 ==========
 
-100 kHz self-tuning bandpass filter for SKY130
-----------------------------------------------
+100 kHz and 50 kHz self-tuning bandpass filter for SKY130
+---------------------------------------------------------
 
-sokel-tune selects the injected 100 kHz carrier from the electrode signal in the bio-impedance
-channel of a wearable chip, ahead of demodulation. At power-up it tunes its own centre frequency to
-the excitation clock and then holds the code. The filter is a voltage-mode bandpass whose inductor is
+sokel-tune selects the injected carrier from the electrode signal in the bio-impedance channel of a
+wearable chip, ahead of demodulation. Its centre frequency is 100 kHz, or 50 kHz with fsel high, the
+usual carrier of single-frequency bio-impedance analysis. At power-up it tunes the selected centre
+frequency to the excitation clock and then holds the code, and it keeps a code for each mode. The filter is a voltage-mode bandpass whose inductor is
 a single-VDTA grounded active inductor, L = C0/(gm1*gm2), resonating with C1. Its series resistor is
 a half-scaled transconductor gR, so Q = (gm'/gR)*sqrt(C1/C0) = 2 at every code and corner.
 
@@ -14,7 +15,9 @@ Each transconductor is an lvt NMOS pair with split resistor degeneration RA and 
 body of each pair device on its own source in an isolated p-well, so gm' = gm/(1 + k) with
 k = gm*RA. A constant-gm reference built on the same resistor unit makes k a function of the code
 alone. A 3-bit capacitance trim and a 6-bit current DAC set f0, decided by a successive-approximation
-search that compares the output with mid-rail at each rising clock edge.
+search that compares the output with mid-rail at each rising clock edge. Since f0 = x/(2*pi*RA*C), the
+50 kHz mode doubles C0 and C1 with a second half of each bank and leaves every current and k as they
+are.
 
 ::
 
@@ -23,10 +26,10 @@ search that compares the output with mid-rail at each rising clock edge.
               | gm1: (P - Z) -> Z    gm2p: (Z - vcm) -> Z    gm2n: (vcm - Z) -> P            |--- P --+--> buffer --> out
               | loss restore on Z and on P, C0 bank on Z, clamps on Z and P, tail bias       |        |
               +-------------^-----------------------------------^--------------------------+        +--> comparator --> dec
-                            | itune                             | ctrim[2:0]   C1 bank on P              (P, vcm)  ^ clk, en
+                            | itune                             | ctrim, m, u  C1 bank on P              (P, vcm)  ^ clk, en
     iref --> gm_bias --> dac: 22-unit base + 6-bit fine         |                                                  |
                          ^ ftrim[5:0]                           |                                                  |
-                         +----------- search logic <------------------------- dec, clk, rst_n ---------------------+
+                         +----------- search logic <------------------- dec, clk, rst_n, fsel ---------------------+
 
 Ports
 -----
@@ -55,7 +58,11 @@ Ports
      - bandpass output, up to 5 pF load
    * - clk
      - input
-     - excitation clock, 100 kHz, 50 +- 0.5 % duty, rising edge at the rising zero crossing of the tone
+     - excitation clock of the selected mode, 100 or 50 kHz, 50 +- 0.5 % duty, rising edge at the
+       rising zero crossing of the tone
+   * - fsel
+     - input
+     - mode select, high for 50 kHz; asynchronous, synchronised in two stages
    * - rst_n
      - input
      - low holds the search in reset; its release starts the calibration
@@ -64,10 +71,17 @@ Ports
      - with trim_load high the applied code is trim_in in place of the searched one
    * - code[8:0]
      - output
-     - applied code: ctrim in code[8:6], ftrim in code[5:0]
+     - applied code of the selected mode: ctrim in code[8:6], ftrim in code[5:0]
    * - done
      - output
-     - calibration complete; the comparator is off from then on
+     - the selected mode is calibrated and no search runs; the comparator is off
+   * - en
+     - output
+     - a search of the selected mode is in progress: the comparator is on and one gR half sees vcm
+   * - m, u[2:0]
+     - output
+     - to the banks' second halves: m high in the 50 kHz mode, u = code[8:6] in the 50 kHz mode and 0
+       otherwise
 
 Operation
 ---------
@@ -75,14 +89,15 @@ Operation
 Power-up
    The supply ramps, gm_bias leaves its zero-current state through its start-up from the iref diode,
    and the resonator nodes settle at mid-rail, helped by the clamps on Z and P. The search is held
-   while rst_n is low.
+   while rst_n is low. The release of rst_n clears the calibrated flags of both modes and calibrates
+   the mode that fsel selects.
 
 Calibration
    After rst_n is released and synchronised, the logic raises en, which turns the comparator on and
    puts one half of gR on vcm, so that the tone at P and Z is halved during the search. It decides the
    three capacitance bits at fine code 48 and then the six fine bits, each by a majority of 9 out of
    16 comparator decisions, two settling cycles ahead of the votes. A search takes 172 clock cycles and
-   ends about 1.76 ms after the supply ramp starts.
+   ends about 1.76 ms after the supply ramp starts in the 100 kHz mode and 3.52 ms in the 50 kHz mode.
 
 Trim override
    While trim_load is high the applied code is trim_in, combinationally. Raised before done, it also
@@ -92,7 +107,16 @@ Trim override
 
 Done
    done rises with the last decision, en falls, the comparator stops and both gR halves take the
-   input. The code is held until the next reset.
+   input. The code is stored as the selected mode's and held until the next reset.
+
+Mode change
+   fsel is synchronised in two stages and takes effect on the third rising clock edge after it
+   changes. On that edge m follows it and any search in progress ends, with en low. A mode that is
+   already calibrated gets its stored code back with done high on that edge. A mode not yet calibrated
+   starts its own search, with done low and en high from the next edge, and is calibrated 172 cycles
+   later. The clock and the tone at in must follow the mode. The first switch to the 50 kHz mode takes
+   the second halves' bottom plates from near mid-rail to vss, and the resonator settles within
+   200 us, before the new mode's first vote.
 
 Conditions of use
 -----------------

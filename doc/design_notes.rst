@@ -270,6 +270,72 @@ Lines of the two halves side by side
    about 30 to 40 fF more on Z (scratch extraction of a drawing without joins), but needs a change to
    cbank's schematic.
 
+Second centre frequency
+-----------------------
+
+The banks' second halves, the mode logic and the 50 kHz benches are in place, and every row of the
+50 kHz mode is met (the CI run in Simulation cost). Figures in this section are runs of ``signoff sim``
+on the working tree before the commit that adds it, with the drawn core extracted, unless an entry says
+otherwise.
+
+Settling after a switch of mode
+   The plan put the recovery after the first switch to the 50 kHz mode at 105 to 143 us at slow,
+   twice the 100 kHz mode's recovery after an overload. The startup bench, which now switches to the
+   50 kHz mode at 500 us and back at 750 us at the fixed code, gives 52.3 us at tt, 101.6 us at slow
+   and 47.8 us at fast for the first switch, so the simulation sits at the low end of the estimate and
+   the design goes by it. The switch back gives 0 us at every corner: when the second half opens its
+   plates stay at vss, and neither node leaves the 20 mV band. startup.mode_settle_us is the later of
+   the two, held to 200 us by the row mode_switch.
+
+Step of the startup bench
+   With the switches the record is twice as long, 1 ms. A maximum step of 100 ns, a hundredth of the
+   100 kHz period, in place of 50 ns moved no settling time by more than 0.07 us (tt and slow, schematic
+   core: 35.406 against 35.407 us after power-up, 96.856 against 96.907 us after the switch), and the
+   two runs took 37 s against 62 s. The bench keeps 100 ns.
+
+Braces in the comparator bench's expressions
+   The comparator bench runs at both clock rates, the 100 kHz figures under their own names and the
+   50 kHz ones with _50k, every time in its stimulus written in clock periods. Its first run gave three
+   wrong sign decisions and a trip point of 0.05 mV with no spread at both rates. ngspice pastes a
+   braced parameter expression into a B-source's expression without parentheses, so that
+   time/{2*period} became time/2*1e-05 and the difference staircase stood still. Fix: each divisor is
+   in parentheses. The 100 kHz figures are then those of the bench before this work to every digit,
+   and the 50 kHz run gives no wrong decision, a trip point of 0.05 mV, a delay of 3.11 ns against
+   3.09 ns and 12.31 uA against 12.33 uA (tt, schematic).
+
+Floating second half in the 100 kHz mode
+   Design review case 23. C0's floating units add 341 fF on Z at ctrim 0 (Second half of the C0 bank),
+   and the top level carries 0.4 pF on P for C1's, an estimate until C1 is drawn. The fixed-code f0 of
+   the bandpass bench at tt falls from 98.17 kHz to 97.07 kHz with the redrawn core and to 95.99 kHz
+   with C1's estimate, still inside main_f0_typical's 90 to 110 kHz. The search at tt moves from code
+   (3, 38), k 4.20, to (3, 46), k 4.74. The largest trim step on the extracted core is 7.52 % in the
+   100 kHz mode and 7.81 % in the 50 kHz mode, inside the cbank row's 9 %.
+
+Two modes at the crossings
+   At a fixed code the 50 kHz mode's f0 is 0.517 of the 100 kHz mode's (model bench, tt: 49.71 against
+   96.20 kHz), because the fixed capacitance on Z and P does not double and the floating units load
+   the 100 kHz mode only. The modes therefore end 12 fine codes apart at tt, (3, 46) and (3, 34). At
+   the crossings (``make crossings`` for search and search_50k, working tree before the commit that
+   adds this section) every search still ends within its row's limits, but both ends of the trim are
+   used up. At ff, 0 C with high passives the 100 kHz search ends at (0, 63), the top fine code, with
+   98.55 kHz and k 5.96 (it was (0, 57) and 99.93 kHz before the second half), and the 50 kHz search
+   at (0, 51), k 5.14. At ss, 70 C with low passives the 100 kHz search ends at (7, 28), k 3.48, and the
+   50 kHz search at (7, 21) with k 3.00, under the fine window of 3.1 to 5. Not fixed yet. A
+   thirteenth unit on m in each second half (from the array's spares) would add about 3.7 % to the
+   50 kHz mode at ctrim 3 and put both modes on the same codes, with the largest step at 2/25 of the
+   50 kHz capacitance (8 %), and a unit about 2 % smaller would then centre both modes between the
+   crossings. Both figures depend on C1's floating plates and wiring, which are estimated until C1 is
+   drawn, so the change is made with the drawing of C1.
+
+Another carrier beside the tone
+   ``make conditions`` now runs the search beside a second tone of the same level at in. The 50 kHz
+   search with the 100 kHz carrier beside it ends at the code it finds alone, 226 and 49.95 kHz at tt,
+   because a component at twice the clock has the same value at both edges of a vote and cancels. The
+   100 kHz search with the 50 kHz carrier beside it ends at (2, 39) and 104.68 kHz (the review found
+   104.9 kHz), because a component at half the clock changes sign from one vote to the next. The
+   second tone is a current into in beside the tone's 1 kohm, so the runs without it keep their
+   matrix and their time points, and it is off in the runs at the found code.
+
 Verilog-A model
 ---------------
 

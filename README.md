@@ -2,7 +2,8 @@
 
 sokel-tune is a 100 kHz bandpass filter IP for the bio-impedance channel of a SKY130 wearable chip. It
 selects the injected carrier from the electrode signal and, at power-up, tunes its own centre frequency to
-the excitation clock. Its inductor is a single-VDTA grounded active inductor, L = C0/(gm1*gm2), which
+the excitation clock. With fsel high it works at 50 kHz, the usual carrier of single-frequency
+bio-impedance analysis, and it keeps a calibrated code for each centre frequency. Its inductor is a single-VDTA grounded active inductor, L = C0/(gm1*gm2), which
 resonates with C1. The series resistor of the classic voltage-mode bandpass is a half-scaled transconductor
 gR, so Q = (gm'/gR)*sqrt(C1/C0) = 2 holds at every code and corner. A 3-bit capacitance trim and a 6-bit
 current DAC set f0, and a two-stage successive-approximation search decides them by comparing the filter
@@ -21,10 +22,10 @@ one half of gR sees mid-rail, so the tone at P and Z is halved and the third-ord
             | gm1: (P - Z) -> Z    gm2p: (Z - vcm) -> Z    gm2n: (vcm - Z) -> P            |--- P --+--> buffer --> out (5 pF)
             | loss restore on Z and on P, C0 bank on Z, clamps on Z and P, tail bias       |        |
             +-------------^-----------------------------------^--------------------------+        +--> comparator --> dec
-                          | itune                             | ctrim[2:0]   C1 bank on P           (P, vcm)   ^ clk, en
+                          | itune                             | ctrim, m, u  C1 bank on P           (P, vcm)   ^ clk, en
   iref --> gm_bias --> dac: 22-unit base + 6-bit fine         |                                                 |
                        ^ ftrim[5:0]                           |                                                 |
-                       +----------- search logic (SystemVerilog) <----------- dec, clk, rst_n ------------------+
+                       +----------- search logic (SystemVerilog) <----- dec, clk, rst_n, fsel ------------------+
 ```
 
 ## Getting started
@@ -78,16 +79,24 @@ frequency and value pairs.
 | iref | input | 1 uA reference current, sourced into the IP |
 | in | input | filter input, carries the excitation tone (200 mV peak-to-peak about vcm) during calibration |
 | out | output | bandpass output, 5 pF load |
-| clk | input | excitation clock, 100 kHz, rising edge at the rising zero crossing of the tone |
-| rst_n | input | low holds the search in reset, release starts it |
+| clk | input | excitation clock of the selected mode, 100 or 50 kHz, rising edge at the rising zero crossing of the tone |
+| fsel | input | mode select, high for 50 kHz; asynchronous, synchronised in two stages |
+| rst_n | input | low holds the search in reset; release clears both modes' calibration and calibrates the selected one |
 | trim_load, trim_in[8:0] | input | apply an external code in place of the searched one |
-| code[8:0] | output | applied code: ctrim (code[8:6]) and ftrim (code[5:0]) |
-| done | output | search complete, the comparator is off from then on |
+| code[8:0] | output | applied code of the selected mode: ctrim (code[8:6]) and ftrim (code[5:0]) |
+| done | output | the selected mode is calibrated and no search runs; the comparator is off |
+| en | output | a search of the selected mode is in progress: comparator on, one gR half on vcm |
+| m, u[2:0] | output | to the banks' second halves: m high in the 50 kHz mode, u = code[8:6] then and 0 otherwise |
 
-The analog top level `analog/sokel_tune.spice` takes the code lines and the enable `en` from the search
-logic `rtl/sokel_search.sv`. `en` is high while the search runs; it turns the comparator on and selects
-the half-swing input of gR. In the benches the logic is co-simulated in ngspice through d_cosim with a
-Verilator model built by `make cosim`.
+The analog top level `analog/sokel_tune.spice` takes the code lines, the enable `en` and the mode lines
+`m` and `u[2:0]` from the search logic `rtl/sokel_search.sv`. `en` is high while the search runs; it
+turns the comparator on and selects the half-swing input of gR. In the benches the logic is
+co-simulated in ngspice through d_cosim with a Verilator model built by `make cosim`.
+
+A change of fsel takes effect on the third rising clock edge after it: m follows, any search in
+progress ends with en low, and a mode already calibrated gets its stored code back with done high on
+that edge. A mode not yet calibrated starts its own search, with done low and en high, and is
+calibrated about 172 cycles later. The clock and the tone must follow the mode.
 
 ## Blocks
 
@@ -96,12 +105,12 @@ Verilator model built by `make cosim`.
 | ota | analog/ota.spice | lvt NMOS pair (120/0.75), bodies on their own sources, two 70 kohm RA units and one common tail, self-cascoded lvt PMOS mirror with 110 kohm source resistors and a lead capacitor |
 | vdta_core | analog/vdta_core.spice | gm1, gm2p, gm2n, gR in two quarter-scale halves with the half-swing select, loss-restoring otas on Z and P (scales 0.037 and 0.0263, with longer tails), tail bias, C0 bank, clamps on Z and P; drawn by layout/vdta_core.py |
 | tail_bias | analog/tail_bias.spice | diode for the tails' gate voltage, in the core and in the benches' gm' replicas |
-| cbank | analog/cbank.spice | 12 unit base plus 1, 2 and 4 unit trim of 1.14 pF, NMOS bottom-plate switches |
+| cbank | analog/cbank.spice | 12 unit base plus 1, 2 and 4 unit trim of 1.14 pF, NMOS bottom-plate switches, and a second half equal to the first whose switches close on m (base) and u[2:0] (trim) in the 50 kHz mode |
 | gm_bias | analog/gm_bias.spice | weak-inversion beta multiplier (M = 8) with one RA unit, cascoded, start-up from the iref diode |
 | dac | analog/dac.spice | 22 unit base plus 6-bit cascoded binary cells, unit a thirtieth of the gm_bias current; bias for buffer and comparator from iref |
 | buffer | analog/buffer.spice | lvt PMOS source follower, body tied to its source |
 | comparator | analog/comparator.spice | two-stage preamplifier, coupling capacitors reset at the falling edge, StrongARM latch, SR latch |
-| search | rtl/sokel_search.sv | 3 capacitance decisions at fine code 48, then 6 fine decisions, 16-vote majority, 172 clock cycles |
+| search | rtl/sokel_search.sv | 3 capacitance decisions at fine code 48, then 6 fine decisions, 16-vote majority, 172 clock cycles; fsel synchroniser, a code and a calibrated flag for each mode |
 
 ## Results
 
