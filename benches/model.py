@@ -56,6 +56,11 @@ class Run:
             if not os.path.isfile(path):
                 raise SystemExit(f"model: {path} is missing; run 'make {target}' first")
 
+        # one thread a run: the sign-off runs eight of these at once, and ngspice's default of two
+        # threads then oversubscribes the cores
+        with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
+            handle.write("set num_threads=1\n")
+
     def simulate(self, name, text):
         deck = os.path.join(self.folder, f"{name}.sp")
         with open(deck, "w") as handle:
