@@ -24,6 +24,8 @@ CORE_GDS := $(BUILD)/gds/vdta_core.gds
 # minutes of one search run on one idle core
 CALIBRATE_MINUTES ?= 8
 CALIBRATE_DIR := $(BUILD)/calibrate
+CALIBRATE_MODE ?= 100k
+CALIBRATE_BENCH := $(if $(filter 50k,$(CALIBRATE_MODE)),search_50k,search)
 SIGNOFF_RUN := $(BUILD)/signoff/sokel_tune
 PLOTS_DIR := $(BUILD)/plots-run
 PLOTS_JOBS ?= 4
@@ -132,9 +134,10 @@ mim-unit:
 
 # its own run folder, because signoff sim's default is the sign-off run's folder, which it would empty
 calibrate: venv cosim layout model
-	@echo "calibrate: the search from power-up at the typical corner on the whole filter with the extracted core"
-	@echo "calibrate: about $(CALIBRATE_MINUTES) minutes on one core, figures at the end, runs in $(CALIBRATE_DIR)"
-	signoff sim signoff/sokel_tune.toml search --corner tt --samples 0 -j 1 --out $(CALIBRATE_DIR)
+	@case "$(CALIBRATE_MODE)" in 100k|50k) ;; *) echo "calibrate: CALIBRATE_MODE is 100k or 50k, not $(CALIBRATE_MODE)"; exit 1 ;; esac
+	@echo "calibrate: the search from power-up at the typical corner on the whole filter with the extracted core,"
+	@echo "calibrate: $(CALIBRATE_MODE) mode, about $(CALIBRATE_MINUTES) minutes on one core, figures at the end, runs in $(CALIBRATE_DIR)"
+	signoff sim signoff/sokel_tune.toml $(CALIBRATE_BENCH) --corner tt --samples 0 -j 1 --out $(CALIBRATE_DIR)
 
 # search at two tone levels: found code and f0 of each
 # no row judges these runs, so the bench's own figures decide, and a missing one fails the target

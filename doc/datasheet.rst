@@ -409,7 +409,8 @@ The plots are written by doc/plots.py (``make plots``) from the bench outputs of
 
 .. figure:: datasheet_response.png
 
-   Response from in to out at the calibrated code, search bench with the extracted core.
+   Response from in to out at each mode's calibrated code, search and search_50k benches with the
+   extracted core (solid 100 kHz, dashed 50 kHz).
 
 .. figure:: datasheet_thd.png
 
@@ -418,7 +419,7 @@ The plots are written by doc/plots.py (``make plots``) from the bench outputs of
 
 .. figure:: datasheet_calibration.png
 
-   Code against time during calibration, the search on the model at tt.
+   Code against time during calibration in the 100 kHz mode, the search on the model at tt.
 
 .. figure:: datasheet_noise.png
 
@@ -444,7 +445,11 @@ Limits of what was verified
 ---------------------------
 
 - Only the core is drawn. gm_bias, the dac, the C1 bank, the buffer, the comparator and the analog top
-  level are simulated from schematics with estimated wire loads.
+  level are simulated from schematics with estimated wire loads. C1's second half, which floats in the
+  100 kHz mode, is an estimated 0.4 pF on P taken from C0's extraction; the top level keeps it in the
+  50 kHz mode, where it is about 1 % too much and the search takes it up.
+- In the 50 kHz mode the transistor search runs at the three corners only; its mismatch is simulated on
+  the model (20 samples), whose comparator trip point and gain come from the 100 kHz staircase.
 - Magic still counts about 4.2 fF from each MIM unit's top-plate strap to its bottom plate beside the
   device, about 170 fF on Z for the C0 bank, which silicon does not have (README, Drawn core).
 - Mismatch is simulated at tt only, over 10 fixed seeds on transistors and 20 on the model; the
@@ -456,6 +461,9 @@ Limits of what was verified
 - Antenna rules, density and LEF are not checked on the core. The routed logic's Magic DRC and LVS
   were not run; the flow's fast corner uses the kit's 1.95 V library for the 1.98 V corner.
 - The crossings (ff at 70 C and 1.62 V, ss with low passives, ff with high passives, sf and fs for the
-  comparator) were run once outside CI on commit 75463d5, with the drawn core extracted.
+  comparator) are run outside CI (README, Crossings). With both modes the capacitance trim has no spare
+  step at the crossings: the 100 kHz search ends at the top fine code at ff, 0 C with high passives,
+  and the 50 kHz search ends below the fine window at ss, 70 C with low passives, both within their
+  rows' limits (design notes, Two modes at the crossings).
 - The conditions of use above rest on one run each at tt (``make conditions``), and on the two runs
   with a second tone and with a slow supply ramp named there, which are not repeated.

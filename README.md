@@ -115,63 +115,89 @@ calibrated about 172 cycles later. The clock and the tone must follow the mode.
 ## Results
 
 From the runs of `signoff run signoff/sokel_tune.toml` and `signoff run signoff/vdta_core.toml` made
-by `.ci/run` on a clean clone of commit e99073d on 2026-12-25, which took 25.5 minutes (1,528 s) on 8 idle cores. The core
-(vdta_core) is simulated from its drawn layout, extracted with capacitance only, in every bench that
-holds the whole filter (search, bandpass, tuning, startup, and the transistor filter of the model
-bench). gm_bias, the dac, the C1 bank, the buffer and the comparator are simulated from their
-schematics, and so are the ota replicas of the vdta and bandpass benches that measure gm' alone. The
-search figures are those of the search bench: power-up and search, then distortion, .ac and .noise at
-the found code in the same ngspice run. Mismatch rows are over 10 fixed-seed samples at tt (20 on the
-model).
+by `.ci/run` on a clean clone of commit 4bdbaee on 2026-12-25, which took 28.0 minutes (1,677 s) on 8
+idle cores. The core (vdta_core) is simulated from its drawn layout, extracted with capacitance only,
+in every bench that holds the whole filter (search, search_50k, bandpass, tuning, startup, and the
+transistor filter of the model bench). gm_bias, the dac, the C1 bank, the buffer and the comparator
+are simulated from their schematics, and so are the ota replicas of the vdta and bandpass benches that
+measure gm' alone. The search figures are those of the search bench, and in the 50 kHz mode of the
+search_50k bench: power-up and search, then distortion, .ac and .noise at the found code in the same
+ngspice run. Mismatch rows are over 10 fixed-seed samples at tt (20 on the model).
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| f0_calibrated (kHz) | 97 to 103 | 100.08 | 100.03 | 100.22 | extracted core | met |
-| f0_calibrated_mismatch (kHz) | 97 to 103 | 99.70 to 100.23 | | | extracted core | met |
-| f0_calibrated_tight (kHz, stretch) | 98.5 to 101.5 | 100.08 | 100.03 | 100.22 | extracted core | met |
-| f0_uncalibrated (kHz, no limit) | | 96.49 | 79.07 | 120.71 | extracted core | measured |
-| found code[8:0]: ctrim, ftrim (k = gm*RA there) | | 230: 3, 38 (4.20) | 33: 0, 33 (3.92) | 487: 7, 39 (4.16) | extracted core | |
-| q | 1.6 to 2.4 | 2.031 | 2.032 | 1.979 | extracted core | met |
-| thd (dB) | at most -40 | -55.0 | -56.0 | -51.2 | extracted core | met |
-| noise (uVrms, 10 kHz to 1 MHz) | at most 100 | 91.84 | | | extracted core | met |
-| supply_current (uA, after done) | at most 40 | 29.1 | | | extracted core | met |
-| supply current while searching (uA, no limit) | | 42.3 | 36.3 | 49.1 | extracted core | measured |
+| f0_calibrated (kHz) | 97 to 103 | 99.87 | 100.06 | 100.20 | extracted core | met |
+| f0_calibrated_mismatch (kHz) | 97 to 103 | 99.82 to 100.16 | | | extracted core | met |
+| f0_calibrated_tight (kHz, stretch) | 98.5 to 101.5 | 99.87 | 100.06 | 100.20 | extracted core | met |
+| f0_uncalibrated (kHz, no limit) | | 94.42 | 77.53 | 117.80 | extracted core | measured |
+| found code[8:0]: ctrim, ftrim (k = gm*RA there) | | 238: 3, 46 (4.74) | 41: 0, 41 (4.47) | 414: 6, 30 (3.54) | extracted core | |
+| q | 1.6 to 2.4 | 2.021 | 2.023 | 1.985 | extracted core | met |
+| thd (dB) | at most -40 | -55.1 | -55.8 | -50.4 | extracted core | met |
+| noise (uVrms, 10 kHz to 1 MHz) | at most 100 | 91.24 | | | extracted core | met |
+| supply_current (uA, after done) | at most 40 | 31.2 | | | extracted core | met |
+| supply current while searching (uA, no limit) | | 44.4 | 38.1 | 46.5 | extracted core | measured |
 | calibration_time (ms) | at most 2 | 1.760 | 1.760 | 1.760 | extracted core | met |
-| main_f0_typical (kHz, fixed mid code) | 90 to 110 | 98.17 | | | extracted core | met |
+| main_f0_typical (kHz, fixed mid code) | 90 to 110 | 95.99 | | | extracted core | met |
 | main_gain (dB, fixed mid code) | -1 to 1 | 0.09 | 0.07 | -0.15 | extracted core | met |
 | gm_ra (smallest over every code) | at least 1.6 | 1.73 | 1.70 | 1.75 | schematic replicas | met |
 | gm_ra of the drawn core on its own (signoff/vdta_core.toml, all 64 fine codes) | at least 1.6 | 1.72 | 1.68 | 1.75 | extracted core | met |
 | dac_monotonic (smallest step, LSB) | at least 0.1 | 0.999 | 0.999 | 1.000 | schematic | met |
 | tuning_span | at least 1.353 | 1.363 | | | extracted core | met |
 | stability (largest Q over the extreme codes, left-half-plane poles) | at most 3 | 2.14 | 2.13 | 2.07 | extracted core | met |
-| startup (us) | at most 100 | 36.3 | 72.0 | 27.7 | extracted core | met |
-| startup_mismatch (us) | at most 100 | 36.3 to 46.2 | | | extracted core | met |
+| startup (us) | at most 100 | 36.9 | 73.1 | 28.3 | extracted core | met |
+| startup_mismatch (us) | at most 100 | 37.6 to 46.8 | | | extracted core | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | RTL | met |
-| model_f0 (model against transistors at the fixed mid code, %) | at most 1.5 | 0.16 | | | model | met |
-| f0_calibrated_model (kHz, 20 samples with comparator noise) | 97 to 103 | 99.73 to 100.14 | | | model | met |
-| model_search (kHz, the project's row: the search on the model, one run a corner) | 97 to 103 | 99.87 | 100.04 | 99.94 | model | met |
-| dynamic_range (dB, stretch) | at least 60 | 71.5 | 69.8 | 72.6 | model | met, an upper bound (see below) |
-| flow_setup_slack, flow_hold_slack (ns, slow and fast libraries, 5 % derate) | at least 0 | 97.1, 0.145 | | | routed logic | met |
+| model_f0 (model against transistors at the fixed mid code, %) | at most 1.5 | 0.20 | | | model | met |
+| f0_calibrated_model (kHz, 20 samples with comparator noise) | 97 to 103 | 99.54 to 100.32 | | | model | met |
+| model_search (kHz, the project's row: the search on the model, one run a corner) | 97 to 103 | 99.89 | 99.99 | 99.95 | model | met |
+| dynamic_range (dB, stretch) | at least 60 | 73.1 | 71.2 | 74.7 | model | met, an upper bound (see below) |
+| flow_setup_slack, flow_hold_slack (ns, slow and fast libraries, 5 % derate) | at least 0 | 96.8, 0.119 | | | routed logic | met |
 | flow_violations (routing, antenna, KLayout markers) | 0 | 0 | | | routed logic | met |
-| rows of the 50 kHz mode | | | | | | pending, not built yet |
 
-The sokel_tune run ends SIGNOFF OPEN and the vdta_core run SIGNOFF PASS. In the sokel_tune run every row of the 100 kHz mode is met, and the
-rows of the 50 kHz mode fail as listed in `signoff/pending` (the mode is not built yet); the stretch
-row f0_calibrated_50k_tight is printed as not measured. The four planted faults were caught: gm2p's
-output on P in the schematic and the drawn core alike (aimed at main_f0_typical), the comparator's
-inputs swapped in its schematic (aimed at model_search, whose search on the model then runs to a code
-end), and in the logic swapped vote sense and a majority that needs 10 votes where 9 are meant (both
-aimed at logic_bench). model_search is a row of the project's own, beside the locked ones: the search
-on the model in each corner's nominal run, three model runs where the sampled row f0_calibrated_model
-would rerun sixty under the fault. The vdta_core run passed DRC, LVS, extraction, its gm_ra row at
-every corner over all 64 fine codes, and the layout fault (the pair devices' p-well taps on vss,
-caught by LVS).
+The rows of the 50 kHz mode, from the same run:
 
-CI timing of the same run, by stage: set-up 3 s, pytest and the d_cosim smoke run 23 s, layout and
-model 2 s, the sokel_tune run 1,411 s (its rows 1,281 s, its faults 128 s) and the vdta_core run 89 s.
-The search bench is the longest: 13 runs in two waves of 8.6 minutes. One search run takes 7.1 minutes at tt on one idle core, against 9.0 minutes
-before (0.79 of the time, 0.97 of the accepted time points). A cut to 0.6 of both could not be reached
-without moving the codes that the search finds (design notes, Simulation cost).
+| Row | Limit | tt | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| f0_calibrated_50k (kHz) | 48.5 to 51.5 | 49.95 | 50.02 | 50.01 | extracted core | met |
+| f0_calibrated_50k_tight (kHz, stretch) | 49.25 to 50.75 | 49.95 | 50.02 | 50.01 | extracted core | met |
+| f0 at the first trial code (kHz, no limit) | | 48.72 | 39.84 | 61.03 | extracted core | measured |
+| found code[8:0]: ctrim, ftrim (k = gm*RA there) | | 226: 3, 34 (3.92) | 30: 0, 30 (3.72) | 483: 7, 35 (3.89) | extracted core | |
+| q_50k | 1.6 to 2.4 | 2.026 | 2.029 | 1.973 | extracted core | met |
+| thd_50k (dB) | at most -40 | -55.8 | -56.4 | -52.1 | extracted core | met |
+| noise_50k (uVrms, 5 kHz to 500 kHz) | at most 100 | 68.00 | | | extracted core | met |
+| supply_current_50k (uA, after done) | at most 40 | 28.0 | | | extracted core | met |
+| supply current while searching (uA, no limit) | | 41.2 | 35.9 | 47.8 | extracted core | measured |
+| calibration_time_50k (ms) | at most 4 | 3.520 | 3.520 | 3.520 | extracted core | met |
+| mode_switch (us, first switch to 50 kHz and back, fixed code) | at most 200 | 52.6 | 101.9 | 48.1 | extracted core | met |
+| f0_calibrated_model_50k (kHz, 20 samples with comparator noise) | 48.5 to 51.5 | 49.71 to 50.15 | | | model | met |
+| search on the model in the 50 kHz mode (kHz, one run a corner, no row) | | 49.88 | 49.89 | 50.04 | model | measured |
+
+Both runs end SIGNOFF PASS. Every row of both modes is met. signoff/pending holds only the blocks
+that are not drawn yet (the C1 bank, gm_bias, the dac, the buffer and the comparator), which are the
+project's own keys and fail nothing in these runs. The five planted faults were caught: gm2p's output
+on P in the schematic and the drawn core alike (aimed at main_f0_typical), the comparator's inputs
+swapped in its schematic (aimed at model_search, whose search on the model then runs to a code end),
+and in the logic swapped vote sense, a majority that needs 10 votes where 9 are meant, and a mode
+change that leaves en high (all three aimed at logic_bench). model_search is a row of the project's
+own, beside the locked ones: the search on the model in each corner's nominal run, three model runs
+where the sampled row f0_calibrated_model would rerun sixty under the fault. The vdta_core run passed
+DRC, LVS, extraction, its gm_ra row at every corner over all 64 fine codes, and the layout fault (the
+pair devices' p-well taps on vss, caught by LVS).
+
+The switch back to the 100 kHz mode gives 0 us at every corner: the second half's plates stay at vss
+when it opens, and neither node leaves the 20 mV band. In the 100 kHz mode the second half's floating
+bottom plates load each node: C0's add 341 fF on Z (extracted), and C1's stand as an estimated 0.4 pF
+on P until C1 is drawn, which moves main_f0_typical from 98.17 to 95.99 kHz and the found codes up by
+about eight fine steps (design notes, Second centre frequency).
+
+CI timing of the same run, by stage: set-up 2 s, pytest and the d_cosim smoke run 20 s, layout and
+model 1 s, and both sign-off runs at once 1,654 s. In the sokel_tune run the rows took 1,464 s and the
+faults 188 s; the vdta_core run took about 2 minutes beside it. The search benches are the longest: the 13
+runs of the 100 kHz search in two waves of about 7.5 minutes, then the 3 runs of the 50 kHz search,
+which signoff starts after the other benches, in the order of the rows of the limits file, and which
+end the rows phase. A search run has about 63,000 accepted time points in either mode, because the
+step is a two-hundredth of the period in both. The two modes' runs at tt took 6.9 minutes side by side
+on an otherwise idle machine (signoff sim on the working tree before commit 7edb861).
 
 Block figures of the same run:
 
@@ -182,10 +208,10 @@ Block figures of the same run:
 | noise factor per output, gm and gR half | 3.27, 3.23 | 3.25, 3.20 | 3.30, 3.26 | vdta bench, schematic replica |
 | output resistance of one ota (Mohm) | 5.84 | 6.65 | 4.85 | vdta bench, schematic replica |
 | lag of the ota's output current at 100 kHz (degree) | 0.43 | 0.44 | 0.42 | vdta bench, schematic replica |
-| one fine step at the found code (%) | 0.28 | 0.33 | 0.27 | search bench, extracted core |
-| common node, lowest on the tone at the found code (V) | 0.326 | 0.221 | 0.450 | search bench, extracted core |
+| one fine step at the found code (%), 100 kHz and 50 kHz mode | 0.22, 0.32 | 0.26, 0.36 | 0.37, 0.31 | search and search_50k benches, extracted core |
+| common node, lowest on the tone at the found code (V), 100 kHz and 50 kHz mode | 0.300, 0.340 | 0.197, 0.231 | 0.484, 0.465 | search and search_50k benches, extracted core |
 | common node, lowest on a 100 mV tone at code 63 (V) | 0.246 | 0.138 | 0.356 | vdta bench, schematic replica |
-| gm_bias output current within 5 % of its final value after the supply ramp starts (us) | 15.8 | 17.9 | 13.8 | startup bench, extracted core |
+| gm_bias output current within 5 % of its final value after the supply ramp starts (us) | 15.9 | 17.9 | 13.8 | startup bench, extracted core |
 
 The design target of 0.15 V for the common node at code 63 at slow is missed (0.138 V); the tail keeps
 81 mV beyond its saturation voltage there (design notes). The noise shares at tt are degeneration 45 %, mirror resistors 28 %,
