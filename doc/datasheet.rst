@@ -172,7 +172,7 @@ Each is the condition that the search bench runs under, with the figure or run t
 Electrical characteristics
 --------------------------
 
-The figures come from the sign-off run that ``.ci/run`` made on a clean clone of commit e99073d on
+The figures come from the sign-off run that ``.ci/run`` made on a clean clone of commit 4bdbaee on
 2026-12-25 (``signoff run signoff/sokel_tune.toml`` and ``signoff run signoff/vdta_core.toml``).
 The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and capacitors high)
 and fast (ff, 1.98 V, 70 C, resistors and capacitors low). Minimum and maximum are taken over the
@@ -180,6 +180,8 @@ three corners, or over the 10 (transistors) and 20 (model) fixed-seed mismatch s
 condition says so. Source gives what was simulated: the extracted core (drawn core, capacitance-only
 extraction, with the other blocks as schematics), schematic, the Verilog-A model, register-level logic,
 or the routed logic. A row judged at tt alone gives its typical figure only.
+
+100 kHz mode (fsel low):
 
 .. list-table::
    :header-rows: 1
@@ -195,74 +197,74 @@ or the routed logic. A row judged at tt alone gives its typical figure only.
      - Source
    * - Centre frequency, calibrated
      - found code, 200 mVpp tone
-     - 100.03
-     - 100.08
-     - 100.22
+     - 99.87
+     - 99.87
+     - 100.20
      - kHz
      - 97 to 103
      - extracted core
    * - Centre frequency, calibrated, mismatch
      - 10 samples at tt
-     - 99.70
-     -
-     - 100.23
+     - 99.82
+     - 
+     - 100.16
      - kHz
      - 97 to 103
      - extracted core
    * - Centre frequency, calibrated, model
      - 20 samples at tt, comparator noise
-     - 99.73
-     -
-     - 100.14
+     - 99.54
+     - 
+     - 100.32
      - kHz
      - 97 to 103
      - model
    * - Centre frequency, search on the model
      - one run a corner
-     - 99.87
-     - 99.87
-     - 100.04
+     - 99.89
+     - 99.89
+     - 99.99
      - kHz
      - 97 to 103
      - model
    * - Centre frequency, uncalibrated
      - first trial code (ctrim 4, ftrim 48)
-     - 79.07
-     - 96.49
-     - 120.71
+     - 77.53
+     - 94.42
+     - 117.80
      - kHz
      - none
      - extracted core
    * - Centre frequency, fixed mid code
      - ctrim 3, ftrim 32, tt
-     -
-     - 98.17
-     -
+     - 
+     - 95.99
+     - 
      - kHz
      - 90 to 110
      - extracted core
    * - Model against transistors
      - f0 at the fixed mid code, tt
-     -
-     - 0.16
-     -
+     - 
+     - 0.20
+     - 
      - %
      - at most 1.5
      - model
    * - Quality factor
      - found code
-     - 1.979
-     - 2.031
-     - 2.032
-     -
+     - 1.985
+     - 2.021
+     - 2.023
+     - 
      - 1.6 to 2.4
      - extracted core
    * - Largest Q over the code ends
      - fine codes 0 and 63, left-half-plane poles
-     - 2.073
-     - 2.141
-     - 2.141
-     -
+     - 2.075
+     - 2.144
+     - 2.144
+     - 
      - at most 3
      - extracted core
    * - Peak gain, in to out
@@ -275,41 +277,41 @@ or the routed logic. A row judged at tt alone gives its typical figure only.
      - extracted core
    * - Total harmonic distortion
      - 200 mVpp at the found code
-     - -56.0
-     - -55.0
-     - -51.2
+     - -55.8
+     - -55.1
+     - -50.4
      - dB
      - at most -40
      - extracted core
    * - Output noise
      - 10 kHz to 1 MHz, found code, tt
-     -
-     - 91.8
-     -
+     - 
+     - 91.2
+     - 
      - uVrms
      - at most 100
      - extracted core
    * - Dynamic range
      - input at 1 % THD over the output noise
-     - 69.8
-     - 71.5
-     - 72.6
+     - 71.2
+     - 73.1
+     - 74.7
      - dB
      - at least 60 (stretch)
      - model
    * - Supply current
      - after done, found code, tt
-     -
-     - 29.1
-     -
+     - 
+     - 31.2
+     - 
      - uA
      - at most 40
      - extracted core
    * - Supply current while calibrating
      - 16 periods before done, time-weighted
-     - 36.3
-     - 42.3
-     - 49.1
+     - 38.1
+     - 44.4
+     - 46.5
      - uA
      - none
      - extracted core
@@ -323,26 +325,34 @@ or the routed logic. A row judged at tt alone gives its typical figure only.
      - extracted core
    * - Start-up
      - nodes within 20 mV of vcm after the ramp and after an overload
-     - 27.7
-     - 36.3
-     - 72.0
+     - 28.3
+     - 36.9
+     - 73.1
      - us
      - at most 100
      - extracted core
    * - Start-up, mismatch
      - 10 samples at tt
-     - 36.3
-     -
-     - 46.2
+     - 37.6
+     - 
+     - 46.8
      - us
      - at most 100
+     - extracted core
+   * - Mode switch
+     - nodes within 20 mV of vcm after the first switch to 50 kHz and back, fixed code
+     - 48.1
+     - 52.6
+     - 101.9
+     - us
+     - at most 200
      - extracted core
    * - gm*RA, smallest over every code
      - ota replicas
      - 1.70
      - 1.73
      - 1.75
-     -
+     - 
      - at least 1.6
      - schematic
    * - gm*RA of the drawn core
@@ -350,15 +360,15 @@ or the routed logic. A row judged at tt alone gives its typical figure only.
      - 1.68
      - 1.72
      - 1.75
-     -
+     - 
      - at least 1.6
      - extracted core
    * - Tuning span
      - f0 at fine code 63 over code 0, tt
-     -
+     - 
      - 1.363
-     -
-     -
+     - 
+     - 
      - at least 1.353
      - extracted core
    * - DAC smallest step
@@ -371,36 +381,134 @@ or the routed logic. A row judged at tt alone gives its typical figure only.
      - schematic
    * - Logic bench failures, unknown outputs after reset
      - register level, Verilator (reset test on Icarus)
-     -
+     - 
      - 0, 0
-     -
-     -
+     - 
+     - 
      - 0
      - logic
    * - Setup slack, routed logic
      - slow and fast libraries, 5 % derate
-     - 97.1
-     -
-     -
+     - 96.8
+     - 
+     - 
      - ns
      - at least 0
      - routed logic
    * - Hold slack, routed logic
      - slow and fast libraries, 5 % derate
-     - 0.145
-     -
-     -
+     - 0.119
+     - 
+     - 
      - ns
      - at least 0
      - routed logic
    * - Routing, DRC and antenna violations
      - routed logic
-     -
+     - 
      - 0
-     -
-     -
+     - 
+     - 
      - 0
      - routed logic
+
+50 kHz mode (fsel high), with the clock and the tone at 50 kHz. The model's search runs in this mode
+with the capacitance of each bank's second half measured on the drawn core and on the C1 bank, and its
+f0 at the fixed code lies within 0.21 % of the transistor filter's in both modes (model bench, every
+corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 8 8 8 7 11 10
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Centre frequency, calibrated
+     - found code, 200 mVpp tone at 50 kHz
+     - 49.95
+     - 49.95
+     - 50.02
+     - kHz
+     - 48.5 to 51.5
+     - extracted core
+   * - Centre frequency, calibrated, model
+     - 20 samples at tt, comparator noise
+     - 49.71
+     - 
+     - 50.15
+     - kHz
+     - 48.5 to 51.5
+     - model
+   * - Centre frequency, search on the model
+     - one run a corner
+     - 49.88
+     - 49.88
+     - 50.04
+     - kHz
+     - none
+     - model
+   * - Centre frequency, uncalibrated
+     - first trial code (ctrim 4, ftrim 48)
+     - 39.84
+     - 48.72
+     - 61.03
+     - kHz
+     - none
+     - extracted core
+   * - Quality factor
+     - found code
+     - 1.973
+     - 2.026
+     - 2.029
+     - 
+     - 1.6 to 2.4
+     - extracted core
+   * - Total harmonic distortion
+     - 200 mVpp at the found code
+     - -56.4
+     - -55.8
+     - -52.1
+     - dB
+     - at most -40
+     - extracted core
+   * - Output noise
+     - 5 kHz to 500 kHz, found code, tt
+     - 
+     - 68.0
+     - 
+     - uVrms
+     - at most 100
+     - extracted core
+   * - Supply current
+     - after done, found code, tt
+     - 
+     - 28.0
+     - 
+     - uA
+     - at most 40
+     - extracted core
+   * - Supply current while calibrating
+     - 16 periods before done, time-weighted
+     - 35.9
+     - 41.2
+     - 47.8
+     - uA
+     - none
+     - extracted core
+   * - Calibration time
+     - supply ramp start to done
+     - 3.520
+     - 3.520
+     - 3.520
+     - ms
+     - at most 4
+     - extracted core
 
 Typical performance
 -------------------

@@ -99,6 +99,23 @@ Supply current while searching
    over the 16 periods before done as idd_searching_ua: 42.3 uA at tt with the strapped core (CI sign-off
    run of commit e99073d).
 
+Three more search runs for the 50 kHz mode
+   With the search_50k bench the sign-off holds 16 transistor search runs. The first CI run with them
+   (``.ci/run`` on a clean clone of commit 7edb861) took 1,799 s, 0.2 s under 30 minutes: rows 1,494 s,
+   faults 198 s, then the vdta_core run 80 s. signoff starts the runs of each bench in the order in which
+   the rows of the limits file first use it, and the project's own rows after them (a scratch
+   configuration of three trivial benches showed the order). The 50 kHz rows close the limits file, so
+   the three search_50k runs start after the model and flow runs, about 1,050 s in, and end the rows
+   phase on three cores. The longest fault, the comparator's, runs the model bench at three corners two
+   at a time. The model bench ran ngspice at its default of two threads, so eight model runs at once
+   asked for sixteen. Fixes: the model bench writes a .spiceinit with one thread, as the search bench
+   does, and ``make test`` runs the vdta_core configuration beside sokel_tune instead of after it. The
+   next run (commit 4bdbaee) took 1,677 s (28.0 minutes): rows 1,464 s, faults 188 s, the search_50k
+   runs starting at 1,035 s. On one thread the model bench's figures moved in their last digits, and
+   its search in the 50 kHz mode at tt ended one fine code lower (code 225, 49.88 kHz, against 226,
+   50.03 kHz), inside its row. The vdta_core run beside the filter's first search wave made that wave
+   about 30 s longer.
+
 Review repairs
 --------------
 

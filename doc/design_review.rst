@@ -6,7 +6,7 @@ specification. Each finding below names a concrete failing case, its fix in the 
 row or test that now covers it. A second reading of the plan added three cases (13 to 15), the review
 of its second revision, the common-tail transconductor, added four (16 to 19), and the review of its
 third revision, the second centre frequency and the cost of simulation, added four more (20 to 23).
-The results are those of the CI sign-off run of commit e99073d, with the drawn core extracted, except
+The results are those of the CI sign-off run of commit 4bdbaee, with the drawn core extracted, except
 where a row names another run.
 
 .. list-table::
@@ -25,14 +25,15 @@ where a row names another run.
      - breaks q
      - R1 is the transconductor gR, half of the ota, so Q = (gm'/gR)*sqrt(C1/C0) at every code and corner.
      - q row at every corner, tuning.q_max
-     - met: q 1.98 to 2.03, q_max 2.14
+     - met: q 1.985 to 2.023 (1.973 to 2.029 in the 50 kHz mode), q_max 2.14
    * - 2
      - With k of at least 1.6 the current alone moves f0 by a ratio of 1.63, while the RC product
        moves by 1.67, so no code reaches 100 kHz at both passive corners.
      - breaks f0_calibrated
      - 3-bit capacitance trim on C0 and C1 alike, decided first.
      - search at slow and fast
-     - met: f0 100.03 kHz at slow (ctrim 0), 100.22 at fast (ctrim 7)
+     - met: f0 100.06 kHz at slow (ctrim 0), 100.20 at fast (ctrim 6); 50.02 and 50.01 kHz in the
+       50 kHz mode (ctrim 0 and 7)
    * - 3
      - With Z at a rail both gm1 and gm2p saturate and Z stays there when mismatch makes gm2p the
        stronger; power-up starts there.
@@ -41,28 +42,29 @@ where a row names another run.
        mirror could not source a whole tail at the top codes at slow, which made the same state; its
        110 kohm source resistors keep the sourced and sunk saturation currents equal (design notes).
      - startup and startup_mismatch rows; the top codes at slow by scratch runs of the startup deck
-     - met: 72.0 us worst corner, 46.2 us worst sample
+     - met: 73.1 us worst corner, 46.8 us worst sample
    * - 4
      - A linear DAC into gm' = gm/(1 + k) moves f0 by about 4 % a step at low codes.
      - breaks f0_calibrated
      - Capacitance decided at a reference fine code (48, k near 5), then the fine code.
      - search prints the code and k
-     - met: codes (3, 38), (0, 33), (7, 39)
+     - met: codes (3, 46), (0, 41), (6, 30); (3, 34), (0, 30), (7, 35) in the 50 kHz mode
    * - 5
      - Noise factor 8 to 11 per output at k near 10 gives 130 to 175 uVrms at 10 pF.
      - breaks noise
      - One common tail whose noise cancels at the output, calibrated k of 3.1 to 5, 17 pF, degenerated
        mirrors.
      - noise row, vdta.nf_gm and vdta.nf_gr
-     - met: 91.84 uVrms at tt; noise factor 3.27 per output
+     - met: 91.24 uVrms at tt (68.00 uVrms from 5 to 500 kHz in the 50 kHz mode); noise factor 3.27
+       per output
    * - 6
      - The DC level of P is -(Vos1 + Vos2p), several millivolts, while 1 % of f0 is 4 mV at P.
      - breaks f0_calibrated_mismatch
      - Continuously biased preamplifier, coupling capacitors reset at the falling clock edge,
        decision at the rising edge; clock duty 50 +- 0.5 %.
      - f0_calibrated_mismatch, search.vp_offset_mv
-     - met: 99.70 to 100.23 kHz over 10 samples, with the extracted core; V(P) - vcm is -4.9, 1.0 and
-       -12.0 mV at tt, slow and fast
+     - met: 99.82 to 100.16 kHz over 10 samples, with the extracted core; V(P) - vcm is -3.5, 2.4 and
+       -13.8 mV at tt, slow and fast
    * - 7
      - A StrongARM with a small lvt pair has 5.5 mV sigma offset, 4.1 % of f0 at 3 sigma.
      - breaks f0_calibrated_mismatch
@@ -75,7 +77,7 @@ where a row names another run.
      - breaks thd, biases f0
      - The preamplifier keeps the latch off P, and the comparator is off once done.
      - thd row; comparator bench kick_mv
-     - thd met (-51.2 dB at worst, fast); kick_mv 0.0004 mV at tt (comparator bench on commit a88f962,
+     - thd met (-50.4 dB at worst, fast); kick_mv 0.0004 mV at tt (comparator bench on commit a88f962,
        block unchanged)
    * - 9
      - A current ratio of 7 with k0 = 1.75 gives a span under 1.353.
@@ -96,13 +98,13 @@ where a row names another run.
      - breaks supply_current
      - Calibrated k of at most 8 at typical, every branch counted.
      - supply_current row with the found code printed
-     - met: 29.1 uA at tt
+     - met: 31.2 uA at tt (28.0 uA in the 50 kHz mode)
    * - 12
      - Ramp, release, synchroniser and 174 cycles can reach 1.98 ms.
      - risk to calibration_time
      - 172 cycles, done near 1.77 ms.
      - calibration_time at every corner
-     - met: 1.760 ms at every corner
+     - met: 1.760 ms at every corner (3.520 ms in the 50 kHz mode, limit 4 ms)
    * - 13
      - With gR in place of R1 and the saturation-current alternative to clamps, a rail-to-rail burst at
        the input can start a lasting oscillation at the fast corner, because gR saturates and Z
@@ -111,7 +113,7 @@ where a row names another run.
      - Clamps on Z and P are required (the alternative is dropped), and the startup bench's overload
        is a rail-to-rail 100 kHz burst that ends with the input at its peak.
      - startup and startup_mismatch rows
-     - met: overload settles in 28.7 us at worst
+     - met: overload settles in 27.7 us at worst (corners and samples)
    * - 14
      - A search that runs while trim_load is high judges the external code, stores the largest
        capacitance and fine code 0, and reports done; at typical f0 then falls to about 67 kHz.
@@ -142,7 +144,7 @@ where a row names another run.
        capacitance step 8.3 % (12 base units, 1 to 4 trim units), the reference fine code at k near 5.
      - search prints the code, k and the fine step at every corner; vdta prints k at codes 0 and 63
      - met: k at code 0 is 1.73, 1.70 and 1.75 at tt, slow and fast (1.72, 1.68 and 1.75 on the
-       drawn core); the search ends at k 4.20, 3.92 and 4.16 with fine steps of 0.28, 0.33 and 0.27 %
+       drawn core); the search ends at k 4.74, 4.47 and 3.54 with fine steps of 0.22, 0.26 and 0.37 %
    * - 17
      - The third-order term lowers gm' at the tone's level, and at lower k it pulls the search's
        result past its share of the budget.
@@ -168,7 +170,7 @@ where a row names another run.
      - k held over corners (case 16), a 120/0.75 lvt pair for VGS of about 0.44 V at slow, and the stack
        checked at code 63.
      - thd row at slow; search.tail_min_v at the found code; vdta.tail_min_code63_v at code 63
-     - thd -56.0 dB at slow with the extracted core; the node is at 0.221 V at the found code there,
+     - thd -55.8 dB at slow with the extracted core; the node is at 0.197 V at the found code there,
        and at code 63 (schematic replica, vdta bench) at 0.138 V with the tail 81 mV beyond
        saturation, under the design target of 0.15 V (design notes)
    * - 20
@@ -179,7 +181,8 @@ where a row names another run.
      - The mode switch is settled on its own figure, startup.mode_settle_us, held to 200 us, the time
        before the new mode's first vote.
      - mode_switch row at every corner (startup bench switching modes after its overload)
-     - met: MODE_SWITCH_RESULT
+     - met: mode_switch 52.6, 101.9 and 48.1 us at tt, slow and fast, the switch back 0 us; the
+       simulation puts the slow corner under the review's 105 to 143 us (design notes)
    * - 21
      - fsel to 50 kHz after the 100 kHz search starts the 50 kHz search; fsel back a millisecond later
        applies the stored code with done high, but nothing ends the search, so en stays high, the gain
@@ -199,13 +202,17 @@ where a row names another run.
        coarser than a fiftieth of the period, distortion in its own short run at the found code,
        faults aimed at short benches, every bench's limit at least 2.5 times its idle run.
      - .ci/run prints the time of each stage; search.search_points and search.tone_points
-     - met: .ci/run on a clean clone of commit e99073d took 25.5 minutes on 8 idle cores, the search
-       runs two waves of 8.6 minutes; a search run costs 0.79 of its time and 0.97 of its points at the
-       same codes, because a fiftieth-period step moved the fast corner's code (design notes)
+     - met: .ci/run on a clean clone of commit 4bdbaee took 28.0 minutes on 8 idle cores with the 16
+       transistor search runs (13 in the 100 kHz mode in two waves, 3 in the 50 kHz mode last) and both
+       configurations at once; a search run costs 0.79 of its earlier time and 0.97 of its points at
+       the same codes, because a fiftieth-period step moved the fast corner's code (design notes)
    * - 23
      - In the 100 kHz mode each floating unit of the second half adds its bottom plate's own
        capacitance in series, 12 to 21 fF, 0.22 to 0.40 pF a node, so f0 falls 1.2 to 2.2 %.
      - erodes margin
      - Counted in the range, Q and main_f0 budgets, and C1 drawn like C0 before the rows are run again.
      - main_f0_typical, tuning_span, the f0 rows at every corner and the crossings; cbank trim_step
-     - CASE23_RESULT
+     - met on the rows: main_f0_typical 95.99 kHz with C0's floating plates extracted (341 fF on Z)
+       and C1's estimated (0.4 pF on P), tuning_span 1.363, the f0 rows of both modes at every corner,
+       largest trim step 7.52 and 7.81 % on the extracted core; at the crossings the two modes
+       together use up both ends of the trim, to be recentred with the drawn C1 (design notes)

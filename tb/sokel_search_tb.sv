@@ -386,6 +386,17 @@ module sokel_search_tb;
     check_after_done(found, 40);
   endtask
 
+  // one search from release at every pair of process factors
+  task automatic searches_over_factors(input logic mode);
+    logic [8:0] found;
+    foreach (rc_factors[i])
+      foreach (k_factors[j]) begin
+        rc_factor = rc_factors[i];
+        k_factor = k_factors[j];
+        full_search(mode, found);
+      end
+  endtask
+
   // mode changes
   // fsel is set between edges, reaches the synchronised value two edges later, and the logic
   // acts on the edge after that
@@ -438,12 +449,7 @@ module sokel_search_tb;
     int errors;
 
     // searches over process factors
-    foreach (rc_factors[i])
-      foreach (k_factors[j]) begin
-        rc_factor = rc_factors[i];
-        k_factor = k_factors[j];
-        full_search(1'b0, found);
-      end
+    searches_over_factors(1'b0);
 
     // override after done
     rc_factor = 1.0;
@@ -525,12 +531,7 @@ module sokel_search_tb;
       fail("directed votes gave the wrong code");
 
     // 50 kHz searches over process factors, released with fsel high
-    foreach (rc_factors[i])
-      foreach (k_factors[j]) begin
-        rc_factor = rc_factors[i];
-        k_factor = k_factors[j];
-        full_search(1'b1, found);
-      end
+    searches_over_factors(1'b1);
 
     // both modes differ in code and in capacitance bits here, so a swapped store shows
     rc_factor = 1.0;

@@ -252,7 +252,11 @@ the output conductances that set Q, a third-order term that saturates, white cur
 output, and the comparator as a limiter that an adc_bridge and a flip-flop sample into the same
 search logic as on the transistors. The model bench (benches/model.py) takes every parameter from
 block runs at the corner and sample: the ota replicas' DC sweeps and .noise, the extracted core's node
-capacitances with C1, buffer and comparator on P, and the comparator's trip point, gain and noise.
+capacitances with C1, buffer and comparator on P in each mode, and the comparator's trip point, gain
+and noise. The mode lines m and u add the capacitance of each bank's second half, measured rather
+than taken as equal to the first, and the bench searches in both modes with the clock and the tone at
+the mode's frequency. At the fixed code the model's f0 lies within 0.21 % of the transistor filter's
+in both modes at every corner.
 The model leaves out the buffer's distortion, and its third-order term is fitted over +-0.1 V, so its
 distortion above about 400 mV peak-to-peak and dynamic_range are upper bounds; the comparator noise is
 the preamplifier's alone. The records of `make model-thd` and `make model-search` are in the design
