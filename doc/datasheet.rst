@@ -132,20 +132,20 @@ Each is the condition that the search bench runs under, with the figure or run t
      - Value
      - Set by
    * - Signal at in during calibration
-     - the excitation tone alone, 200 mV peak-to-peak about vcm, from 1 kohm
+     - the selected mode's excitation tone alone, 200 mV peak-to-peak about vcm, from 1 kohm
      - Each vote compares P at the rising clock edge with P at the falling edge. A component at twice
        the clock is equal at both instants and cancels, but one at half the clock changes sign from
-       vote to vote, splits the 16 votes near 8 to 8, and a tie reads as "not above". A search with
-       50 kHz and 200 kHz tones of the same level beside the 100 kHz tone landed at 104.9 kHz, and so
-       did one with the 50 kHz tone alone beside it; the 200 kHz tone alone left the code unchanged
-       (a review's runs of the search bench at tt on commit 7f1faa9, not repeated on the strapped core).
+       vote to vote, splits the 16 votes near 8 to 8, and a tie reads as "not above". The 100 kHz search
+       beside a 50 kHz tone of the same level ended at (2, 39) and 104.68 kHz, while the 50 kHz search
+       beside a 100 kHz tone ended at its own code, (3, 34) and 49.95 kHz (``make conditions`` at tt on
+       a fresh clone of commit 0632b03). Calibrate with the other carrier off.
    * - Phase of the tone against clk
-     - rising zero crossing at the rising clk edge within 1 degree (28 ns)
-     - With the tone's crossing 1 degree ahead of the clock edge the search found (3, 36) at 99.49 kHz,
-       and 1 degree behind it (3, 39) at 100.36 kHz, against (3, 38) at 100.08 kHz in phase. The
+     - rising zero crossing at the rising clk edge within 1 degree (28 ns at 100 kHz)
+     - With the tone's crossing 1 degree ahead of the clock edge the search found (3, 44) at 99.41 kHz,
+       and 1 degree behind it (2, 27) at 100.50 kHz, against (3, 46) at 99.87 kHz in phase. The
        resonator's phase moves by 2Q radians for each unit of relative frequency, so each degree of
-       phase error moves the calibrated f0 by about 0.44 %, within a fine step or two
-       (``make conditions`` at tt on commit 75463d5).
+       phase error moves the calibrated f0 by about 0.44 %, within a few fine steps
+       (``make conditions`` at tt on a fresh clone of commit 0632b03).
    * - Clock duty cycle
      - 50 +- 0.5 %
      - Each vote is a difference of P at the two edges. A duty error of 0.5 % moves the falling edge
@@ -153,7 +153,7 @@ Each is the condition that the search bench runs under, with the figure or run t
    * - Supply and bias before rst_n is released
      - vdd within 1.62 to 1.98 V for at least 27.5 us
      - The benches ramp the supply in 20 us and release rst_n 27.5 us after the ramp ends. gm_bias's
-       output is within 5 % of its final value 15.8, 17.9 and 13.8 us after the ramp starts at tt, slow
+       output is within 5 % of its final value 15.9, 17.9 and 13.8 us after the ramp starts at tt, slow
        and fast (startup bench). A release 50 us after the start of a 1 ms ramp decided the capacitance
        before the circuit was up, and the fine code made up for it: code (0, 5), 100.4 kHz, THD
        -40.6 dB at the edge of its limit, 20 uA (a review's run of the search bench at tt on commit
@@ -162,9 +162,9 @@ Each is the condition that the search bench runs under, with the figure or run t
      - 1 uA +- 20 %, sourced into iref
      - f0 follows gm_bias, whose current is set by its resistor and not by iref; iref sets the
        start-up, the buffer's and the comparator's bias. At 0.8 and 1.2 uA the search found the same
-       code, (3, 38), at 100.07 and 100.08 kHz, with output noise of 94.7 and 89.6 uVrms, THD of
-       -53.6 and -55.9 dB and supply currents of 27.9 and 30.3 uA after done (``make conditions`` at
-       tt on commit 75463d5).
+       code, (3, 46), at 99.87 and 99.88 kHz, with output noise of 94.1 and 89.0 uVrms, THD of
+       -53.6 and -56.0 dB and supply currents of 30.0 and 32.4 uA after done (``make conditions`` at
+       tt on a fresh clone of commit 0632b03).
    * - Source impedance of vcm
      - 2 kohm or less
      - every whole-filter bench feeds vcm through 2 kohm
@@ -573,5 +573,5 @@ Limits of what was verified
   step at the crossings: the 100 kHz search ends at the top fine code at ff, 0 C with high passives,
   and the 50 kHz search ends below the fine window at ss, 70 C with low passives, both within their
   rows' limits (design notes, Two modes at the crossings).
-- The conditions of use above rest on one run each at tt (``make conditions``), and on the two runs
-  with a second tone and with a slow supply ramp named there, which are not repeated.
+- The conditions of use above rest on one run each at tt (``make conditions``), and on the review's
+  run with a slow supply ramp named there, which is not repeated.

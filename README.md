@@ -52,13 +52,13 @@ Two commands cover normal use. Both start from a fresh clone with nothing built.
 
 | Command | What it runs | One idle core | 8 cores |
 |---|---|---|---|
-| `make calibrate` | the search from power-up at tt on the whole filter, then .ac, .noise and distortion at the found code | 8.2 minutes on a fresh clone, building included (the run itself 7.1) | the same, one run |
-| `make test` | pytest, the d_cosim smoke run, the layout and the model, then `signoff run` of both configurations | about 2.5 hours, the sum of its runs (estimated, not run on one core) | 25.5 minutes |
+| `make calibrate` | the search from power-up at tt on the whole filter, then .ac, .noise and distortion at the found code; `CALIBRATE_MODE=50k` for the 50 kHz mode | 7.6 minutes on a fresh clone, building included, beside seven other runs | the same, one run |
+| `make test` | pytest, the d_cosim smoke run, the layout and the model, then `signoff run` of both configurations at once | about 3 hours, the sum of its runs (estimated, not run on one core) | 28.0 minutes |
 
 `make calibrate` ends with a line of figures and the rows that they meet, for example:
 
-    search tt: f0_khz=100.08, f0_uncal_khz=96.49, q=2.0306, ..., code=230, ctrim=3, ftrim=38, k_found=4.1959, fine_window=1, ...
-    row f0_calibrated, met on the schematic: 100.075 kHz (at least 97, at most 103) at tt
+    search tt: f0_khz=99.87, f0_uncal_khz=94.415, q=2.0207, ..., code=238, ctrim=3, ftrim=46, k_found=4.7443, fine_window=1, ...
+    row f0_calibrated, met on the schematic: 99.8699 kHz (at least 97, at most 103) at tt
 
 code is the applied code[8:0] = 64*ctrim + ftrim, with ctrim in code[8:6] and ftrim in code[5:0].
 signoff says "on the schematic" for a row whose run holds any block simulated from its schematic. In
@@ -305,16 +305,31 @@ The gap is under the design target of 0.5 % at both corners.
 
 ### Conditions of use
 
-`make conditions` ran the search at tt on commit 75463d5 with the tone 1 degree ahead of and behind the
-clock, and with iref at 0.8 and 1.2 uA. A degree of phase moved the found f0 to 99.49 and 100.36 kHz
-(codes (3, 36) and (3, 39)), and iref left the code at (3, 38). The datasheet's Conditions of use give
-each condition under which calibration holds, with the run that sets it.
+`make conditions` ran the search at tt on a fresh clone of commit 0632b03 with the tone 1 degree ahead
+of and behind the clock, with iref at 0.8 and 1.2 uA, and beside a second tone of the same level at the
+other mode's carrier:
+
+| Run | Code (ctrim, ftrim) | f0 (kHz) |
+|---|---|---|
+| 100 kHz mode, in phase (the CI run) | (3, 46) | 99.87 |
+| tone 1 degree ahead of the clock | (3, 44) | 99.41 |
+| tone 1 degree behind the clock | (2, 27) | 100.50 |
+| iref 0.8 uA, iref 1.2 uA | (3, 46), (3, 46) | 99.87, 99.88 |
+| 100 kHz search beside a 50 kHz tone | (2, 39) | 104.68 |
+| 50 kHz mode, in phase (the CI run) | (3, 34) | 49.95 |
+| 50 kHz search beside a 100 kHz tone | (3, 34) | 49.95 |
+
+A component at twice the clock has the same value at both edges of a vote and cancels, so the 100 kHz
+carrier leaves the 50 kHz search where it was. A component at half the clock changes sign from one vote
+to the next and moves the 100 kHz search by 4.8 %. The datasheet's Conditions of use give each
+condition under which calibration holds, with the run that sets it.
 
 ## Commands
 
 Each command works on a fresh clone; the Makefile builds what it needs first.
 
-    make calibrate       # the search from power-up at tt, figures at the end (see Getting started)
+    make calibrate       # the search from power-up at tt, figures at the end (see Getting started);
+                         # CALIBRATE_MODE=50k for the 50 kHz mode
     make test            # what CI runs: pytest, the d_cosim smoke run, layout, model, both signoff runs
     make layout          # draws the core into build/gds/vdta_core.gds and doc/vdta_core_layout.png
     make model           # compiles the Verilog-A model with OpenVAF into build/model
@@ -322,7 +337,8 @@ Each command works on a fresh clone; the Makefile builds what it needs first.
     make mim-unit        # one C0 unit drawn as the bank draws it, extracted on its own
     make plots           # the datasheet's plots, from the last sign-off run or from runs of their own
     make amplitude-gap   # the search at 100 and 200 mV peak-to-peak at tt and fast (outside CI)
-    make conditions      # the search at tt with the tone 1 degree off the clock and iref at 0.8 and 1.2 uA
+    make conditions      # the search at tt with the tone 1 degree off the clock, iref at 0.8 and 1.2 uA,
+                         # and each mode's search beside the other mode's carrier
     make crossings       # each block's bench once at the crossings of crossings/sokel_tune.toml (outside CI)
     make model-thd       # model distortion against input level at each corner (outside CI)
     make model-search    # the search on the model over 220 noise and mismatch seeds a corner (outside CI)
@@ -343,11 +359,11 @@ Each command was run once on a fresh clone with nothing built and an empty HOME,
 | make model-thd | 32cd0fb | the table of the design notes' model records | 5.6 minutes |
 | make model-search | 32cd0fb | 220 searches a corner, none outside 97 to 103 kHz | 14.4 minutes |
 
-`make test` runs its stages in order (test-unit, test-build, test-sokel-tune, test-vdta-core) and prints
-the time of each; `.ci/run` installs the system packages first and prints its own total. A row or part
-not yet met is listed in `signoff/pending`, which `make test` prints. It holds the rows of the 50 kHz
-mode, which is not built yet, and the drawings of the C1 bank, gm_bias, the dac, the buffer and the
-comparator.
+`make test` runs its stages in order (test-unit, test-build, test-signoff, the last running both
+sign-off configurations at once and printing the core's log after the filter's) and prints the time of
+each; `.ci/run` installs the system packages first and prints its own total. A row or part not yet met
+is listed in `signoff/pending`, which `make test` prints. It holds the drawings of the C1 bank,
+gm_bias, the dac, the buffer and the comparator.
 
 The Makefile builds its own Python environment in build/venv with numpy, scipy and pytest, and puts it
 first on the PATH of every command it runs. Commands run by hand, such as `signoff sim`, need
