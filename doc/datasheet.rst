@@ -547,7 +547,8 @@ diode. Each MIM unit's top plate is tied by one met4 strap over a row of via3, s
 extraction does not count met4 through the plate. KLayout's deck and Magic's full rules find no
 violation and netgen matches it to its schematic.
 gm_bias, the dac, the C1 bank, the buffer and the comparator are not drawn. The search logic is placed
-and routed by the stock OpenROAD flow on sky130hd (236 cells, 50 of them taps, with 2,227 um2 of cell area on a 4,609 um2 die).
+and routed by the stock OpenROAD flow on sky130hd (411 cells, 96 of them taps, with 3,657 um2 of cell area on a
+7,647 um2 die, flow bench of the CI run).
 
 Limits of what was verified
 ---------------------------

@@ -264,42 +264,46 @@ notes.
 
 ### Crossings
 
-`make crossings` ran each block's bench once on a fresh clone of commit 75463d5, with the drawn core
-extracted (strapped MIM units), at the crossings of crossings/sokel_tune.toml: 28 runs with none
-failed, in 21.5 minutes at 4 runs at a time. The crossings are ff at 70 C and 1.62 V with low
-passives, ss at 70 C and 1.62 V with low passives, ff at 0 C and 1.98 V with high passives, and sf and
-fs at 1.8 V and 27 C for the comparator. The figures that come nearest a limit:
+`make crossings` ran each block's bench once on a fresh clone of commit 0632b03, with the drawn core
+extracted, at the crossings of crossings/sokel_tune.toml: 30 runs with none failed, in 26.8 minutes at 2
+runs at a time beside other runs. The crossings are ff at 70 C and 1.62 V with low passives, ss at
+70 C and 1.62 V with low passives, ff at 0 C and 1.98 V with high passives, and sf and fs at 1.8 V and
+27 C for the comparator. The figures that come nearest a limit:
 
 | Bench | ff, 70 C, 1.62 V | ss, 70 C, low passives | ff, 0 C, high passives |
 |---|---|---|---|
-| search: f0 (kHz), code (ctrim, ftrim), k | | 99.98, (7, 23), 3.13 | 99.93, (0, 57), 5.55 |
-| search: q, thd (dB) | | 2.035, -53.6 | 2.015, -55.4 |
-| bandpass: thd (dB), gain (dB) at the fixed code | -51.6, -0.28 | -53.1, 0.02 | -59.5, 0.10 |
+| search: f0 (kHz), code (ctrim, ftrim), k | | 99.97, (7, 28), 3.48 | 98.55, (0, 63), 5.96 |
+| search: q, thd (dB) | | 2.023, -53.8 | 2.013, -55.5 |
+| search_50k: f0 (kHz), code (ctrim, ftrim), k | | 49.99, (7, 21), 3.00 | 49.98, (0, 51), 5.14 |
+| search_50k: q, thd (dB) | | 2.022, -54.5 | 2.021, -56.6 |
+| bandpass: thd (dB), gain (dB) at the fixed code | -51.3, -0.28 | -53.1, 0.02 | -60.2, 0.10 |
 | vdta: smallest k | 1.68 | 1.66 | 1.81 |
-| tuning: span, largest Q | 1.371, 2.06 | 1.367, 2.13 | 1.355, 2.15 |
-| startup (us) | 23.2 | 26.7 | 54.9 |
+| tuning: span, largest Q | 1.371, 2.07 | 1.367, 2.13 | 1.354, 2.15 |
+| startup (us), mode switch (us) | 23.7, 34.4 | 27.2, 36.7 | 55.8, 88.3 |
 | dac: smallest step (LSB) | 0.999 | 0.999 | 0.999 |
 | buffer: headroom (mV), thd (dB) | 417, -54.1 | 200, -56.7 | 503, -57.4 |
 | comparator: preamplifier bandwidth (MHz) | 34.0 | 33.9 | 22.4 |
 
-The comparator's preamplifier keeps 28.5 and 27.2 MHz at sf and fs with no wrong decision. At ss, 70 C
-with low passives the search ends at ctrim 7 with k = 3.13, at the low edge of the fine window of 3.1
-to 5, where one fine step is 0.48 %. At ff, 0 C with high passives it ends at ctrim 0 and fine code
-57, k = 5.55, above the window, with six fine codes left (search.fine_window is 0 there); one step is
-0.17 %. Both capacitance ends are used at these crossings, so the trim has no spare step at either
-end. An earlier run of the same target, with 140 kohm mirror resistors, found the resonator latched
-at fine code 63 at ss, 70 C; the design notes give the cause and the fix.
+The comparator's preamplifier keeps 28.5 and 27.2 MHz at sf and fs with no wrong decision. Every search
+ends within its row's limits, but the two modes together leave the capacitance trim no spare step. At
+ff, 0 C with high passives the 100 kHz search ends at the top fine code, 63, with k = 5.96 and f0 1.45 %
+low (it ended at (0, 57) and 99.93 kHz before the banks' second halves, whose floating plates now load
+this mode), and at ss, 70 C with low passives the 50 kHz search ends at ctrim 7 with k = 3.00, under
+the fine window of 3.1 to 5, where one fine step is 0.52 %. search.fine_window is 0 at both. The modes
+sit about 12 fine codes apart because the fixed capacitance on Z and P does not double with the banks;
+the design notes give the figures and the change planned with the drawing of C1. An earlier run of the
+same target, with 140 kohm mirror resistors, found the resonator latched at fine code 63 at ss, 70 C;
+the design notes give the cause and the fix.
 
 ### Amplitude gap
 
-`make amplitude-gap` ran the search on commit 75463d5 (drawn core with the strapped MIM units) at tones
-of 100 and 200 mV peak-to-peak (design review, case 17), one run each, with the half-swing select in
-place:
+`make amplitude-gap` ran the search on a fresh clone of commit 0632b03 at tones of 100 and 200 mV
+peak-to-peak (design review, case 17), one run each, with the half-swing select in place:
 
 | Corner | 100 mVpp: code, f0 | 200 mVpp: code, f0 | Gap |
 |---|---|---|---|
-| tt | (3, 37), 99.79 kHz | (3, 38), 100.08 kHz | one fine step, 0.29 % |
-| fast | (7, 38), 99.94 kHz | (7, 39), 100.22 kHz | one fine step, 0.28 % |
+| tt | (3, 46), 99.87 kHz | (3, 46), 99.87 kHz | none |
+| fast | (7, 47), 99.99 kHz | (6, 30), 100.20 kHz | 0.21 %, at another capacitance code |
 
 The gap is under the design target of 0.5 % at both corners.
 
@@ -344,20 +348,21 @@ Each command works on a fresh clone; the Makefile builds what it needs first.
     make model-search    # the search on the model over 220 noise and mismatch seeds a corner (outside CI)
 
 Each command was run once on a fresh clone with nothing built and an empty HOME, several at a time on
-8 cores, so the times of the longer ones include waiting for cores:
+8 cores with the job counts given, so the times include waiting for cores:
 
 | Command | Commit | Result | Time |
 |---|---|---|---|
-| make calibrate | 32cd0fb, 8edff6c | code 230 (3, 38), 100.08 kHz, every row of the run met | 12.0 minutes beside other runs, 8.2 alone |
-| make test (through .ci/run) | e99073d | sokel_tune SIGNOFF OPEN with the pending rows alone failing, vdta_core SIGNOFF PASS | 25.5 minutes on an idle machine |
-| make layout, make model, make mim-unit | c51d282 | the core, the model and one extracted unit (4.17 fF beside the device) | 1.1, 0.4 and 1.1 s |
-| make flow | 32cd0fb | build/flow with its reports | 2.3 minutes |
-| make plots | 32cd0fb | no sign-off run there, so the search and model benches ran at each corner, then the four plots | 12.3 minutes |
-| make amplitude-gap | 75463d5 | the four lines of the table under Amplitude gap | 14.3 minutes |
-| make conditions | 75463d5 | the four runs under Conditions of use | 15.0 minutes |
-| make crossings | 75463d5 | 28 runs, none failed | 21.5 minutes |
-| make model-thd | 32cd0fb | the table of the design notes' model records | 5.6 minutes |
-| make model-search | 32cd0fb | 220 searches a corner, none outside 97 to 103 kHz | 14.4 minutes |
+| make calibrate | 0632b03 | code 238 (3, 46), 99.87 kHz, every row of the run met | 7.6 minutes |
+| make calibrate CALIBRATE_MODE=50k | 0632b03 | code 226 (3, 34), 49.95 kHz, every row of the run met | 7.7 minutes |
+| make test (through .ci/run) | 4bdbaee | sokel_tune and vdta_core SIGNOFF PASS | 28.0 minutes on an idle machine |
+| make layout, make model, make mim-unit | 0632b03 | the core, the model and one extracted unit (4.17 fF beside the device) | about 1 s each |
+| make flow | 0632b03 | build/flow with its reports | 1.7 minutes |
+| make plots | 0632b03 | no sign-off run there, so the search, search_50k and model benches ran at each corner, 2 at a time, then the four plots | 25.6 minutes |
+| make amplitude-gap | 0632b03 | the four lines of the table under Amplitude gap, 1 run at a time | 29.4 minutes |
+| make conditions | 0632b03 | the six runs under Conditions of use, 2 at a time | 22.1 minutes |
+| make crossings | 0632b03 | 30 runs, none failed, 2 at a time | 26.8 minutes |
+| make model-thd | 0632b03 | distortion against level at each corner's found code: -66.6, -62.4 and -70.6 dB at 200 mVpp | 3.2 minutes |
+| make model-search | MODELSEARCH |
 
 `make test` runs its stages in order (test-unit, test-build, test-signoff, the last running both
 sign-off configurations at once and printing the core's log after the filter's) and prints the time of
