@@ -562,7 +562,7 @@ Limits of what was verified
 - Magic still counts about 4.2 fF from each MIM unit's top-plate strap to its bottom plate beside the
   device, about 170 fF on Z for the C0 bank, which silicon does not have (README, Drawn core).
 - Mismatch is simulated at tt only, over 10 fixed seeds on transistors and 20 on the model; the
-  model's own search records (``make model-search``) cover 220 searches at each corner.
+  model's own search records (``make model-search``) cover 220 searches at each corner in each mode.
 - ngspice has no periodic noise analysis: output noise is from .noise at the calibrated code with the
   clock stopped, and the comparator's sampled noise in the model is the preamplifier's alone.
 - The model leaves out the buffer's distortion, and its third-order term is fitted over +-0.1 V, so

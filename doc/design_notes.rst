@@ -505,6 +505,26 @@ The model's error at the fixed code is the same in both modes (0.190 and 0.191 %
 the row f0_calibrated_model_50k is met. The 100 kHz mode's figures are unchanged to the last digit
 printed at tt, slow and fast and in samples 1 to 3, against the bench before this work.
 
+``make model-search`` searches in both modes: each corner's nominal run and 10 mismatch samples, each
+with 20 comparator noise seeds, 220 searches a corner in each mode. On a fresh clone of commit 0632b03
+(10.0 minutes at 8 runs at a time):
+
+======== ======== ================ ============================ ================= ========== =======
+Corner   Mode     ctrim (count)    ftrim at each ctrim          f0 (kHz)          f0 sigma   outside
+======== ======== ================ ============================ ================= ========== =======
+tt       100 kHz  2 (80), 3 (140)  26 to 29, 43 to 46           99.68 to 100.25   0.153 %    0
+tt       50 kHz   3 (220)          32 to 39                     49.80 to 50.14    0.149 %    0
+slow     100 kHz  0 (220)          38 to 46                     99.56 to 100.17   0.114 %    0
+slow     50 kHz   0 (220)          28 to 34                     49.86 to 50.09    0.154 %    0
+fast     100 kHz  6 (80), 7 (140)  30 to 33, 44 to 47           99.57 to 100.20   0.135 %    0
+fast     50 kHz   7 (220)          33 to 40                     49.82 to 50.18    0.137 %    0
+======== ======== ================ ============================ ================= ========== =======
+
+In the 100 kHz mode the floating plates of the second halves put tt and fast near a boundary of the
+capacitance decision, which is taken at fine code 48, so the same sample splits between two ctrim
+codes with different seeds. Both ends stay inside the row, and the spread is wider than on the strapped
+core with the first half alone (0.082 to 0.101 % sigma, commit 32cd0fb).
+
 Filter deck without the mode ports
    After the banks gained their second halves (commit 3770bda) the bench stopped at its transistor
    filter deck with "incomplete or empty netlist": the deck's sokel_tune instance still ended at

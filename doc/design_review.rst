@@ -132,8 +132,9 @@ where a row names another run.
        flips one vote in eight, and logic that decides on the last vote alone gave 26 failures in it
        (the logic bench of commit 4afe0e9 on a patched copy). The planted fault search_majority_high,
        which asks 10 votes of 16, fails its directed votes.
-     - met: 99.73 to 100.14 kHz over 20 samples; 99.72 to 100.16 kHz over 220 searches at each corner,
-       none outside 97 to 103 (design notes, model records, commit 32cd0fb)
+     - met: 99.54 to 100.32 kHz over 20 samples (49.71 to 50.15 kHz in the 50 kHz mode); 99.56 to
+       100.25 kHz over 220 searches at each corner and 49.80 to 50.18 kHz in the 50 kHz mode, none
+       outside its limits (design notes, Model in both modes, commit 0632b03)
    * - 16
      - With a current ratio of 9 and k scaled by x0.76 at fast, the fine window of k = 3.5 to 5 becomes
        2.85 to 3.8, where one fine step is 1.15 to 1.9 % of f0, and a search a step off sums to 3.7 %

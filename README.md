@@ -362,7 +362,7 @@ Each command was run once on a fresh clone with nothing built and an empty HOME,
 | make conditions | 0632b03 | the six runs under Conditions of use, 2 at a time | 22.1 minutes |
 | make crossings | 0632b03 | 30 runs, none failed, 2 at a time | 26.8 minutes |
 | make model-thd | 0632b03 | distortion against level at each corner's found code: -66.6, -62.4 and -70.6 dB at 200 mVpp | 3.2 minutes |
-| make model-search | MODELSEARCH |
+| make model-search MODEL_JOBS=8 | 0632b03 | 220 searches a corner in each mode, none outside its row's limits | 10.0 minutes |
 
 `make test` runs its stages in order (test-unit, test-build, test-signoff, the last running both
 sign-off configurations at once and printing the core's log after the filter's) and prints the time of
