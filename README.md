@@ -187,8 +187,9 @@ pair devices' p-well taps on vss, caught by LVS).
 The switch back to the 100 kHz mode gives 0 us at every corner: the second half's plates stay at vss
 when it opens, and neither node leaves the 20 mV band. In the 100 kHz mode the second half's floating
 bottom plates load each node: C0's add 341 fF on Z (extracted), and C1's stand as an estimated 0.4 pF
-on P until C1 is drawn, which moves main_f0_typical from 98.17 to 95.99 kHz and the found codes up by
-about eight fine steps (design notes, Second centre frequency).
+on P until C1 is drawn. This moves main_f0_typical from 98.17 to 95.99 kHz, the found code at tt and
+slow up by eight fine steps, and the one at fast from (7, 39) to (6, 30) (design notes, Second centre
+frequency).
 
 CI timing of the same run, by stage: set-up 2 s, pytest and the d_cosim smoke run 20 s, layout and
 model 1 s, and both sign-off runs at once 1,654 s. In the sokel_tune run the rows took 1,464 s and the
