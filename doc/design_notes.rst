@@ -116,6 +116,15 @@ Three more search runs for the 50 kHz mode
    50.03 kHz), inside its row. The vdta_core run beside the filter's first search wave made that wave
    about 30 s longer.
 
+Comparator fault on one model run
+   The final CI run of this work (commit 9451ecd) took 1,799 s again: the rows 1,582 s, with the three
+   search_50k runs at about 500 s each against 430 s before, and the faults 194 s, of which the
+   comparator's fault took the longest, three model runs two at a time. Fix: a row of the project's
+   own, comparator_sense, holds the sign of the comparator's decision from the model bench's staircase
+   at tt, which the nominal model run already prints, and the fault is aimed there. On the patched copy
+   it reads -1 and the fault's run took 65 s (signoff run --only faults on the working tree before the
+   commit that adds this entry). model_search stays as it was.
+
 Review repairs
 --------------
 

@@ -176,11 +176,13 @@ Both runs end SIGNOFF PASS. Every row of both modes is met. signoff/pending hold
 that are not drawn yet (the C1 bank, gm_bias, the dac, the buffer and the comparator), which are the
 project's own keys and fail nothing in these runs. The five planted faults were caught: gm2p's output
 on P in the schematic and the drawn core alike (aimed at main_f0_typical), the comparator's inputs
-swapped in its schematic (aimed at model_search, whose search on the model then runs to a code end),
-and in the logic swapped vote sense, a majority that needs 10 votes where 9 are meant, and a mode
-change that leaves en high (all three aimed at logic_bench). model_search is a row of the project's
-own, beside the locked ones: the search on the model in each corner's nominal run, three model runs
-where the sampled row f0_calibrated_model would rerun sixty under the fault. The vdta_core run passed
+swapped in its schematic (aimed at model_search in the run of 4bdbaee, whose search on the model then
+runs to a code end, and now at comparator_sense), and in the logic swapped vote sense, a majority that
+needs 10 votes where 9 are meant, and a mode change that leaves en high (all three aimed at
+logic_bench). model_search and comparator_sense are rows of the project's own, beside the locked ones:
+the search on the model in each corner's nominal run, and the sign of the comparator's decision from
+the model bench's staircase at tt, which the fault turns to -1 in one model run where model_search
+reruns three. The vdta_core run passed
 DRC, LVS, extraction, its gm_ra row at every corner over all 64 fine codes, and the layout fault (the
 pair devices' p-well taps on vss, caught by LVS).
 
