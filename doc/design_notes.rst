@@ -123,7 +123,9 @@ Comparator fault on one model run
    own, comparator_sense, holds the sign of the comparator's decision from the model bench's staircase
    at tt, which the nominal model run already prints, and the fault is aimed there. On the patched copy
    it reads -1 and the fault's run took 65 s (signoff run --only faults on the working tree before the
-   commit that adds this entry). model_search stays as it was.
+   commit that adds this entry). model_search stays as it was. ``.ci/run`` on a clean clone of commit
+   2deafc8 then took 1,625 s (27.1 minutes): rows 1,531 s, faults 69 s, every figure as in the run of
+   4bdbaee and comparator_sense 1.
 
 Review repairs
 --------------

@@ -150,6 +150,7 @@ ngspice run. Mismatch rows are over 10 fixed-seed samples at tt (20 on the model
 | model_f0 (model against transistors at the fixed mid code, %) | at most 1.5 | 0.20 | | | model | met |
 | f0_calibrated_model (kHz, 20 samples with comparator noise) | 97 to 103 | 99.54 to 100.32 | | | model | met |
 | model_search (kHz, the project's row: the search on the model, one run a corner) | 97 to 103 | 99.89 | 99.99 | 99.95 | model | met |
+| comparator_sense (the project's row, from run 2deafc8) | at least 1 | 1 | | | model | met |
 | dynamic_range (dB, stretch) | at least 60 | 73.1 | 71.2 | 74.7 | model | met, an upper bound (see below) |
 | flow_setup_slack, flow_hold_slack (ns, slow and fast libraries, 5 % derate) | at least 0 | 96.8, 0.119 | | | routed logic | met |
 | flow_violations (routing, antenna, KLayout markers) | 0 | 0 | | | routed logic | met |
@@ -357,7 +358,7 @@ Each command was run once on a fresh clone with nothing built and an empty HOME,
 |---|---|---|---|
 | make calibrate | 0632b03 | code 238 (3, 46), 99.87 kHz, every row of the run met | 7.6 minutes |
 | make calibrate CALIBRATE_MODE=50k | 0632b03 | code 226 (3, 34), 49.95 kHz, every row of the run met | 7.7 minutes |
-| make test (through .ci/run) | 4bdbaee | sokel_tune and vdta_core SIGNOFF PASS | 28.0 minutes on an idle machine |
+| make test (through .ci/run) | 4bdbaee, 2deafc8 | sokel_tune and vdta_core SIGNOFF PASS, the same figures in both | 28.0 and 27.1 minutes on an idle machine |
 | make layout, make model, make mim-unit | 0632b03 | the core, the model and one extracted unit (4.17 fF beside the device) | about 1 s each |
 | make flow | 0632b03 | build/flow with its reports | 1.7 minutes |
 | make plots | 0632b03 | no sign-off run there, so the search, search_50k and model benches ran at each corner, 2 at a time, then the four plots | 25.6 minutes |
