@@ -61,7 +61,7 @@ SMOKE_DONE_MIN := 1.764e-3
 SMOKE_DONE_MAX := 1.766e-3
 SMOKE_CODE := 227
 
-.PHONY: plots test test-unit test-build test-signoff test-sokel-tune test-vdta-core model model-thd model-search layout \
+.PHONY: plots test test-unit test-build test-signoff test-sokel-tune test-vdta-core test-extremes model model-thd model-search layout \
 	calibrate amplitude-gap conditions crossings mim-unit venv pytest pending cosim cosim-smoke logic-bench logic-reset flow clean
 
 # stages in order, each with its time
@@ -85,17 +85,23 @@ test-sokel-tune: venv cosim layout model
 test-vdta-core: layout
 	signoff run signoff/vdta_core.toml
 
-# both configurations at once, so that the core's own run (about a minute and a half) overlaps the
-# filter's rather than following it; its log is printed after the filter's
+test-extremes: venv layout
+	signoff run signoff/extremes.toml
+
+# every configuration at once, so that the core's own run (about three minutes) and the extremes' (about
+# two) overlap the filter's rather than following it; their logs are printed after the filter's
 test-signoff: venv cosim layout model
 	@echo "signoff run signoff/vdta_core.toml > $(BUILD)/vdta_core.log, beside sokel_tune"
+	@echo "signoff run signoff/extremes.toml > $(BUILD)/extremes.log, beside sokel_tune"
 	@signoff run signoff/vdta_core.toml > $(BUILD)/vdta_core.log 2>&1 & core=$$!; \
+	signoff run signoff/extremes.toml > $(BUILD)/extremes.log 2>&1 & extremes=$$!; \
 	echo "signoff run signoff/sokel_tune.toml"; \
 	signoff run signoff/sokel_tune.toml; tune=$$?; \
 	wait $$core; status=$$?; \
-	cat $(BUILD)/vdta_core.log; \
-	echo "test: sokel_tune exited $$tune, vdta_core $$status"; \
-	[ $$tune -eq 0 ] && [ $$status -eq 0 ]
+	wait $$extremes; reach=$$?; \
+	cat $(BUILD)/vdta_core.log $(BUILD)/extremes.log; \
+	echo "test: sokel_tune exited $$tune, vdta_core $$status, extremes $$reach"; \
+	[ $$tune -eq 0 ] && [ $$status -eq 0 ] && [ $$reach -eq 0 ]
 
 # datasheet plots from the search, search_50k and model benches at tt, slow and fast (outside CI)
 # a finished sign-off run is used when its folder holds report.json and every file that the plots read;

@@ -1,12 +1,11 @@
 * cbank: base capacitor plus 3-bit binary trim, nmos switches on the bottom plates, and a second half
-* equal to the first whose switches close in the 50 kHz mode (m for its base, u2..u0 for its trim groups),
-* so that the drawn capacitance doubles at every trim
+* whose switches close in the 50 kHz mode (m for its base, u2..u0 for its trim groups)
 .subckt cbank vss top ctrim0 ctrim1 ctrim2 m u0 u1 u2
 
 * first half
 
-* base, 12 units
-xcb1 top vss sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75 $ 1.14 pF unit, 12 in the base so one lsb is 8.3 % of it, 17 pF at trim 3
+* base, 11 units
+xcb1 top vss sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75 $ 1.14 pF unit; 11 in the base so that code 63 at ctrim 0 reaches 97 kHz with ff, 70 C, 1.62 V and high passives
 xcb2 top vss sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75 $ base unit
 xcb3 top vss sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75 $ base unit
 xcb4 top vss sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75 $ base unit
@@ -17,7 +16,6 @@ xcb8 top vss sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75 $ base unit
 xcb9 top vss sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75 $ base unit
 xcb10 top vss sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75 $ base unit
 xcb11 top vss sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75 $ base unit
-xcb12 top vss sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75 $ base unit
 
 * trim bit 0
 xc0a top b0 sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75 $ trim unit
@@ -44,7 +42,7 @@ xs2d b2 ctrim2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * plate's own capacitance in series, about 12 to 21 fF (design review, case 23)
 
 * base, 12 units on m
-xcm1 top bm sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75 $ same unit as the first half
+xcm1 top bm sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75 $ one unit more than the first half's base, for the fixed capacitance on the node, which does not double
 xcm2 top bm sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75 $ base unit
 xcm3 top bm sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75 $ base unit
 xcm4 top bm sky130_fd_pr__cap_mim_m3_1 w=23.75 l=23.75 $ base unit

@@ -697,7 +697,7 @@ HOLE = 2.0
 # other, each trim group is centred on the array, and the base units line the dummies, where a vss unit meets the
 # plane.
 PLAN = """
-bm  vss bm  vss bm  vss bm  vss bm  vss
+bm  vss bm  .   bm  vss bm  vss bm  vss
 vss d2  b2  d1  .   .   b1  d2  b2  bm
 bm  b2  d2  b1  d0  b0  d1  b2  d2  vss
 vss bm  vss bm  vss bm  vss bm  vss bm
