@@ -22,7 +22,7 @@ CORE_GDS := $(BUILD)/gds/vdta_core.gds
 
 # runs outside CI
 # minutes of one search run on one idle core
-CALIBRATE_MINUTES ?= 8
+CALIBRATE_MINUTES ?= 18
 CALIBRATE_DIR := $(BUILD)/calibrate
 CALIBRATE_MODE ?= 100k
 CALIBRATE_BENCH := $(if $(filter 50k,$(CALIBRATE_MODE)),search_50k,search)

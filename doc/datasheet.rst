@@ -13,11 +13,13 @@ a half-scaled transconductor gR, so Q = (gm'/gR)*sqrt(C1/C0) = 2 at every code a
 
 Each transconductor is an lvt NMOS pair with split resistor degeneration RA and a common tail, the
 body of each pair device on its own source in an isolated p-well, so gm' = gm/(1 + k) with
-k = gm*RA. A constant-gm reference built on the same resistor unit makes k a function of the code
-alone. A 3-bit capacitance trim and a 6-bit current DAC set f0, decided by a successive-approximation
-search that compares the output with mid-rail at each rising clock edge. Since f0 = x/(2*pi*RA*C), the
-50 kHz mode doubles C0 and C1 with a second half of each bank and leaves every current and k as they
-are.
+k = gm*RA. A constant-gm reference built on the same resistor unit keeps k at a given code close to
+the same at every corner. With x = gm'*RA, f0 = x/(2*pi*RA*C), but at a given code f0 also moves with
+the transistor corner and with temperature, beside the RC product, and calibration takes up both. A
+3-bit capacitance trim and a 6-bit current DAC set f0, decided by a successive-approximation search
+that compares the output with mid-rail at each rising clock edge. The 50 kHz mode about doubles C0 and
+C1 with a second half of each bank, one base unit larger than the first so that the fixed capacitance
+on each node is counted, and leaves every current and k as they are.
 
 ::
 
@@ -107,7 +109,10 @@ Trim override
 
 Done
    done rises with the last decision, en falls, the comparator stops and both gR halves take the
-   input. The code is stored as the selected mode's and held until the next reset.
+   input. The code is stored as the selected mode's and held until the next reset. The held code does
+   not follow temperature or supply. f0 falls as the temperature rises, and a change of temperature
+   across the specified range moves it out of 97 to 103 kHz. Release rst_n again to recalibrate after a
+   change of temperature.
 
 Mode change
    fsel is synchronised in two stages and takes effect on the third rising clock edge after it

@@ -11,10 +11,12 @@ output with mid-rail at each rising clock edge.
 
 Each transconductor is an lvt NMOS pair with split resistor degeneration RA and one common tail, each
 pair device's body on its own source, so gm' = gm/(1 + k) with k = gm*RA. The tail currents come from a
-constant-gm reference whose resistor is the RA unit, so k at a given code is the same at every corner and
-f0 follows the RC product alone, which the capacitance trim covers. Two small transconductors in positive
-feedback, one on Z and one on P, restore the loss of the outputs that load each node. During the search
-one half of gR sees mid-rail, so the tone at P and Z is halved and the third-order pull on f0 quartered.
+constant-gm reference whose resistor is the RA unit, so k at a given code stays close to the same at every
+corner. At a given code f0 moves with the RC product and also with the transistor corner and with
+temperature, and calibration takes up all three with the capacitance trim and the fine code. Two small
+transconductors in positive feedback, one on Z and one on P, restore the loss of the outputs that load
+each node. During the search one half of gR sees mid-rail, so the tone at P and Z is halved and the
+third-order pull on f0 quartered.
 
 ```
             +------------------------------- vdta_core ----------------------------------+
