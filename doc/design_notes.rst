@@ -116,6 +116,19 @@ Three more search runs for the 50 kHz mode
    50.03 kHz), inside its row. The vdta_core run beside the filter's first search wave made that wave
    about 30 s longer.
 
+Search run on slower cores
+   On the design machines' current cores (Intel Xeon at 2.0 GHz) a search run costs 2.2 times as
+   much a point. ``signoff sim signoff/sokel_tune.toml search --corner tt`` on commit 97d5046, alone
+   on the machine, took 17.4 minutes, 950.6 s of transient analysis for 63,227 accepted points, against
+   425.6 s for 64,499 points in attempt 3. The same bench on commit c94fafd, the design before the
+   11-unit base, ran past its 20-minute limit there, idle for its first 16 minutes, and the first
+   ``make crossings`` on a fresh clone of commit 97d5046, 8 runs at a time, lost all 8 of its first
+   search runs to that limit and finished only the ninth, which started later. Eight search runs
+   at once took 25 to 28 minutes each (``make crossings`` at 6 runs at a time beside two ``make
+   calibrate`` runs, fresh clones of commit 9e9c332). The search and search_50k benches therefore take
+   a limit of 45 minutes, 2.6 times the idle run, and the flow bench, 4.5 minutes idle, takes 12. The
+   model bench took 3.2 minutes idle at tt and keeps its 10.
+
 Comparator fault on one model run
    The final CI run of this work (commit 9451ecd) took 1,799 s again: the rows 1,582 s, with the three
    search_50k runs at about 500 s each against 430 s before, and the faults 194 s, of which the
@@ -363,6 +376,39 @@ Another carrier beside the tone
    104.9 kHz), because a component at half the clock changes sign from one vote to the next. The
    second tone is a current into in beside the tone's 1 kohm, so the runs without it keep their
    matrix and their time points, and it is off in the runs at the found code.
+
+Reach at the extremes of the ranges
+-----------------------------------
+
+The extremes of f0 at a held code that the specification's ranges allow are ff, 70 C, 1.62 V with
+res and cap high (lowest) and ss, 0 C, 1.98 V with res and cap low (highest). signoff/extremes.toml
+holds both in CI on the tuning bench, with two rows of the project's own: reach_top, f0 at the top
+code (0, 63) at the first, at least 97 kHz, and reach_bottom, f0 at the bottom code (7, 0) at the
+second, at most 103 kHz. The tuning figures below are ``signoff sim signoff/extremes.toml tuning`` at
+both corners, and the search figures ``make crossings`` on a fresh clone of commit 9e9c332.
+
+Top code under 97 kHz with ff and high passives
+   On commit c94fafd reach_top read 94.018 kHz, so no search could end within 97 kHz at that crossing,
+   while reach_bottom read 84.824 kHz, 15 % under the clock. At a held code f0 falls from ss to ff and
+   with temperature beside the RC product, and the second halves' floating plates had taken about
+   2.2 % of the range. The crossings run before had paired ff with high passives only at 0 C and
+   1.98 V, where the top code gave 98.55 kHz. Fix: the first half of each bank holds 11 base units,
+   and the second half keeps 12. A unit less is one capacitance step at every code, so that code
+   (c + 1, f) now has the capacitance that (c, f) had, and the CI corners end on the same fine codes
+   one ctrim higher. reach_top then reads 101.967 kHz and reach_bottom 89.274 kHz (working tree of
+   commit 97d5046).
+
+Plan's recentring against the runs
+   The plan put the fix at 8 to 9 % less capacitance at every code, with 11 base units in each half,
+   extra capacitance on m sized per node from the extraction (about 1.6 units on Z and 1.1 on P) and
+   the unit size set by simulation. One unit off the first half alone raised f0 by 8.45 % at the top
+   code and by 5.25 % at the bottom code, which puts the top code 5.1 % above 97 kHz and the bottom
+   code 13.3 % below 103 kHz. With
+   the second half's base one unit larger than the first's, the two modes now end on the same code at
+   tt, (4, 46) in both (``make calibrate`` in each mode on fresh clones of commit 9e9c332), and the
+   model's searches one fine code apart, (4, 46) and (4, 45), against 12 fine codes apart before. A
+   whole unit on m on both nodes is therefore enough while C1's floating plates are estimated, and the
+   unit keeps its size. The design goes by these runs.
 
 Verilog-A model
 ---------------

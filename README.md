@@ -107,7 +107,7 @@ calibrated about 172 cycles later. The clock and the tone must follow the mode.
 | ota | analog/ota.spice | lvt NMOS pair (120/0.75), bodies on their own sources, two 70 kohm RA units and one common tail, self-cascoded lvt PMOS mirror with 110 kohm source resistors and a lead capacitor |
 | vdta_core | analog/vdta_core.spice | gm1, gm2p, gm2n, gR in two quarter-scale halves with the half-swing select, loss-restoring otas on Z and P (scales 0.037 and 0.0263, with longer tails), tail bias, C0 bank, clamps on Z and P; drawn by layout/vdta_core.py |
 | tail_bias | analog/tail_bias.spice | diode for the tails' gate voltage, in the core and in the benches' gm' replicas |
-| cbank | analog/cbank.spice | 12 unit base plus 1, 2 and 4 unit trim of 1.14 pF, NMOS bottom-plate switches, and a second half equal to the first whose switches close on m (base) and u[2:0] (trim) in the 50 kHz mode |
+| cbank | analog/cbank.spice | 11 unit base plus 1, 2 and 4 unit trim of 1.14 pF, NMOS bottom-plate switches, and a second half with a 12 unit base and the same trim, whose switches close on m (base) and u[2:0] (trim) in the 50 kHz mode |
 | gm_bias | analog/gm_bias.spice | weak-inversion beta multiplier (M = 8) with one RA unit, cascoded, start-up from the iref diode |
 | dac | analog/dac.spice | 22 unit base plus 6-bit cascoded binary cells, unit a thirtieth of the gm_bias current; bias for buffer and comparator from iref |
 | buffer | analog/buffer.spice | lvt PMOS source follower, body tied to its source |
@@ -228,15 +228,15 @@ pair 20 %, mirror devices 8 %, tail 0.02 % and bias with dac 0.2 % (vdta bench, 
 ![vdta_core layout](doc/vdta_core_layout.png)
 
 layout/vdta_core.py draws the core with klayout.db (`make layout`, which also writes the picture above).
-It is 830.69 by 184.21 um (0.153 mm2). From left to right: the C0 bank (both halves, 38 MIM units of
-23.75 um in a ring of shorted dummies, the halves on alternate places and each trim group centred, one
-switch a unit along the lower edge), the clamps, the ota groups
+It is 830.69 by 184.21 um (0.153 mm2). From left to right: the C0 bank (both halves, 37 MIM units of
+23.75 um and 3 spares in a ring of shorted dummies, the halves on alternate places and each trim group
+centred, one switch a unit along the lower edge), the clamps, the ota groups
 (gm1 with gm2p, gm2n, gqz, gqp, and the two gR halves), the half-swing select and the bias diode, all
 joined by met2 buses along the top edge. In each group the pair devices sit in p-wells of their own in
 one deep n-well, ordered dummy, A1, B1, B2, A2, dummy, and the RA units in the same mirrored order with
 dummies at the ends. The tails are fingers of the bias diode's 5/2 unit, so each copies it finger for
-finger. KLayout's deck and Magic's full rules find no violation, and netgen matches 159 devices and 15
-ports.
+finger. KLayout's deck and Magic's full rules find no violation, and netgen matches the 158 devices of
+the schematic and its 15 ports.
 
 Each MIM unit's top plate is tied by one met4 strap, 0.5 um wide, over a row of via3 across its middle.
 Magic counts met4-to-met3 overlap capacitance straight through a MIM top plate, because capm lies
@@ -247,8 +247,8 @@ signoff simulates widen each side of the plate by 0.15 um at typical (14.3 fF on
 the older models carry a perimeter term (cpmimc, 0.19 fF/um at typical). With the strap a lone unit
 extracts with 4.2 fF beside the device (`make mim-unit`), the strap's own
 overlap through the plate, which is still an artefact and is left as a known error of the extraction,
-about 170 fF on Z for the 38 units. The extraction puts 571 fF on Z (457 fF with the first half alone,
-1,323 fF before the strap), 359 fF on P and 176 fF on itune. The design notes give the runs.
+about 155 fF on Z for the 37 units. The extraction puts 565 fF on Z, 359 fF on P and 176 fF on itune
+(`signoff run signoff/vdta_core.toml` on commit 97d5046). The design notes give the earlier runs.
 
 ### Model
 
@@ -340,7 +340,7 @@ Each command works on a fresh clone; the Makefile builds what it needs first.
 
     make calibrate       # the search from power-up at tt, figures at the end (see Getting started);
                          # CALIBRATE_MODE=50k for the 50 kHz mode
-    make test            # what CI runs: pytest, the d_cosim smoke run, layout, model, both signoff runs
+    make test            # what CI runs: pytest, the d_cosim smoke run, layout, model, the three signoff runs
     make layout          # draws the core into build/gds/vdta_core.gds and doc/vdta_core_layout.png
     make model           # compiles the Verilog-A model with OpenVAF into build/model
     make flow            # the search logic through the stock OpenROAD flow (sky130hd) into build/flow
