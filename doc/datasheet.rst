@@ -141,16 +141,16 @@ Each is the condition that the search bench runs under, with the figure or run t
      - Each vote compares P at the rising clock edge with P at the falling edge. A component at twice
        the clock is equal at both instants and cancels, but one at half the clock changes sign from
        vote to vote, splits the 16 votes near 8 to 8, and a tie reads as "not above". The 100 kHz search
-       beside a 50 kHz tone of the same level ended at (2, 39) and 104.68 kHz, while the 50 kHz search
-       beside a 100 kHz tone ended at its own code, (3, 34) and 49.95 kHz (``make conditions`` at tt on
-       a fresh clone of commit 0632b03). Calibrate with the other carrier off.
+       beside a 50 kHz tone of the same level ended at (3, 39) and 104.70 kHz, while the 50 kHz search
+       beside a 100 kHz tone ended at its own code, (4, 46) and 50.03 kHz (``make conditions`` at tt on
+       a fresh clone of commit 7591d9d). Calibrate with the other carrier off.
    * - Phase of the tone against clk
      - rising zero crossing at the rising clk edge within 1 degree (28 ns at 100 kHz)
-     - With the tone's crossing 1 degree ahead of the clock edge the search found (3, 44) at 99.41 kHz,
-       and 1 degree behind it (2, 27) at 100.50 kHz, against (3, 46) at 99.87 kHz in phase. The
+     - With the tone's crossing 1 degree ahead of the clock edge the search found (4, 44) at 99.44 kHz,
+       and 1 degree behind it (3, 27) at 100.52 kHz, against (4, 46) at 99.91 kHz in phase. The
        resonator's phase moves by 2Q radians for each unit of relative frequency, so each degree of
        phase error moves the calibrated f0 by about 0.44 %, within a few fine steps
-       (``make conditions`` at tt on a fresh clone of commit 0632b03).
+       (``make conditions`` at tt on a fresh clone of commit 7591d9d).
    * - Clock duty cycle
      - 50 +- 0.5 %
      - Each vote is a difference of P at the two edges. A duty error of 0.5 % moves the falling edge
@@ -167,9 +167,9 @@ Each is the condition that the search bench runs under, with the figure or run t
      - 1 uA +- 20 %, sourced into iref
      - f0 follows gm_bias, whose current is set by its resistor and not by iref; iref sets the
        start-up, the buffer's and the comparator's bias. At 0.8 and 1.2 uA the search found the same
-       code, (3, 46), at 99.87 and 99.88 kHz, with output noise of 94.1 and 89.0 uVrms, THD of
+       code, (4, 46), at 99.90 and 99.91 kHz, with output noise of 94.1 and 89.0 uVrms, THD of
        -53.6 and -56.0 dB and supply currents of 30.0 and 32.4 uA after done (``make conditions`` at
-       tt on a fresh clone of commit 0632b03).
+       tt on a fresh clone of commit 7591d9d).
    * - Source impedance of vcm
      - 2 kohm or less
      - every whole-filter bench feeds vcm through 2 kohm
@@ -177,10 +177,12 @@ Each is the condition that the search bench runs under, with the figure or run t
 Electrical characteristics
 --------------------------
 
-The figures come from the sign-off run that ``.ci/run`` made on a clean clone of commit 4bdbaee on
-2026-12-25 (``signoff run signoff/sokel_tune.toml`` and ``signoff run signoff/vdta_core.toml``).
-The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and capacitors high)
-and fast (ff, 1.98 V, 70 C, resistors and capacitors low). Minimum and maximum are taken over the
+The figures come from the sign-off run that ``.ci/run`` made on a clean clone of commit 7591d9d on
+2026-12-26 (``signoff run`` on signoff/sokel_tune.toml, signoff/vdta_core.toml and
+signoff/extremes.toml). The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors
+and capacitors high) and fast (ff, 1.98 V, 70 C, resistors and capacitors low). The centre frequency
+at the top and bottom codes is taken at the two crossings named in its condition, where f0 at a held
+code is lowest and highest. Minimum and maximum are taken over the
 three corners, or over the 10 (transistors) and 20 (model) fixed-seed mismatch samples at tt where the
 condition says so. Source gives what was simulated: the extracted core (drawn core, capacitance-only
 extraction, with the other blocks as schematics), schematic, the Verilog-A model, register-level logic,
@@ -202,51 +204,67 @@ or the routed logic. A row judged at tt alone gives its typical figure only.
      - Source
    * - Centre frequency, calibrated
      - found code, 200 mVpp tone
-     - 99.87
-     - 99.87
-     - 100.20
+     - 99.91
+     - 99.91
+     - 100.21
      - kHz
      - 97 to 103
      - extracted core
    * - Centre frequency, calibrated, mismatch
      - 10 samples at tt
-     - 99.82
+     - 99.65
      - 
-     - 100.16
+     - 100.18
      - kHz
      - 97 to 103
      - extracted core
    * - Centre frequency, calibrated, model
      - 20 samples at tt, comparator noise
-     - 99.54
+     - 99.58
      - 
-     - 100.32
+     - 100.33
      - kHz
      - 97 to 103
      - model
    * - Centre frequency, search on the model
      - one run a corner
-     - 99.89
-     - 99.89
-     - 99.99
+     - 99.92
+     - 99.92
+     - 100.06
      - kHz
      - 97 to 103
      - model
    * - Centre frequency, uncalibrated
      - first trial code (ctrim 4, ftrim 48)
-     - 77.53
-     - 94.42
-     - 117.80
+     - 82.45
+     - 100.35
+     - 125.15
      - kHz
      - none
      - extracted core
    * - Centre frequency, fixed mid code
      - ctrim 3, ftrim 32, tt
      - 
-     - 95.99
+     - 102.42
      - 
      - kHz
      - 90 to 110
+     - extracted core
+   * - Centre frequency at the top code
+     - ctrim 0, ftrim 63, ff, 70 C, 1.62 V, res and cap high
+     - 101.97
+     - 
+     - 
+     - kHz
+     - at least 97 (project's row)
+     - extracted core
+   * - Centre frequency at the bottom code
+     - ctrim 7, ftrim 0, ss, 0 C, 1.98 V, res and cap low
+     - 
+     - 
+     - 89.27
+     - kHz
+     - at most 103 (project's row)
      - extracted core
    * - Model against transistors
      - f0 at the fixed mid code, tt
@@ -258,7 +276,7 @@ or the routed logic. A row judged at tt alone gives its typical figure only.
      - model
    * - Quality factor
      - found code
-     - 1.985
+     - 1.986
      - 2.021
      - 2.023
      - 
@@ -266,17 +284,17 @@ or the routed logic. A row judged at tt alone gives its typical figure only.
      - extracted core
    * - Largest Q over the code ends
      - fine codes 0 and 63, left-half-plane poles
-     - 2.075
-     - 2.144
-     - 2.144
+     - 2.087
+     - 2.155
+     - 2.155
      - 
      - at most 3
      - extracted core
    * - Peak gain, in to out
      - fixed mid code
-     - -0.15
-     - 0.09
-     - 0.09
+     - -0.14
+     - 0.10
+     - 0.10
      - dB
      - -1 to 1
      - extracted core
@@ -299,8 +317,8 @@ or the routed logic. A row judged at tt alone gives its typical figure only.
    * - Dynamic range
      - input at 1 % THD over the output noise
      - 71.2
-     - 73.1
-     - 74.7
+     - 73.0
+     - 73.0
      - dB
      - at least 60 (stretch)
      - model
@@ -330,25 +348,25 @@ or the routed logic. A row judged at tt alone gives its typical figure only.
      - extracted core
    * - Start-up
      - nodes within 20 mV of vcm after the ramp and after an overload
-     - 28.3
-     - 36.9
-     - 73.1
+     - 26.8
+     - 35.2
+     - 69.7
      - us
      - at most 100
      - extracted core
    * - Start-up, mismatch
      - 10 samples at tt
-     - 37.6
+     - 35.9
      - 
-     - 46.8
+     - 44.6
      - us
      - at most 100
      - extracted core
    * - Mode switch
      - nodes within 20 mV of vcm after the first switch to 50 kHz and back, fixed code
-     - 48.1
-     - 52.6
-     - 101.9
+     - 46.6
+     - 51.2
+     - 100.2
      - us
      - at most 200
      - extracted core
@@ -371,7 +389,7 @@ or the routed logic. A row judged at tt alone gives its typical figure only.
    * - Tuning span
      - f0 at fine code 63 over code 0, tt
      - 
-     - 1.363
+     - 1.364
      - 
      - 
      - at least 1.353
@@ -436,56 +454,56 @@ corner).
      - Source
    * - Centre frequency, calibrated
      - found code, 200 mVpp tone at 50 kHz
-     - 49.95
-     - 49.95
-     - 50.02
+     - 50.03
+     - 50.03
+     - 50.07
      - kHz
      - 48.5 to 51.5
      - extracted core
    * - Centre frequency, calibrated, model
      - 20 samples at tt, comparator noise
-     - 49.71
+     - 49.77
      - 
-     - 50.15
+     - 50.02
      - kHz
      - 48.5 to 51.5
      - model
    * - Centre frequency, search on the model
      - one run a corner
-     - 49.88
-     - 49.88
-     - 50.04
+     - 49.94
+     - 49.94
+     - 50.00
      - kHz
      - none
      - model
    * - Centre frequency, uncalibrated
      - first trial code (ctrim 4, ftrim 48)
-     - 39.84
-     - 48.72
-     - 61.03
+     - 41.10
+     - 50.25
+     - 62.95
      - kHz
      - none
      - extracted core
    * - Quality factor
      - found code
-     - 1.973
-     - 2.026
-     - 2.029
+     - 1.978
+     - 2.016
+     - 2.016
      - 
      - 1.6 to 2.4
      - extracted core
    * - Total harmonic distortion
      - 200 mVpp at the found code
-     - -56.4
-     - -55.8
-     - -52.1
+     - -57.0
+     - -56.8
+     - -51.1
      - dB
      - at most -40
      - extracted core
    * - Output noise
      - 5 kHz to 500 kHz, found code, tt
      - 
-     - 68.0
+     - 67.5
      - 
      - uVrms
      - at most 100
@@ -493,16 +511,16 @@ corner).
    * - Supply current
      - after done, found code, tt
      - 
-     - 28.0
+     - 31.2
      - 
      - uA
      - at most 40
      - extracted core
    * - Supply current while calibrating
      - 16 periods before done, time-weighted
-     - 35.9
-     - 41.2
-     - 47.8
+     - 38.5
+     - 44.4
+     - 45.8
      - uA
      - none
      - extracted core
@@ -565,7 +583,7 @@ Limits of what was verified
 - In the 50 kHz mode the transistor search runs at the three corners only; its mismatch is simulated on
   the model (20 samples), whose comparator trip point and gain come from the 100 kHz staircase.
 - Magic still counts about 4.2 fF from each MIM unit's top-plate strap to its bottom plate beside the
-  device, about 170 fF on Z for the C0 bank, which silicon does not have (README, Drawn core).
+  device, about 155 fF on Z for the C0 bank, which silicon does not have (README, Drawn core).
 - Mismatch is simulated at tt only, over 10 fixed seeds on transistors and 20 on the model; the
   model's own search records (``make model-search``) cover 220 searches at each corner in each mode.
 - ngspice has no periodic noise analysis: output noise is from .noise at the calibrated code with the
@@ -574,10 +592,12 @@ Limits of what was verified
   its distortion above about 400 mV peak-to-peak and the dynamic range are upper bounds.
 - Antenna rules, density and LEF are not checked on the core. The routed logic's Magic DRC and LVS
   were not run; the flow's fast corner uses the kit's 1.95 V library for the 1.98 V corner.
-- The crossings (ff at 70 C and 1.62 V, ss with low passives, ff with high passives, sf and fs for the
-  comparator) are run outside CI (README, Crossings). With both modes the capacitance trim has no spare
-  step at the crossings: the 100 kHz search ends at the top fine code at ff, 0 C with high passives,
-  and the 50 kHz search ends below the fine window at ss, 70 C with low passives, both within their
-  rows' limits (design notes, Two modes at the crossings).
+- The crossings of process, supply, temperature and passives are run outside CI (README, Crossings),
+  except the reach of the 100 kHz mode's code range at the two extremes of f0 at a held code, which the
+  rows reach_top and reach_bottom hold in CI. At the crossings the 100 kHz search ends within 1.5 % of
+  the clock with ff and high passives at every end of supply and temperature. At ss, 0 C, 1.98 V with low
+  passives it ends at 100.12 kHz, but the filter at the found code has a second equilibrium, with P
+  held 301 mV below vcm, from which the distortion run at that code reads -14.2 dB. That crossing misses
+  the thd row and is listed as open.
 - The conditions of use above rest on one run each at tt (``make conditions``), and on the review's
   run with a slow supply ramp named there, which is not repeated.

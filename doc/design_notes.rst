@@ -127,7 +127,10 @@ Search run on slower cores
    at once took 25 to 28 minutes each (``make crossings`` at 6 runs at a time beside two ``make
    calibrate`` runs, fresh clones of commit 9e9c332). The search and search_50k benches therefore take
    a limit of 45 minutes, 2.6 times the idle run, and the flow bench, 4.5 minutes idle, takes 12. The
-   model bench took 3.2 minutes idle at tt and keeps its 10.
+   model bench took 3.2 minutes idle at tt and keeps its 10. ``.ci/run`` on a clean clone of commit
+   7591d9d then took 4,551 s (75.9 minutes): the first wave of 8 search runs took 22 to 24 minutes, the
+   second of 5 took 20 to 21, and the 3 search_50k runs, which start last, 20 to 22. CI misses its
+   30-minute aim on these cores, and only a cheaper search run would bring it back.
 
 Comparator fault on one model run
    The final CI run of this work (commit 9451ecd) took 1,799 s again: the rows 1,582 s, with the three
@@ -361,12 +364,11 @@ Two modes at the crossings
    used up. At ff, 0 C with high passives the 100 kHz search ends at (0, 63), the top fine code, with
    98.55 kHz and k 5.96 (it was (0, 57) and 99.93 kHz before the second half), and the 50 kHz search
    at (0, 51), k 5.14. At ss, 70 C with low passives the 100 kHz search ends at (7, 28), k 3.48, and the
-   50 kHz search at (7, 21) with k 3.00, under the fine window of 3.1 to 5. Not fixed yet. A
-   thirteenth unit on m in each second half (from the array's spares) would add about 3.7 % to the
-   50 kHz mode at ctrim 3 and put both modes on the same codes, with the largest step at 2/25 of the
-   50 kHz capacitance (8 %), and a unit about 2 % smaller would then centre both modes between the
-   crossings. Both figures depend on C1's floating plates and wiring, which are estimated until C1 is
-   drawn, so the change is made with the drawing of C1.
+   50 kHz search at (7, 21) with k 3.00, under the fine window of 3.1 to 5. The change planned then
+   was a thirteenth unit on m in each second half (from the array's spares), about 3.7 % more in the
+   50 kHz mode at ctrim 3, and a unit about 2 % smaller to centre both modes between the crossings.
+   Fix: the change in Reach at the extremes of the ranges took its place. With 11 base units in each
+   first half and 12 in each second half the modes end on the same code at tt.
 
 Another carrier beside the tone
    ``make conditions`` now runs the search beside a second tone of the same level at in. The 50 kHz
@@ -392,24 +394,83 @@ Top code under 97 kHz with ff and high passives
    while reach_bottom read 84.824 kHz, 15 % under the clock. At a held code f0 falls from ss to ff and
    with temperature beside the RC product, and the second halves' floating plates had taken about
    2.2 % of the range. The crossings run before had paired ff with high passives only at 0 C and
-   1.98 V, where the top code gave 98.55 kHz. Fix: the first half of each bank holds 11 base units,
+   1.98 V, where the search ended on the top code at 98.55 kHz. Fix: the first half of each bank holds 11 base units,
    and the second half keeps 12. A unit less is one capacitance step at every code, so that code
    (c + 1, f) now has the capacitance that (c, f) had, and the CI corners end on the same fine codes
    one ctrim higher. reach_top then reads 101.967 kHz and reach_bottom 89.274 kHz (working tree of
-   commit 97d5046).
+   commit 97d5046, and the CI run of commit 7591d9d).
 
 Plan's recentring against the runs
    The plan put the fix at 8 to 9 % less capacitance at every code, with 11 base units in each half,
    extra capacitance on m sized per node from the extraction (about 1.6 units on Z and 1.1 on P) and
    the unit size set by simulation. One unit off the first half alone raised f0 by 8.45 % at the top
    code and by 5.25 % at the bottom code, which puts the top code 5.1 % above 97 kHz and the bottom
-   code 13.3 % below 103 kHz. With
-   the second half's base one unit larger than the first's, the two modes now end on the same code at
-   tt, (4, 46) in both (``make calibrate`` in each mode on fresh clones of commit 9e9c332), and the
-   model's searches one fine code apart, (4, 46) and (4, 45), against 12 fine codes apart before. A
-   whole unit on m on both nodes is therefore enough while C1's floating plates are estimated, and the
-   unit keeps its size. The design goes by these runs.
+   code 13.3 % below 103 kHz. With the second half's base one unit larger than the first's, the two
+   modes now end on the same code at tt, (4, 46) in both (``make calibrate`` in each mode on fresh
+   clones of commit 9e9c332), within two fine codes of each other at slow and fast, and the model's
+   searches one fine code apart at tt, (4, 46) and (4, 45), against 12 fine codes apart before. A whole
+   unit on m on both nodes is therefore enough while C1's floating plates are estimated, and the unit
+   keeps its size. The design goes by these runs.
 
+Searches at the crossings
+   With the 11-unit base the 100 kHz search ends within 0.25 % of the clock with ff and high passives at
+   every end of supply and temperature, at (0, 53), (0, 49), (0, 35) and (0, 32) for 70 C and 1.62 V,
+   70 C and 1.98 V, 0 C and 1.62 V, and 0 C and 1.98 V, with q 1.932 to 2.056 and thd -51.1 to
+   -53.9 dB. At ss with low passives it ends at (7, 18), 100.14 kHz, at 70 C and 1.62 V, and at
+   (7, 10), 100.12 kHz, at 0 C and 1.98 V, where k is 2.34 and one fine step 0.82 %. The 50 kHz search
+   ends at (0, 56), 50.15 kHz, at ff, 70 C, 1.62 V with high passives. At ff, 70 C with high passives
+   the output noise is 102.6 and 102.8 uVrms at 1.62 and 1.98 V, over the 100 uVrms that the noise row
+   holds at tt alone.
+
+Second equilibrium at ss, 0 C, 1.98 V with low passives (not mended)
+   At that crossing the distortion run at the found code (7, 10), which starts from an operating point,
+   finds P held 301 mV below vcm and reads thd -14.2 dB, against -40 dB. The search itself, which runs
+   from the supply ramp, resonates and ends at 100.12 kHz. The plan (section Tuning) records the same
+   state at (7, 17) on the design before the 11-unit base, so the change of base did not cause it. It
+   is listed in signoff/pending (crossing_ss_cold_thd) until the clamps and the restoring otas leave
+   no such state.
+
+Largest trim step with 11 base units
+   The largest capacitance step lies between ctrim 0 and 1 in the 100 kHz mode. On the schematic bank
+   alone it is one unit over eleven, 9.09 %, above the 9 % of the cbank row, which judges the drawn C1
+   bank on its own once it is drawn. In the filter it is 8.29 % on Z (extracted core) and 8.43 % on P
+   (C1's schematic with the top level's loads), from the node capacitances that the model bench
+   measures at tt (13.777 and 13.534 pF at ctrim 0, steps of 1.142 pF on both, CI run of 7591d9d). The
+   drawn bank's floating plates and wiring add to its capacitance at ctrim 0, about 0.5 pF on C0's
+   extraction, which would put the step near 8.7 %. The cbank row stays open until C1 is drawn.
+
+Model records with the 11-unit base
+   ``make model-thd`` on a fresh clone of commit 9e9c332, distortion of the model at P at its found
+   code, in dB (codes 302, 105 and 477 at tt, slow and fast):
+
+   ======== ====== ====== ====== ====== ====== ====== ======
+   Corner   10 mV  20 mV  50 mV  100 mV 200 mV 300 mV 400 mV
+   ======== ====== ====== ====== ====== ====== ====== ======
+   tt       -118.5 -106.5 -90.6  -78.5  -66.6  -59.6  -54.8
+   slow     -114.3 -102.3 -86.4  -74.3  -62.4  -55.6  -50.9
+   fast     -115.9 -103.9 -88.0  -76.0  -64.0  -57.2  -52.4
+   ======== ====== ====== ====== ====== ====== ====== ======
+
+   The fast corner reads -64.0 dB at 200 mV against -70.6 dB on commit 0632b03, because the model's
+   search there now ends at (7, 29), with k near 3.5, where the degenerated pair's third-order term is
+   larger than at (7, 47), the code in the table of Model in both modes.
+
+   ``make model-search MODEL_JOBS=8`` on a fresh clone of commit 7591d9d (21.1 minutes), 220 searches
+   a corner in each mode:
+
+   ======== ======== ================ ============================ ================= ========== =======
+   Corner   Mode     ctrim (count)    ftrim at each ctrim          f0 (kHz)          f0 sigma   outside
+   ======== ======== ================ ============================ ================= ========== =======
+   tt       100 kHz  3 (79), 4 (141)  26 to 29, 43 to 48           99.72 to 100.26   0.150 %    0
+   tt       50 kHz   3 (40), 4 (180)  28 to 29, 43 to 47           49.84 to 50.19    0.116 %    0
+   slow     100 kHz  1 (220)          38 to 46                     99.58 to 100.08   0.131 %    0
+   slow     50 kHz   0 (39), 1 (181)  23 to 24, 40 to 47           49.85 to 50.25    0.126 %    0
+   fast     100 kHz  7 (220)          27 to 33                     99.50 to 100.22   0.160 %    0
+   fast     50 kHz   7 (220)          26 to 31                     49.85 to 50.12    0.163 %    0
+   ======== ======== ================ ============================ ================= ========== =======
+
+   In both modes at tt, and in the 50 kHz mode at slow, the searches split between two ctrim codes
+   across the seeds, as the 100 kHz mode did at tt and fast before (Model in both modes).
 Verilog-A model
 ---------------
 

@@ -54,13 +54,13 @@ Two commands cover normal use. Both start from a fresh clone with nothing built.
 
 | Command | What it runs | One idle core | 8 cores |
 |---|---|---|---|
-| `make calibrate` | the search from power-up at tt on the whole filter, then .ac, .noise and distortion at the found code; `CALIBRATE_MODE=50k` for the 50 kHz mode | 7.6 minutes on a fresh clone, building included, beside seven other runs | the same, one run |
-| `make test` | pytest, the d_cosim smoke run, the layout and the model, then `signoff run` of both configurations at once | about 3 hours, the sum of its runs (estimated, not run on one core) | 28.0 minutes |
+| `make calibrate` | the search from power-up at tt on the whole filter, then .ac, .noise and distortion at the found code; `CALIBRATE_MODE=50k` for the 50 kHz mode | 22.9 minutes on a fresh clone, building included, beside seven other runs | the same, one run |
+| `make test` | pytest, the d_cosim smoke run, the layout and the model, then `signoff run` of the three configurations at once | about 6 hours, the sum of its runs (estimated, not run on one core) | 75.9 minutes |
 
 `make calibrate` ends with a line of figures and the rows that they meet, for example:
 
-    search tt: f0_khz=99.87, f0_uncal_khz=94.415, q=2.0207, ..., code=238, ctrim=3, ftrim=46, k_found=4.7443, fine_window=1, ...
-    row f0_calibrated, met on the schematic: 99.8699 kHz (at least 97, at most 103) at tt
+    search tt: f0_khz=99.907, f0_uncal_khz=100.35, q=2.0211, ..., code=302, ctrim=4, ftrim=46, k_found=4.7443, fine_window=1, ...
+    row f0_calibrated, met on the schematic: 99.9073 kHz (at least 97, at most 103) at tt
 
 code is the applied code[8:0] = 64*ctrim + ftrim, with ctrim in code[8:6] and ftrim in code[5:0].
 signoff says "on the schematic" for a row whose run holds any block simulated from its schematic. In
@@ -116,44 +116,45 @@ calibrated about 172 cycles later. The clock and the tone must follow the mode.
 
 ## Results
 
-From the runs of `signoff run signoff/sokel_tune.toml` and `signoff run signoff/vdta_core.toml` made
-by `.ci/run` on a clean clone of commit 4bdbaee on 2026-12-25, which took 28.0 minutes (1,677 s) on 8
-idle cores. The core (vdta_core) is simulated from its drawn layout, extracted with capacitance only,
-in every bench that holds the whole filter (search, search_50k, bandpass, tuning, startup, and the
-transistor filter of the model bench). gm_bias, the dac, the C1 bank, the buffer and the comparator
-are simulated from their schematics, and so are the ota replicas of the vdta and bandpass benches that
-measure gm' alone. The search figures are those of the search bench, and in the 50 kHz mode of the
-search_50k bench: power-up and search, then distortion, .ac and .noise at the found code in the same
-ngspice run. Mismatch rows are over 10 fixed-seed samples at tt (20 on the model).
+From the runs of `signoff run` on signoff/sokel_tune.toml, signoff/vdta_core.toml and
+signoff/extremes.toml made by `.ci/run` on a clean clone of commit 7591d9d on 2026-12-26, which took
+75.9 minutes (4,551 s) on 8 idle cores. The core (vdta_core) is simulated from its drawn layout,
+extracted with capacitance only, in every bench that holds the whole filter (search, search_50k,
+bandpass, tuning, startup, and the transistor filter of the model bench). gm_bias, the dac, the C1
+bank, the buffer and the comparator are simulated from their schematics, and so are the ota replicas
+of the vdta and bandpass benches that measure gm' alone. The search figures are those of the search
+bench, and in the 50 kHz mode of the search_50k bench: power-up and search, then distortion, .ac and
+.noise at the found code in the same ngspice run. Mismatch rows are over 10 fixed-seed samples at tt
+(20 on the model).
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| f0_calibrated (kHz) | 97 to 103 | 99.87 | 100.06 | 100.20 | extracted core | met |
-| f0_calibrated_mismatch (kHz) | 97 to 103 | 99.82 to 100.16 | | | extracted core | met |
-| f0_calibrated_tight (kHz, stretch) | 98.5 to 101.5 | 99.87 | 100.06 | 100.20 | extracted core | met |
-| f0_uncalibrated (kHz, no limit) | | 94.42 | 77.53 | 117.80 | extracted core | measured |
-| found code[8:0]: ctrim, ftrim (k = gm*RA there) | | 238: 3, 46 (4.74) | 41: 0, 41 (4.47) | 414: 6, 30 (3.54) | extracted core | |
-| q | 1.6 to 2.4 | 2.021 | 2.023 | 1.985 | extracted core | met |
+| f0_calibrated (kHz) | 97 to 103 | 99.91 | 100.07 | 100.21 | extracted core | met |
+| f0_calibrated_mismatch (kHz) | 97 to 103 | 99.65 to 100.18 | | | extracted core | met |
+| f0_calibrated_tight (kHz, stretch) | 98.5 to 101.5 | 99.91 | 100.07 | 100.21 | extracted core | met |
+| f0_uncalibrated (kHz, no limit) | | 100.35 | 82.45 | 125.15 | extracted core | measured |
+| found code[8:0]: ctrim, ftrim (k = gm*RA there) | | 302: 4, 46 (4.74) | 105: 1, 41 (4.47) | 478: 7, 30 (3.54) | extracted core | |
+| q | 1.6 to 2.4 | 2.021 | 2.023 | 1.986 | extracted core | met |
 | thd (dB) | at most -40 | -55.1 | -55.8 | -50.4 | extracted core | met |
-| noise (uVrms, 10 kHz to 1 MHz) | at most 100 | 91.24 | | | extracted core | met |
+| noise (uVrms, 10 kHz to 1 MHz) | at most 100 | 91.25 | | | extracted core | met |
 | supply_current (uA, after done) | at most 40 | 31.2 | | | extracted core | met |
 | supply current while searching (uA, no limit) | | 44.4 | 38.1 | 46.5 | extracted core | measured |
 | calibration_time (ms) | at most 2 | 1.760 | 1.760 | 1.760 | extracted core | met |
-| main_f0_typical (kHz, fixed mid code) | 90 to 110 | 95.99 | | | extracted core | met |
-| main_gain (dB, fixed mid code) | -1 to 1 | 0.09 | 0.07 | -0.15 | extracted core | met |
+| main_f0_typical (kHz, fixed mid code) | 90 to 110 | 102.42 | | | extracted core | met |
+| main_gain (dB, fixed mid code) | -1 to 1 | 0.10 | 0.08 | -0.14 | extracted core | met |
 | gm_ra (smallest over every code) | at least 1.6 | 1.73 | 1.70 | 1.75 | schematic replicas | met |
 | gm_ra of the drawn core on its own (signoff/vdta_core.toml, all 64 fine codes) | at least 1.6 | 1.72 | 1.68 | 1.75 | extracted core | met |
 | dac_monotonic (smallest step, LSB) | at least 0.1 | 0.999 | 0.999 | 1.000 | schematic | met |
-| tuning_span | at least 1.353 | 1.363 | | | extracted core | met |
-| stability (largest Q over the extreme codes, left-half-plane poles) | at most 3 | 2.14 | 2.13 | 2.07 | extracted core | met |
-| startup (us) | at most 100 | 36.9 | 73.1 | 28.3 | extracted core | met |
-| startup_mismatch (us) | at most 100 | 37.6 to 46.8 | | | extracted core | met |
+| tuning_span | at least 1.353 | 1.364 | | | extracted core | met |
+| stability (largest Q over the extreme codes, left-half-plane poles) | at most 3 | 2.16 | 2.14 | 2.09 | extracted core | met |
+| startup (us) | at most 100 | 35.2 | 69.7 | 26.8 | extracted core | met |
+| startup_mismatch (us) | at most 100 | 35.9 to 44.6 | | | extracted core | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0, 0 | | | RTL | met |
 | model_f0 (model against transistors at the fixed mid code, %) | at most 1.5 | 0.20 | | | model | met |
-| f0_calibrated_model (kHz, 20 samples with comparator noise) | 97 to 103 | 99.54 to 100.32 | | | model | met |
-| model_search (kHz, the project's row: the search on the model, one run a corner) | 97 to 103 | 99.89 | 99.99 | 99.95 | model | met |
-| comparator_sense (the project's row, from run 2deafc8) | at least 1 | 1 | | | model | met |
-| dynamic_range (dB, stretch) | at least 60 | 73.1 | 71.2 | 74.7 | model | met, an upper bound (see below) |
+| f0_calibrated_model (kHz, 20 samples with comparator noise) | 97 to 103 | 99.58 to 100.33 | | | model | met |
+| model_search (kHz, the project's row: the search on the model, one run a corner) | 97 to 103 | 99.92 | 100.01 | 100.06 | model | met |
+| comparator_sense (the project's row) | at least 1 | 1 | | | model | met |
+| dynamic_range (dB, stretch) | at least 60 | 73.0 | 71.2 | 71.2 | model | met, an upper bound (see below) |
 | flow_setup_slack, flow_hold_slack (ns, slow and fast libraries, 5 % derate) | at least 0 | 96.8, 0.119 | | | routed logic | met |
 | flow_violations (routing, antenna, KLayout markers) | 0 | 0 | | | routed logic | met |
 
@@ -161,49 +162,59 @@ The rows of the 50 kHz mode, from the same run:
 
 | Row | Limit | tt | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| f0_calibrated_50k (kHz) | 48.5 to 51.5 | 49.95 | 50.02 | 50.01 | extracted core | met |
-| f0_calibrated_50k_tight (kHz, stretch) | 49.25 to 50.75 | 49.95 | 50.02 | 50.01 | extracted core | met |
-| f0 at the first trial code (kHz, no limit) | | 48.72 | 39.84 | 61.03 | extracted core | measured |
-| found code[8:0]: ctrim, ftrim (k = gm*RA there) | | 226: 3, 34 (3.92) | 30: 0, 30 (3.72) | 483: 7, 35 (3.89) | extracted core | |
-| q_50k | 1.6 to 2.4 | 2.026 | 2.029 | 1.973 | extracted core | met |
-| thd_50k (dB) | at most -40 | -55.8 | -56.4 | -52.1 | extracted core | met |
-| noise_50k (uVrms, 5 kHz to 500 kHz) | at most 100 | 68.00 | | | extracted core | met |
-| supply_current_50k (uA, after done) | at most 40 | 28.0 | | | extracted core | met |
-| supply current while searching (uA, no limit) | | 41.2 | 35.9 | 47.8 | extracted core | measured |
+| f0_calibrated_50k (kHz) | 48.5 to 51.5 | 50.03 | 50.03 | 50.07 | extracted core | met |
+| f0_calibrated_50k_tight (kHz, stretch) | 49.25 to 50.75 | 50.03 | 50.03 | 50.07 | extracted core | met |
+| f0 at the first trial code (kHz, no limit) | | 50.25 | 41.10 | 62.95 | extracted core | measured |
+| found code[8:0]: ctrim, ftrim (k = gm*RA there) | | 302: 4, 46 (4.74) | 107: 1, 43 (4.60) | 476: 7, 28 (3.40) | extracted core | |
+| q_50k | 1.6 to 2.4 | 2.016 | 2.013 | 1.978 | extracted core | met |
+| thd_50k (dB) | at most -40 | -56.8 | -57.0 | -51.1 | extracted core | met |
+| noise_50k (uVrms, 5 kHz to 500 kHz) | at most 100 | 67.55 | | | extracted core | met |
+| supply_current_50k (uA, after done) | at most 40 | 31.2 | | | extracted core | met |
+| supply current while searching (uA, no limit) | | 44.4 | 38.5 | 45.8 | extracted core | measured |
 | calibration_time_50k (ms) | at most 4 | 3.520 | 3.520 | 3.520 | extracted core | met |
-| mode_switch (us, first switch to 50 kHz and back, fixed code) | at most 200 | 52.6 | 101.9 | 48.1 | extracted core | met |
-| f0_calibrated_model_50k (kHz, 20 samples with comparator noise) | 48.5 to 51.5 | 49.71 to 50.15 | | | model | met |
-| search on the model in the 50 kHz mode (kHz, one run a corner, no row) | | 49.88 | 49.89 | 50.04 | model | measured |
+| mode_switch (us, first switch to 50 kHz and back, fixed code) | at most 200 | 51.2 | 100.2 | 46.6 | extracted core | met |
+| f0_calibrated_model_50k (kHz, 20 samples with comparator noise) | 48.5 to 51.5 | 49.77 to 50.02 | | | model | met |
+| search on the model in the 50 kHz mode (kHz, one run a corner, no row) | | 49.94 | 50.00 | 49.97 | model | measured |
 
-Both runs end SIGNOFF PASS. Every row of both modes is met. signoff/pending holds only the blocks
-that are not drawn yet (the C1 bank, gm_bias, the dac, the buffer and the comparator), which are the
-project's own keys and fail nothing in these runs. The five planted faults were caught: gm2p's output
-on P in the schematic and the drawn core alike (aimed at main_f0_typical), the comparator's inputs
-swapped in its schematic (aimed at model_search in the run of 4bdbaee, whose search on the model then
-runs to a code end, and now at comparator_sense), and in the logic swapped vote sense, a majority that
-needs 10 votes where 9 are meant, and a mode change that leaves en high (all three aimed at
-logic_bench). model_search and comparator_sense are rows of the project's own, beside the locked ones:
-the search on the model in each corner's nominal run, and the sign of the comparator's decision from
-the model bench's staircase at tt, which the fault turns to -1 in one model run where model_search
-reruns three. The vdta_core run passed
-DRC, LVS, extraction, its gm_ra row at every corner over all 64 fine codes, and the layout fault (the
-pair devices' p-well taps on vss, caught by LVS).
+The rows of signoff/extremes.toml, the project's own, from the same run, each at its own crossing:
 
-The switch back to the 100 kHz mode gives 0 us at every corner: the second half's plates stay at vss
-when it opens, and neither node leaves the 20 mV band. In the 100 kHz mode the second half's floating
-bottom plates load each node: C0's add 341 fF on Z (extracted), and C1's stand as an estimated 0.4 pF
-on P until C1 is drawn. This moves main_f0_typical from 98.17 to 95.99 kHz, the found code at tt and
-slow up by eight fine steps, and the one at fast from (7, 39) to (6, 30) (design notes, Second centre
-frequency).
+| Row | Limit | Crossing | Figure | Source | Status |
+|---|---|---|---|---|---|
+| reach_top: f0 at the top code (0, 63) (kHz) | at least 97 | ff, 70 C, 1.62 V, res and cap high | 101.97 | extracted core | met |
+| reach_bottom: f0 at the bottom code (7, 0) (kHz) | at most 103 | ss, 0 C, 1.98 V, res and cap low | 89.27 | extracted core | met |
 
-CI timing of the same run, by stage: set-up 2 s, pytest and the d_cosim smoke run 20 s, layout and
-model 1 s, and both sign-off runs at once 1,654 s. In the sokel_tune run the rows took 1,464 s and the
-faults 188 s; the vdta_core run took about 2 minutes beside it. The search benches are the longest: the 13
-runs of the 100 kHz search in two waves of about 7.5 minutes, then the 3 runs of the 50 kHz search,
-which signoff starts after the other benches, in the order of the rows of the limits file, and which
-end the rows phase. A search run has about 63,000 accepted time points in either mode, because the
-step is a two-hundredth of the period in both. The two modes' runs at tt took 6.9 minutes side by side
-on an otherwise idle machine (signoff sim on the working tree before commit 7edb861).
+The three runs end SIGNOFF PASS. Every row of both modes is met at the CI corners. signoff/pending
+holds the blocks that are not drawn yet (the C1 bank, gm_bias, the dac, the buffer and the comparator)
+and the distortion miss at ss, 0 C, 1.98 V with low passives that `make crossings` found (Crossings),
+which are the project's own keys and fail nothing in these runs. The five planted faults of the
+filter were caught: gm2p's output on P in the schematic and the drawn core alike (aimed at
+main_f0_typical), the comparator's inputs swapped in its schematic (aimed at comparator_sense), and in
+the logic swapped vote sense, a majority that needs 10 votes where 9 are meant, and a mode change that
+leaves en high (all three aimed at logic_bench). model_search and comparator_sense are rows of the
+project's own, beside the locked ones: the search on the model in each corner's nominal run, and the
+sign of the comparator's decision from the model bench's staircase at tt, which the fault turns to -1
+in one model run where model_search reruns three. The vdta_core run passed DRC, LVS, extraction, its
+gm_ra row at every corner over all 64 fine codes, and the layout fault (the pair devices' p-well taps
+on vss, caught by LVS).
+
+Each bank's first half holds 11 base units and its second half 12. The top code then reaches 97 kHz
+where f0 at a held code is lowest (reach_top), and the two modes end within two fine codes of each other
+at every corner. The switch back to the 100 kHz mode gives 0 us at every corner: the second half's
+plates stay at vss when it opens, and neither node leaves the 20 mV band. In the 100 kHz mode the
+second half's floating bottom plates load each node: C0's add about 341 fF on Z (extracted), and C1's
+stand as an estimated 0.4 pF on P until C1 is drawn (design notes, Second centre frequency and Reach
+at the extremes of the ranges).
+
+CI timing of the same run, by stage: set-up 6 s, pytest and the d_cosim smoke run 42 s, layout and
+model 4 s, and the three sign-off runs at once 4,499 s. In the sokel_tune run the rows took 4,316 s and
+the faults 179 s; the vdta_core and extremes runs took about 5 and 4 minutes beside it. The search
+benches are the longest: the 13 runs of the 100 kHz search in two waves of 22 to 24 and 20 to 21
+minutes, then the 3 runs of the 50 kHz search, 20 to 22 minutes, which signoff starts after the other
+benches, in the order of the rows of the limits file, and which end the rows phase. A search run has
+about 63,000 accepted time points in either mode, because the step is a two-hundredth of the period in
+both. The run misses the 30 minutes that CI aims at: on the design machines' current cores a search
+run at tt takes 17.4 minutes alone, against about 7 minutes on the machines where CI took 27 to 28
+minutes before (design notes, Simulation cost).
 
 Block figures of the same run:
 
@@ -214,8 +225,8 @@ Block figures of the same run:
 | noise factor per output, gm and gR half | 3.27, 3.23 | 3.25, 3.20 | 3.30, 3.26 | vdta bench, schematic replica |
 | output resistance of one ota (Mohm) | 5.84 | 6.65 | 4.85 | vdta bench, schematic replica |
 | lag of the ota's output current at 100 kHz (degree) | 0.43 | 0.44 | 0.42 | vdta bench, schematic replica |
-| one fine step at the found code (%), 100 kHz and 50 kHz mode | 0.22, 0.32 | 0.26, 0.36 | 0.37, 0.31 | search and search_50k benches, extracted core |
-| common node, lowest on the tone at the found code (V), 100 kHz and 50 kHz mode | 0.300, 0.340 | 0.197, 0.231 | 0.484, 0.465 | search and search_50k benches, extracted core |
+| one fine step at the found code (%), 100 kHz and 50 kHz mode | 0.22, 0.22 | 0.26, 0.24 | 0.37, 0.39 | search and search_50k benches, extracted core |
+| common node, lowest on the tone at the found code (V), 100 kHz and 50 kHz mode | 0.300, 0.300 | 0.197, 0.191 | 0.484, 0.492 | search and search_50k benches, extracted core |
 | common node, lowest on a 100 mV tone at code 63 (V) | 0.246 | 0.138 | 0.356 | vdta bench, schematic replica |
 | gm_bias output current within 5 % of its final value after the supply ramp starts (us) | 15.9 | 17.9 | 13.8 | startup bench, extracted core |
 
@@ -245,10 +256,10 @@ to bottom plate beside the device, which silicon does not have: the field of tha
 plate, which is on its own net. The kit's MIM model is not an area term alone. The combined models that
 signoff simulates widen each side of the plate by 0.15 um at typical (14.3 fF on a 23.75 um unit), and
 the older models carry a perimeter term (cpmimc, 0.19 fF/um at typical). With the strap a lone unit
-extracts with 4.2 fF beside the device (`make mim-unit`), the strap's own
-overlap through the plate, which is still an artefact and is left as a known error of the extraction,
-about 155 fF on Z for the 37 units. The extraction puts 565 fF on Z, 359 fF on P and 176 fF on itune
-(`signoff run signoff/vdta_core.toml` on commit 97d5046). The design notes give the earlier runs.
+extracts with 4.2 fF beside the device (`make mim-unit`), the strap's own overlap through the plate,
+which is still an artefact and is left as a known error of the extraction, about 155 fF on Z for the
+37 units. The extraction of the vdta_core run under Results puts 565 fF on Z, 359 fF on P and 176 fF
+on itune. The design notes give the earlier runs.
 
 ### Model
 
@@ -270,64 +281,72 @@ notes.
 
 ### Crossings
 
-`make crossings` ran each block's bench once on a fresh clone of commit 0632b03, with the drawn core
-extracted, at the crossings of crossings/sokel_tune.toml: 30 runs with none failed, in 26.8 minutes at 2
-runs at a time beside other runs. The crossings are ff at 70 C and 1.62 V with low passives, ss at
-70 C and 1.62 V with low passives, ff at 0 C and 1.98 V with high passives, and sf and fs at 1.8 V and
-27 C for the comparator. The figures that come nearest a limit:
+`make crossings` ran the benches once on a fresh clone of commit 9e9c332, with the drawn core
+extracted, at the crossings of crossings/sokel_tune.toml: 35 runs with none failed by exit status, in
+44.8 minutes at 6 runs at a time beside two other search runs. The searches run at ff with high
+passives at both ends of supply and temperature, at ss, 70 C, 1.62 V and at ss, 0 C, 1.98 V with low
+passives, the 50 kHz search at three of them. At a held code f0 is lowest at ff, 70 C, 1.62 V with
+high passives and highest at ss, 0 C, 1.98 V with low passives, and signoff/extremes.toml holds the
+reach of the code range at both in CI (reach_top and reach_bottom in Results).
 
-| Bench | ff, 70 C, 1.62 V | ss, 70 C, low passives | ff, 0 C, high passives |
+| Crossing | search: code (ctrim, ftrim), k, f0 (kHz) | q, thd (dB) | search_50k: code, k, f0 (kHz) | q, thd (dB) |
+|---|---|---|---|---|
+| ff, 70 C, 1.62 V, high passives | (0, 53), 5.02, 100.25 | 1.932, -51.1 | (0, 56), 5.22, 50.15 | 1.922, -52.6 |
+| ff, 70 C, 1.98 V, high passives | (0, 49), 4.79, 100.07 | 1.950, -51.2 | | |
+| ff, 0 C, 1.62 V, high passives | (0, 35), 3.99, 99.93 | 2.040, -53.9 | | |
+| ff, 0 C, 1.98 V, high passives | (0, 32), 3.81, 99.75 | 2.056, -52.8 | (0, 34), 3.95, 49.94 | 2.038, -54.1 |
+| ss, 70 C, 1.62 V, low passives | (7, 18), 2.79, 100.14 | 2.043, -52.7 | (7, 16), 2.65, 49.82 | 2.030, -53.0 |
+| ss, 0 C, 1.98 V, low passives | (7, 10), 2.34, 100.12 | 2.099, -14.2, missed | | |
+
+Every search ends within 1.5 % of its clock. At ss, 0 C, 1.98 V with low passives the distortion run at
+the found code, which starts from an operating point, finds P held 301 mV below vcm, a second
+equilibrium inside the clamps' dead band, and thd misses its row there. It is listed in
+signoff/pending and not mended yet. At ff, 70 C with high passives the output noise is 102.8 uVrms at
+1.98 V and 102.6 uVrms at 1.62 V, over the 100 uVrms that the noise row holds at the typical corner.
+The block benches ran at three of the crossings, and sf and fs at 1.8 V and 27 C for the comparator.
+The figures that come nearest a limit:
+
+| Bench | ff, 70 C, 1.62 V, low passives | ss, 70 C, 1.62 V, low passives | ff, 0 C, 1.98 V, high passives |
 |---|---|---|---|
-| search: f0 (kHz), code (ctrim, ftrim), k | | 99.97, (7, 28), 3.48 | 98.55, (0, 63), 5.96 |
-| search: q, thd (dB) | | 2.023, -53.8 | 2.013, -55.5 |
-| search_50k: f0 (kHz), code (ctrim, ftrim), k | | 49.99, (7, 21), 3.00 | 49.98, (0, 51), 5.14 |
-| search_50k: q, thd (dB) | | 2.022, -54.5 | 2.021, -56.6 |
-| bandpass: thd (dB), gain (dB) at the fixed code | -51.3, -0.28 | -53.1, 0.02 | -60.2, 0.10 |
+| bandpass: thd (dB), gain (dB) at the fixed code | -52.2, -0.27 | -52.7, 0.04 | -58.1, 0.11 |
 | vdta: smallest k | 1.68 | 1.66 | 1.81 |
-| tuning: span, largest Q | 1.371, 2.07 | 1.367, 2.13 | 1.354, 2.15 |
-| startup (us), mode switch (us) | 23.7, 34.4 | 27.2, 36.7 | 55.8, 88.3 |
+| tuning: span, largest Q | 1.371, 2.08 | 1.367, 2.14 | 1.355, 2.16 |
+| startup (us), mode switch (us) | 22.6, 33.3 | 26.0, 35.8 | 53.0, 85.7 |
 | dac: smallest step (LSB) | 0.999 | 0.999 | 0.999 |
 | buffer: headroom (mV), thd (dB) | 417, -54.1 | 200, -56.7 | 503, -57.4 |
 | comparator: preamplifier bandwidth (MHz) | 34.0 | 33.9 | 22.4 |
 
-The comparator's preamplifier keeps 28.5 and 27.2 MHz at sf and fs with no wrong decision. Every search
-ends within its row's limits, but the two modes together leave the capacitance trim no spare step. At
-ff, 0 C with high passives the 100 kHz search ends at the top fine code, 63, with k = 5.96 and f0 1.45 %
-low (it ended at (0, 57) and 99.93 kHz before the banks' second halves, whose floating plates now load
-this mode), and at ss, 70 C with low passives the 50 kHz search ends at ctrim 7 with k = 3.00, under
-the fine window of 3.1 to 5, where one fine step is 0.52 %. search.fine_window is 0 at both. The modes
-sit about 12 fine codes apart because the fixed capacitance on Z and P does not double with the banks;
-the design notes give the figures and the change planned with the drawing of C1. An earlier run of the
-same target, with 140 kohm mirror resistors, found the resonator latched at fine code 63 at ss, 70 C;
-the design notes give the cause and the fix.
+The comparator's preamplifier keeps 28.5 and 27.2 MHz at sf and fs with no wrong decision. An earlier
+run of the same target, with 140 kohm mirror resistors, found the resonator latched at fine code 63 at
+ss, 70 C; the design notes give the cause and the fix.
 
 ### Amplitude gap
 
-`make amplitude-gap` ran the search on a fresh clone of commit 0632b03 at tones of 100 and 200 mV
+`make amplitude-gap` ran the search on a fresh clone of commit 7591d9d at tones of 100 and 200 mV
 peak-to-peak (design review, case 17), one run each, with the half-swing select in place:
 
 | Corner | 100 mVpp: code, f0 | 200 mVpp: code, f0 | Gap |
 |---|---|---|---|
-| tt | (3, 46), 99.87 kHz | (3, 46), 99.87 kHz | none |
-| fast | (7, 47), 99.99 kHz | (6, 30), 100.20 kHz | 0.21 %, at another capacitance code |
+| tt | (4, 46), 99.91 kHz | (4, 46), 99.91 kHz | none |
+| fast | (7, 29), 99.84 kHz | (7, 30), 100.21 kHz | 0.38 %, one fine code |
 
 The gap is under the design target of 0.5 % at both corners.
 
 ### Conditions of use
 
-`make conditions` ran the search at tt on a fresh clone of commit 0632b03 with the tone 1 degree ahead
+`make conditions` ran the search at tt on a fresh clone of commit 7591d9d with the tone 1 degree ahead
 of and behind the clock, with iref at 0.8 and 1.2 uA, and beside a second tone of the same level at the
 other mode's carrier:
 
 | Run | Code (ctrim, ftrim) | f0 (kHz) |
 |---|---|---|
-| 100 kHz mode, in phase (the CI run) | (3, 46) | 99.87 |
-| tone 1 degree ahead of the clock | (3, 44) | 99.41 |
-| tone 1 degree behind the clock | (2, 27) | 100.50 |
-| iref 0.8 uA, iref 1.2 uA | (3, 46), (3, 46) | 99.87, 99.88 |
-| 100 kHz search beside a 50 kHz tone | (2, 39) | 104.68 |
-| 50 kHz mode, in phase (the CI run) | (3, 34) | 49.95 |
-| 50 kHz search beside a 100 kHz tone | (3, 34) | 49.95 |
+| 100 kHz mode, in phase (the CI run) | (4, 46) | 99.91 |
+| tone 1 degree ahead of the clock | (4, 44) | 99.44 |
+| tone 1 degree behind the clock | (3, 27) | 100.52 |
+| iref 0.8 uA, iref 1.2 uA | (4, 46), (4, 46) | 99.90, 99.91 |
+| 100 kHz search beside a 50 kHz tone | (3, 39) | 104.70 |
+| 50 kHz mode, in phase (the CI run) | (4, 46) | 50.03 |
+| 50 kHz search beside a 100 kHz tone | (4, 46) | 50.03 |
 
 A component at twice the clock has the same value at both edges of a vote and cancels, so the 100 kHz
 carrier leaves the 50 kHz search where it was. A component at half the clock changes sign from one vote
@@ -354,27 +373,29 @@ Each command works on a fresh clone; the Makefile builds what it needs first.
     make model-search    # the search on the model over 220 noise and mismatch seeds a corner (outside CI)
 
 Each command was run once on a fresh clone with nothing built and an empty HOME, several at a time on
-8 cores with the job counts given, so the times include waiting for cores:
+8 cores with the job counts given, so the times include waiting for cores. Commits 9e9c332 and 7591d9d
+hold the same circuits and benches; 7591d9d adds the pending row and documents:
 
 | Command | Commit | Result | Time |
 |---|---|---|---|
-| make calibrate | 0632b03 | code 238 (3, 46), 99.87 kHz, every row of the run met | 7.6 minutes |
-| make calibrate CALIBRATE_MODE=50k | 0632b03 | code 226 (3, 34), 49.95 kHz, every row of the run met | 7.7 minutes |
-| make test (through .ci/run) | 4bdbaee, 2deafc8 | sokel_tune and vdta_core SIGNOFF PASS, the same figures in both | 28.0 and 27.1 minutes on an idle machine |
-| make layout, make model, make mim-unit | 0632b03 | the core, the model and one extracted unit (4.17 fF beside the device) | about 1 s each |
-| make flow | 0632b03 | build/flow with its reports | 1.7 minutes |
-| make plots | 0632b03 | no sign-off run there, so the search, search_50k and model benches ran at each corner, 2 at a time, then the four plots | 25.6 minutes |
-| make amplitude-gap | 0632b03 | the four lines of the table under Amplitude gap, 1 run at a time | 29.4 minutes |
-| make conditions | 0632b03 | the six runs under Conditions of use, 2 at a time | 22.1 minutes |
-| make crossings | 0632b03 | 30 runs, none failed, 2 at a time | 26.8 minutes |
-| make model-thd | 0632b03 | distortion against level at each corner's found code: -66.6, -62.4 and -70.6 dB at 200 mVpp | 3.2 minutes |
-| make model-search MODEL_JOBS=8 | 0632b03 | 220 searches a corner in each mode, none outside its row's limits | 10.0 minutes |
+| make calibrate | 9e9c332 | code 302 (4, 46), 99.91 kHz, every row of the run met | 22.9 minutes, beside seven other runs |
+| make calibrate CALIBRATE_MODE=50k | 9e9c332 | code 302 (4, 46), 50.03 kHz, every row of the run met | 23.0 minutes, beside seven other runs |
+| make test (through .ci/run) | 7591d9d | sokel_tune, vdta_core and extremes SIGNOFF PASS | 75.9 minutes on an idle machine |
+| make layout, make model, make mim-unit | 9e9c332 | the core, the model and one extracted unit (4.17 fF beside the device) | 3 s, 1 s and 3 s |
+| make flow | 9e9c332 | build/flow with its reports | 4.1 minutes |
+| make plots PLOTS_JOBS=6 | 7591d9d | no sign-off run there, so the search, search_50k and model benches ran at each corner, then the four plots, the same to the byte as those from the CI run | 24.0 minutes, beside two other search runs |
+| make amplitude-gap AMPLITUDE_JOBS=4 | 7591d9d | the four lines of the table under Amplitude gap, beside the conditions runs | 24.3 minutes |
+| make conditions CONDITIONS_JOBS=4 | 7591d9d | the six runs under Conditions of use | 46.7 minutes |
+| make crossings CROSSINGS_JOBS=6 | 9e9c332 | 35 runs, none failed by exit status, the distortion miss under Crossings | 44.8 minutes |
+| make model-thd | 9e9c332 | distortion against level at each corner's found code: -66.6, -62.4 and -64.0 dB at 200 mVpp | 8.5 minutes |
+| make model-search MODEL_JOBS=8 | 7591d9d | 220 searches a corner in each mode, none outside its row's limits | 21.1 minutes, alone |
 
-`make test` runs its stages in order (test-unit, test-build, test-signoff, the last running both
-sign-off configurations at once and printing the core's log after the filter's) and prints the time of
-each; `.ci/run` installs the system packages first and prints its own total. A row or part not yet met
-is listed in `signoff/pending`, which `make test` prints. It holds the drawings of the C1 bank,
-gm_bias, the dac, the buffer and the comparator.
+`make test` runs its stages in order (test-unit, test-build, test-signoff, the last running the three
+sign-off configurations at once and printing the core's and the extremes' logs after the filter's) and
+prints the time of each; `.ci/run` installs the system packages first and prints its own total. A row
+or part not yet met is listed in `signoff/pending`, which `make test` prints. It holds the drawings of
+the C1 bank, gm_bias, the dac, the buffer and the comparator, and the distortion miss at ss, 0 C,
+1.98 V with low passives.
 
 The Makefile builds its own Python environment in build/venv with numpy, scipy and pytest, and puts it
 first on the PATH of every command it runs. Commands run by hand, such as `signoff sim`, need
