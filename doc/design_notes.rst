@@ -410,7 +410,10 @@ Plan's recentring against the runs
    clones of commit 9e9c332), within two fine codes of each other at slow and fast, and the model's
    searches one fine code apart at tt, (4, 46) and (4, 45), against 12 fine codes apart before. A whole
    unit on m on both nodes is therefore enough while C1's floating plates are estimated, and the unit
-   keeps its size. The design goes by these runs.
+   keeps its size. The plan asked for two fine codes to spare at each extreme. The searches at the
+   crossings leave 10 at the top in the 100 kHz mode, (0, 53), and 7 in the 50 kHz mode, (0, 56), and
+   10 at the bottom, (7, 10), where k is 2.34 and a fine step 0.82 % against the plan's estimate of k
+   near 2.5 and about 0.8 %. The design goes by these runs.
 
 Searches at the crossings
    With the 11-unit base the 100 kHz search ends within 0.25 % of the clock with ff and high passives at
